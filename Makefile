@@ -1,0 +1,51 @@
+# CFOA build and sign-off
+
+PYTHON ?= python3
+CONFIG := signoff/cfoa.toml
+BENCHES := closed_loop function tracking offset thd slew power noise startup
+CORNER ?= tt
+
+.PHONY: all tools sim test unit signoff tables blocks clean
+
+all: sim
+
+# Check the tools
+tools:
+	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set (the SKY130 kit, e.g. /opt/pdk)"; exit 1; }
+	@test -f "$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice" || { echo "error: no sky130A models under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH"; exit 1; }
+	@command -v signoff >/dev/null || { echo "error: the signoff command is not on PATH"; exit 1; }
+	@$(PYTHON) -c "import numpy" 2>/dev/null || { echo "error: $(PYTHON) has no numpy"; exit 1; }
+
+# Simulate every bench at one corner
+sim: tools
+	@for bench in $(BENCHES); do \
+	  echo "== $$bench at $(CORNER)"; \
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
+	done
+
+# Unit tests of the project's own measurements
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# Whole sign-off, then the open items
+signoff: tools
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "== open items (signoff/pending)"; cat signoff/pending; \
+	exit $$status
+
+test: tools unit signoff
+
+# Regenerate the gm/ID tables
+tables: tools
+	$(PYTHON) sizing/gmid.py
+
+# Block benches that no row uses
+blocks: tools
+	@for bench in zx z0; do \
+	  echo "== $$bench at $(CORNER)"; \
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
+	done
+
+clean:
+	rm -rf build

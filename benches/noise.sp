@@ -1,0 +1,36 @@
+* CFOA input-referred noise
+.param gain_db = 14
+.param gain_set = {gain_db}
+.include cells/cfoa.sp
+.include benches/feedback.inc
+
+vdd VDD 0 {vdd}
+ibias VDD IBIAS 10u
+vsrc SRC 0 dc {vdd/2} ac 1
+rsrc SRC INP 1k
+xdut INP INM OUT IBIAS VDD 0 cfoa
+
+.control
+* Read the gain that the network sets
+ac lin 1 100k 100k
+let gain_db = db(v(out)/v(inp))
+echo "gain_db = $&gain_db"
+
+* Refer the output noise to vsrc, with the source resistor included
+noise v(out) vsrc dec 10 1e5 1e7 1
+setplot noise1
+
+* Take 1 MHz as the eleventh point, because meas does not read noise plots
+let point = 10
+let frequency_hz = frequency[point]
+let en_nv = 1e9*inoise_spectrum[point]
+echo "en_frequency_hz = $&frequency_hz"
+echo "en_nv = $&en_nv"
+
+* Print the output noise of the gain network, which must not be zero
+let rf_onoise_nv = 1e9*onoise_r.xdut.xrf.rbody[point]
+let rg_onoise_nv = 1e9*onoise_r.xrg.rbody[point]
+echo "rf_onoise_nv = $&rf_onoise_nv"
+echo "rg_onoise_nv = $&rg_onoise_nv"
+.endc
+.end

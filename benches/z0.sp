@@ -1,0 +1,35 @@
+* Current follower output resistance
+.include cells/cfoa.sp
+
+vdd VDD 0 {vdd}
+ibias VDD IBIAS 10u
+vsrc SRC 0 {vdd/2}
+rsrc SRC INP 1k
+
+* input follower and copies at a mid-supply quiescent point
+xbias IBIAS VBP VCP VCN VQP VDD 0 cfoa_bias
+xxfol INP INM GP GN IBIAS VBP VCP VCN VQP VDD 0 cfoa_xfol
+xcfol GP GN Z VCP VCN VDD 0 cfoa_cfol
+rnet INM NET 2.4k
+vnet NET 0 {vdd/2}
+
+* Z driven by a test voltage at the ends and middle of the 0.37 V to 0.8 V output range
+vz Z 0 dc {vdd/2} ac 1
+
+.control
+alter vz dc = 0.37
+ac lin 1 1e3 1e3
+let z0_low_kohm = 1e-3/mag(i(vz))
+echo "z0_low_kohm = $&z0_low_kohm"
+
+alter vz dc = 0.6
+ac lin 1 1e3 1e3
+let z0_mid_kohm = 1e-3/mag(i(vz))
+echo "z0_mid_kohm = $&z0_mid_kohm"
+
+alter vz dc = 0.8
+ac lin 1 1e3 1e3
+let z0_high_kohm = 1e-3/mag(i(vz))
+echo "z0_high_kohm = $&z0_high_kohm"
+.endc
+.end
