@@ -1,6 +1,7 @@
 * CFOA closed-loop response
 .param gain_db = 14
 .param gain_set = {gain_db}
+.csparam gain_nominal = {gain_set}
 .include cells/cfoa.sp
 .include benches/feedback.inc
 
@@ -27,7 +28,9 @@ let ofol = db(v(out)/v(xdut.z))
 meas ac ofol_lf_db find ofol at=1e5
 meas ac ofol_max_db max ofol
 let ofol_peaking_db = ofol_max_db - ofol_lf_db
+let gain_err_db = gain_lf_db - gain_nominal
 echo "gain_db = $&gain_lf_db"
+echo "gain_err_db = $&gain_err_db"
 echo "bw_mhz = $&bw_mhz"
 echo "peaking_db = $&peaking_db"
 echo "xfol_peaking_db = $&xfol_peaking_db"

@@ -17,12 +17,16 @@ def log(message):
     print(f"startup: {message}", file=sys.stderr)
 
 
-def decay_tau(time, error, gate):
+def decay_tau(time, error, gate, start=0.0):
     size = np.abs(error)
 
-    # Start after the peak because |e| also crosses the band while the supply ramps
-    inside = (size >= FIT_LOW) & (size <= FIT_HIGH)
-    inside[:np.argmax(size)] = False
+    # Start after the ramp and the peak because |e| also crosses the band while the supply ramps
+    settling = time >= start
+    if not settling.any():
+        log(f"no tau for {gate}: the record ends before {start:g} s")
+        return None
+    inside = (size >= FIT_LOW) & (size <= FIT_HIGH) & settling
+    inside[:np.argmax(np.where(settling, size, -1.0))] = False
     first = int(np.argmax(inside))
     outside = np.nonzero(~inside[first:])[0]
     last = first + outside[0] if outside.size else size.size
@@ -52,6 +56,8 @@ def main():
     parser.add_argument("--file", required=True, help="wrdata output, relative to SIGNOFF_DIR")
     parser.add_argument("--at", type=float, required=True, help="time of the error reading in s")
     parser.add_argument("--pairs", type=parse_pairs, required=True, help="gate:bias,gate:bias,...")
+    parser.add_argument("--fit-after", type=float, default=0.0,
+                        help="start of the time-constant fit in s, after the supply ramp (default 0)")
     parser.add_argument("--names", help="column names in file order, when the file has no header "
                         "(default: the nodes of --pairs in order)")
     args = parser.parse_args()
@@ -77,7 +83,7 @@ def main():
         gate = waveform.figure_name(gate)
         error = signals[gate] - signals[waveform.figure_name(bias)]
         errors[gate] = abs(np.interp(args.at, time, error))
-        taus[gate] = decay_tau(time, error, gate)
+        taus[gate] = decay_tau(time, error, gate, args.fit_after)
 
     for gate, value in errors.items():
         print(f"err_{gate}_mv = {value * 1e3:.4f}")

@@ -20,7 +20,7 @@ xmsrc1 VCN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16
 xmncas VCN VCN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * QFG bias of the idle PMOS devices
-* current density of the class-AB PMOS devices, which are 6 and 10 times this diode
+* current density of the class-AB PMOS devices, which are 9 and 10 times this diode
 xmsink3 VQP IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmqdiode VQP VQP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 

@@ -87,6 +87,17 @@ def test_negative_error(tmp_path):
     assert values["tau_gate_us"] == pytest.approx(2.0, rel=0.02)
 
 
+def test_fit_after_ramp(tmp_path):
+    # A spike of the wrong sign during the ramp must not start the fit
+    time = record_time()
+    spike = np.where(time < RAMP, -0.5 * np.sin(np.pi * time / RAMP), 0.0)
+    error = np.where(time < RAMP, spike, 0.08 * np.exp(-(time - RAMP) / 2.5e-6))
+    write_pairs(tmp_path / "startup.txt", time, bias(time) + error, bias(time))
+    options = ["--file", "startup.txt", "--at", "20e-6", "--pairs", "gate:bias"]
+    values = figures(run_startup(tmp_path, *options, "--fit-after", "1.2e-6"))
+    assert values["tau_gate_us"] == pytest.approx(2.5, rel=0.02)
+
+
 def test_no_tau_from_short_window(tmp_path):
     time = record_time()
     write_pairs(tmp_path / "startup.txt", time,
