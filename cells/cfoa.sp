@@ -5,9 +5,9 @@
 
 .subckt cfoa INP INM OUT IBIAS VDD VSS
 
-xbias IBIAS VBP VCP VCN VQP VDD VSS cfoa_bias
-xxfol INP INM GP GN IBIAS VBP VCP VCN VQP VDD VSS cfoa_xfol
-xcfol GP GN Z VCP VCN VDD VSS cfoa_cfol
+xbias IBIAS VBP VCP VCPO VCN VQP VDD VSS cfoa_bias
+xxfol INP INM GP GN IBIAS VBP VCP VCPO VCN VQP VDD VSS cfoa_xfol
+xcfol GP GN Z VCPO VCN VDD VSS cfoa_cfol
 xofol Z OUT IBIAS VBP VCP VQP VDD VSS cfoa_ofol
 
 * feedback resistor, 12.0 kOhm

@@ -1,6 +1,6 @@
 * CFOA bias distribution
 
-.subckt cfoa_bias IBIAS VBP VCP VCN VQP VDD VSS
+.subckt cfoa_bias IBIAS VBP VCP VCPO VCN VQP VDD VSS
 
 * reference diode, 10 uA from the bench, also the NMOS tail gate of both followers
 * L = 1 um on every mirror device so that mirrors with unequal V_DS still copy within a few percent
@@ -10,14 +10,21 @@ xmref IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd
 xmsink1 VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpdiode VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* PMOS cascode gate
+* PMOS cascode gate of the folded stages
 * narrow diode so that V_SG sits about 0.2 V above a cascode's, leaving V_SD for the sources below it
 xmsink2 VCP IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpcas VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
 
+* PMOS cascode gate of the class-AB pair and its copies
+* wider than the one above, so that Z keeps its cascodes saturated up to VDD - 0.35 V
+* a higher VCPO also squeezes V_SD of the class-AB PMOS and raises Z_X, so this width trades THD at ss_hot against INM peaking
+xmsink4 VCPO IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpcaso VCPO VCPO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.2 l=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
+
 * NMOS cascode gate
+* sets drain_n near 0.2 V, the V_DSAT of the copies plus 0.1 V
 xmsrc1 VCN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmncas VCN VCN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmncas VCN VCN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=2 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
 * QFG bias of the idle PMOS devices
 * current density of the class-AB PMOS devices, which are 9 and 10 times this diode
@@ -28,6 +35,7 @@ xmqdiode VQP VQP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd
 cw1 IBIAS VSS 10f
 cw2 VBP VSS 20f
 cw3 VCP VSS 20f
+cw6 VCPO VSS 20f
 cw4 VCN VSS 10f
 cw5 VQP VSS 10f
 

@@ -1,6 +1,6 @@
 * CFOA current follower
 
-.subckt cfoa_cfol GP GN Z VCP VCN VDD VSS
+.subckt cfoa_cfol GP GN Z VCPO VCN VDD VSS
 
 * 1:1 copies of the input follower's output pair
 xmpc drain_p GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=0.5 ad=26.1 as=26.1 pd=180.6 ps=180.6
@@ -8,7 +8,7 @@ xmnc drain_n GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=27 l=0.5 ad=7.83 as=7.83 p
 
 * cascodes for Z_0 of several hundred kOhm
 * wide and long so that V_DSAT stays near 0.15 V and Z reaches VDD - 0.35 V
-xmpcc Z VCP drain_p VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=69.6 as=69.6 pd=480.6 ps=480.6
+xmpcc Z VCPO drain_p VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=69.6 as=69.6 pd=480.6 ps=480.6
 xmncc Z VCN drain_n VSS sky130_fd_pr__nfet_01v8_lvt w=45 l=0.7 ad=13.05 as=13.05 pd=90.58 ps=90.58
 
 * transimpedance capacitor, 0.73 pF, sets the closed-loop bandwidth with R_F

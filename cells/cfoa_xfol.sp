@@ -1,6 +1,6 @@
 * CFOA input follower
 
-.subckt cfoa_xfol INP INM GP GN VTN VBP VCP VCN VQP VDD VSS
+.subckt cfoa_xfol INP INM GP GN VTN VBP VCP VCPO VCN VQP VDD VSS
 
 * native input pair, 25 uA a side
 * native devices keep the tail in saturation at INP = 0.35 V, and W sets the matching since L stops at 0.9 um
@@ -29,7 +29,7 @@ xmp drain_p GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=0.5 ad=26.1 as=26.1 pd
 xmn drain_n GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=27 l=0.5 ad=7.83 as=7.83 pd=54.58 ps=54.58
 
 * cascodes equal to those of the copies, so that V(INM) does not reach the V_DS of the pair that is copied
-xmpc INM VCP drain_p VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=69.6 as=69.6 pd=480.6 ps=480.6
+xmpc INM VCPO drain_p VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=69.6 as=69.6 pd=480.6 ps=480.6
 xmnc INM VCN drain_n VSS sky130_fd_pr__nfet_01v8_lvt w=45 l=0.7 ad=13.05 as=13.05 pd=90.58 ps=90.58
 
 * QFG coupling and bias
