@@ -42,7 +42,7 @@ tables: tools
 
 # Block benches that no row uses
 blocks: tools
-	@for bench in zx z0; do \
+	@for bench in zx z0 xfol_loop ofol_loop; do \
 	  echo "== $$bench at $(CORNER)"; \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done

@@ -13,7 +13,7 @@ xmpdiode VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=
 * PMOS cascode gate of the folded stages
 * narrow diode so that V_SG sits about 0.2 V above a cascode's, leaving V_SD for the sources below it
 xmsink2 VCP IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpcas VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xmpcas VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * PMOS cascode gate of the class-AB pair and its copies
 * wider than the one above, so that Z keeps its cascodes saturated up to VDD - 0.35 V

@@ -22,7 +22,7 @@ xmc2 mirror VCP fold_m VDD sky130_fd_pr__pfet_01v8_lvt w=34 l=1 ad=9.86 as=9.86 
 xmm1 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmm2 GN mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* class-AB output at INM, about 70 uA quiescent, cascoded like the copies
+* class-AB output at INM, about 65 uA quiescent, cascoded like the copies
 * GN drives the NMOS, which has a third of the PMOS gate area for the same gm
 * the PMOS gate is quasi-floating, coupled to GN by cqfg and held at VQP by rqfg
 xmp drain_p GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=0.5 ad=26.1 as=26.1 pd=180.6 ps=180.6

@@ -1,0 +1,27 @@
+* Output follower loop
+.include cells/cfoa.sp
+
+vdd VDD 0 {vdd}
+ibias VDD IBIAS 10u
+xbias IBIAS VBP VCP VCPO VCN VQP VDD 0 cfoa_bias
+xofol Z OUT IBIAS VBP VCP VQP VDD 0 cfoa_ofol
+
+* Z driven directly, OUT into 2 pF and R_F to mid-supply
+vz Z 0 dc {vdd/2} ac 1
+rload OUT LOAD 12.2k
+vload LOAD 0 {vdd/2}
+cload OUT 0 2p
+
+.control
+ac dec 40 1e5 2e9
+let response = db(v(out))
+meas ac gain_lf_db find response at=1e5
+meas ac gain_max_db max response
+let peak_db = gain_max_db - gain_lf_db
+let bw = response - gain_lf_db + 3
+meas ac bw_hz when bw=0 fall=1
+let bw_mhz = bw_hz/1e6
+echo "peak_db = $&peak_db"
+echo "bw_mhz = $&bw_mhz"
+.endc
+.end

@@ -1,0 +1,106 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was brought up, with its cause and the fix
+taken. Figures are from the schematic, simulated with ``signoff sim signoff/cfoa.toml BENCH
+--corner CORNER`` unless a scratch deck is named. Scratch decks were not kept.
+
+Bias and operating point
+------------------------
+
+**Copies in triode, gain 12.9 dB.** The first PMOS cascode-bias diode (W = 1 um, L = 2 um)
+put VCP at 0.07 V, so the copy cascodes in ``cfoa_cfol`` had 5 mV across them and Z_0 fell
+to about 65 kOhm (tt, scratch operating point). The diode was widened, and VCP now sits near
+0.3 V at tt.
+
+**Output offset of -190 mV.** With only the copies cascoded, the PMOS at INM saw
+V_SD = 0.6 V and its copy 0.25 V. With L = 0.35 um the INM device carried 40% more current
+than its copy, and the loop moved OUT to balance the difference (tt, scratch operating point).
+The INM pair now has cascodes equal to those of the copies, biased from the same nodes, so
+both pairs see the same V_DS. This also removes the gain error that grew with R_F/R_G
+(``gain_error`` row, -0.12 to -0.22 dB at tt over 6 to 20 dB).
+
+**Z_0 of 60 to 130 kOhm.** ``pfet_01v8_lvt`` at L = 0.35 um has gds/ID near 1.3 /V (gm/ID
+tables in ``sizing/tables``), and the copy sat at the edge of saturation. The copies now use
+L = 0.5 um with L = 1 um cascodes, and Z_0 reads 430 kOhm at mid-supply at tt (``z0``
+bench).
+
+**Fold nodes swallowing the signal.** The first folded cascodes carried 6 uA and had
+gm = 44 uS against 67 uS of gds from the native pair (L = 0.6 um) and the source, so 60% of
+the signal current stayed at the fold node. The cascodes now carry 15 uA at the current
+density of the copy cascodes, which share their gate bias, and the native pair uses
+L = 0.9 um.
+
+Input follower loop
+-------------------
+
+**V(INM) peaking by 15 to 21 dB at 6 dB gain.** Without compensation the INM pole is set by
+R_F || R_G and the INM capacitance, and at light load it falls near the loop's crossover
+(tt, ``closed_loop``). A Miller capacitor from INM to GN with a 1.5 kOhm nulling resistor
+was added.
+
+**Large first-stage capacitance.** Driving the PMOS of the class-AB pair put its gate, its
+copy and the QFG path (about 0.7 pF) on the first-stage output. The NMOS is now the driven
+device and the PMOS is quasi-floating, which cut the direct gate load by three.
+
+**Cascode compensation unstable.** The Miller capacitor moved to the fold node on the GN side
+gave 8 to 55 dB of peaking over loads of 1.3 to 12 kOhm at every corner (scratch deck of the
+input follower with its copies). It was not taken.
+
+**Buffered Miller unstable.** A native source follower (40 uA) driving the Miller capacitor,
+so that its current would not be copied, gave 7 to 28 dB of peaking at light load (same
+scratch deck). It was not taken.
+
+**Miller current copied into Z.** The Miller current leaves INM through the class-AB pair, so
+the copies pass it to Z. With 1.4 pF the response had a feed-forward floor of about
+C_c / C_Z, the 6 dB bandwidth reached 77 to 90 MHz and its peaking 2.4 to 2.9 dB at
+ss_hot_lowrc. The input pair current was halved (25 uA a side), which halves the C_c that
+the loop needs, and the class-AB current was raised to about 65 uA for a higher second pole.
+C_c is now 0.8 pF and the 6 dB peaking is below 0.1 dB at every corner.
+
+**V(INM) peaking at 20 dB.** The output impedance of the follower is inductive, about 2.1 uH at tt
+(``zx`` bench), and the loop current grows as G C_Z s V_in, so V(INM) rises by about
+G L C_Z w^2 below the closed-loop bandwidth. R_F was raised from 8 to 12 kOhm, which cuts
+this term by its square. The row is met at tt (0.82 dB) and missed at ss_hot_lowrc (1.63 dB)
+and ff_cold (1.20 dB), and stays in ``signoff/pending``. Attempts recorded: C_c from 0.6 to
+1.6 pF with 1 to 4 kOhm in series; a 100 uA input pair; cascode compensation; buffered
+Miller compensation. The remedy is a lower Z_X, which needs a follower output with its own
+fast local loop.
+
+Output follower
+---------------
+
+**Peaking of 0.8 dB at ss_hot_lowrc.** With a 2 kOhm nulling resistor the output follower
+alone peaked at low R and C (scratch deck of the output follower into 2 pF and 12.2 kOhm).
+A 4 kOhm resistor places the zero near the output pole, and the follower reaches 126 to
+177 MHz at every corner with at most 0.33 dB of peaking (``ofol_loop`` bench).
+
+**Slew rate of 15 to 19 V/us.** The output follower was slew-limited: 15 uA of folded current
+into 0.4 pF, with a wide native pair whose high gm/ID forced a large C_c for its bandwidth.
+Its current was doubled and the pair narrowed (W = 8 um), and C_c is 0.47 pF. The slew rate
+is now 27 V/us at ss_cold and ss_hot.
+
+Linearity
+---------
+
+**THD of -41 dBc at tt.** Z_0 fell to 82 kOhm at Z = 0.8 V because the PMOS cascodes of the
+copies left saturation, and its variation over the swing appears at OUT as
+R_F times the change of 1/Z_0 (``z0`` bench, ``thd`` with V(Z) written out). Raising the
+cascode bias fixed it at tt but starved the folding sources, which share VCP, and the slew
+rate fell below 20 V/us. The class-AB pair and its copies now have their own cascode bias,
+VCPO. THD is -53.9 dBc at tt and -48.1 dBc at ss_hot, which stays in ``signoff/pending``.
+Attempts recorded: VCP diode widths from 1.2 to 3.2 um; a separate VCPO from 2.6 to 8 um
+(8 um meets THD at every corner but raises Z_X until the INM row fails at tt); L = 0.5 and
+0.7 um cascodes (lower Z_0, worse); wider class-AB PMOS (gain error near -0.45 dB).
+
+**Folding sources near triode.** With VCP at 0.39 V the folding sources kept only 15 to
+23 mV above V_DSAT at tt (``tracking`` margins). VCP was lowered to 0.3 V, which gives them
+70 to 90 mV and raises the slew rate by 4 V/us, while the input pair keeps 146 mV at the top
+of the range.
+
+Measurement
+-----------
+
+**No time constant at ff_cold.** The start-up script began its fit at the largest error,
+which at ff_cold falls inside the supply ramp, before the error changes sign. The fit now
+starts after the ramp (``--fit-after 1.5e-6``).
