@@ -1,15 +1,12 @@
 # Startup bench tests
 
 import math
-import os
-import pathlib
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
+from scripts import ROOT, figures, run_script
+
 SCRIPT = ROOT / "benches" / "startup.py"
 CASES = ROOT / "tests" / "cases"
 RAMP = 1e-6
@@ -17,20 +14,7 @@ AT = 20e-6
 
 
 def run_startup(folder, *options):
-    command = [sys.executable, str(SCRIPT), *options]
-    print("running", " ".join(command[1:]))
-    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
-                          env={**os.environ, "SIGNOFF_DIR": str(folder)})
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split("=")
-        values[name.strip()] = float(value)
-    print(values)
-    return values
+    return run_script(SCRIPT, folder, *options)
 
 
 def record_time(end=25e-6):
