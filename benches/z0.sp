@@ -8,8 +8,8 @@ rsrc SRC INP 1k
 
 * input follower and copies at a mid-supply quiescent point
 xbias IBIAS VBP VCP VCPO VCN VQP VDD 0 cfoa_bias
-xxfol INP INM GP GN IBIAS VBP VCP VCPO VCN VQP VDD 0 cfoa_xfol
-xcfol GP GN Z VCPO VCN VDD 0 cfoa_cfol
+xxfol INP INM GP GN IBIAS VBP VCP VQP VDD 0 cfoa_xfol
+xcfol GP GN INM Z VCPO VCN VDD 0 cfoa_cfol
 rnet INM NET 2.4k
 vnet NET 0 {vdd/2}
 

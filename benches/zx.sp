@@ -8,8 +8,8 @@ rsrc SRC INP 1k
 
 * input follower and copies, Z held at mid-supply
 xbias IBIAS VBP VCP VCPO VCN VQP VDD 0 cfoa_bias
-xxfol INP INM GP GN IBIAS VBP VCP VCPO VCN VQP VDD 0 cfoa_xfol
-xcfol GP GN Z VCPO VCN VDD 0 cfoa_cfol
+xxfol INP INM GP GN IBIAS VBP VCP VQP VDD 0 cfoa_xfol
+xcfol GP GN INM Z VCPO VCN VDD 0 cfoa_cfol
 vz Z 0 {vdd/2}
 
 * gain network of the 20 dB connection, R_F || R_G to mid-supply

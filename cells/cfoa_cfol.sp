@@ -1,8 +1,18 @@
 * CFOA current follower
 
-.subckt cfoa_cfol GP GN Z VCPO VCN VDD VSS
+.subckt cfoa_cfol GP GN X Z VCPO VCN VDD VSS
 
-* 1:1 copies of the input follower's output pair
+* class-AB pair at X, about 65 uA quiescent
+* GN drives the NMOS, which has a third of the PMOS gate area for the same gm
+* the PMOS gate is quasi-floating, coupled to GN and biased in cfoa_xfol
+xmp drain_px GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=0.5 ad=26.1 as=26.1 pd=180.6 ps=180.6
+xmn drain_nx GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=27 l=0.5 ad=7.83 as=7.83 pd=54.58 ps=54.58
+
+* cascodes equal to those of the copies, so that V(X) does not reach the V_DS of the pair that is copied
+xmpx X VCPO drain_px VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=69.6 as=69.6 pd=480.6 ps=480.6
+xmnx X VCN drain_nx VSS sky130_fd_pr__nfet_01v8_lvt w=45 l=0.7 ad=13.05 as=13.05 pd=90.58 ps=90.58
+
+* 1:1 copies into Z, drawn with the pair as one array
 xmpc drain_p GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=0.5 ad=26.1 as=26.1 pd=180.6 ps=180.6
 xmnc drain_n GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=27 l=0.5 ad=7.83 as=7.83 pd=54.58 ps=54.58
 
@@ -18,5 +28,8 @@ xcz Z VSS sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 cw1 drain_p VSS 5f
 cw2 drain_n VSS 5f
 cw3 Z VSS 20f
+cw4 drain_px VSS 5f
+cw5 drain_nx VSS 5f
+cw6 X VSS 20f
 
 .ends cfoa_cfol

@@ -1,11 +1,11 @@
 * CFOA input follower
 
-.subckt cfoa_xfol INP INM GP GN VTN VBP VCP VCPO VCN VQP VDD VSS
+.subckt cfoa_xfol INP X GP GN VTN VBP VCP VQP VDD VSS
 
 * native input pair, 25 uA a side
 * native devices keep the tail in saturation at INP = 0.35 V, and W sets the matching since L stops at 0.9 um
 xm1 fold_p INP tail VSS sky130_fd_pr__nfet_03v3_nvt w=24 l=0.9 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xm2 fold_m INM tail VSS sky130_fd_pr__nfet_03v3_nvt w=24 l=0.9 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm2 fold_m X tail VSS sky130_fd_pr__nfet_03v3_nvt w=24 l=0.9 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xmtail tail VTN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * folding sources, 40 uA each
@@ -22,18 +22,8 @@ xmc2 mirror VCP fold_m VDD sky130_fd_pr__pfet_01v8_lvt w=34 l=1 ad=9.86 as=9.86 
 xmm1 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmm2 GN mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* class-AB output at INM, about 65 uA quiescent, cascoded like the copies
-* GN drives the NMOS, which has a third of the PMOS gate area for the same gm
-* the PMOS gate is quasi-floating, coupled to GN by cqfg and held at VQP by rqfg
-xmp drain_p GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=0.5 ad=26.1 as=26.1 pd=180.6 ps=180.6
-xmn drain_n GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=27 l=0.5 ad=7.83 as=7.83 pd=54.58 ps=54.58
-
-* cascodes equal to those of the copies, so that V(INM) does not reach the V_DS of the pair that is copied
-xmpc INM VCPO drain_p VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=69.6 as=69.6 pd=480.6 ps=480.6
-xmnc INM VCN drain_n VSS sky130_fd_pr__nfet_01v8_lvt w=45 l=0.7 ad=13.05 as=13.05 pd=90.58 ps=90.58
-
 * QFG coupling and bias
-* R (C (1 + gm_p/gm_n) + C_gate) is about 1.7 us with the copies in cfoa_cfol on GP
+* R (C (1 + gm_p/gm_n) + C_gate) is about 1.7 us with the class-AB pair and its copies in cfoa_cfol on GP
 xcqfg GN GP sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xrqfg VQP GP VSS sky130_fd_pr__res_high_po w=0.35 l=800
 
@@ -41,7 +31,7 @@ xrqfg VQP GP VSS sky130_fd_pr__res_high_po w=0.35 l=800
 * without it the INM pole, set by the gain network, sits near the loop's crossover and V(INM) peaks by 20 dB at light load
 * 0.8 pF because the loop's second pole, gm_out over the INM and GN capacitance, sets its stable bandwidth
 * its current is copied into Z with the signal, so a larger one feeds V(INM) forward to OUT and peaks the 6 dB response
-xcc INM comp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcc X comp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xrc comp GN VSS sky130_fd_pr__res_high_po w=0.69 l=2
 
 * wire load estimate
@@ -51,9 +41,7 @@ cw3 fold_m VSS 5f
 cw4 mirror VSS 5f
 cw5 GP VSS 20f
 cw6 GN VSS 20f
-cw7 INM VSS 20f
-cw8 drain_p VSS 5f
-cw9 drain_n VSS 5f
+cw7 X VSS 10f
 cw10 comp VSS 5f
 
 .ends cfoa_xfol
