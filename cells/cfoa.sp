@@ -2,7 +2,7 @@
 
 * R_F and R_S lengths, also read by the benches and the layout script
 .param rf_length = 37.81
-.param rs_length = 1.41
+.param rs_length = 1.0
 
 .subckt cfoa INP INM OUT IBIAS VDD VSS
 
@@ -15,7 +15,7 @@ xofol Z OUT IBIAS VBP VCP VQP VDD VSS cfoa_ofol
 * the kit model adds a 221 Ohm head at w = 1.41 um, so l is solved from head + 325 (l + 0.247)/1.409
 xrf OUT INM VSS sky130_fd_pr__res_high_po w=1.41 l={rf_length}
 
-* series resistor outside the follower loop, 0.6 kOhm
+* series resistor outside the follower loop, 0.5 kOhm
 * gives Z_X the real part L/(R_F C_Z) that damps V(INM), sized at ss_hot_lowrc with low R
 xrs X INM VSS sky130_fd_pr__res_high_po w=1.41 l={rs_length}
 

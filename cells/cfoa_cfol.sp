@@ -17,12 +17,13 @@ xmpc drain_p GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=0.5 ad=26.1 as=26.1 p
 xmnc drain_n GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=27 l=0.5 ad=7.83 as=7.83 pd=54.58 ps=54.58
 
 * cascodes for Z_0 of several hundred kOhm
-* wide and long so that V_DSAT stays near 0.15 V and Z reaches VDD - 0.35 V
-xmpcc Z VCPO drain_p VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=69.6 as=69.6 pd=480.6 ps=480.6
+* the PMOS is twice as long as its X-side twin for Z_0 near VDD - 0.35 V when hot, at the same W/L so that drain_p tracks drain_px
+xmpcc Z VCPO drain_p VDD sky130_fd_pr__pfet_01v8_lvt w=440 l=2 ad=127.6 as=127.6 pd=880.6 ps=880.6
 xmncc Z VCN drain_n VSS sky130_fd_pr__nfet_01v8_lvt w=45 l=0.7 ad=13.05 as=13.05 pd=90.58 ps=90.58
 
-* transimpedance capacitor, 0.73 pF, sets the closed-loop bandwidth with R_F
-xcz Z VSS sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+* transimpedance capacitor, 0.62 pF, sets the closed-loop bandwidth with R_F
+* the cascode drains add about 0.2 pF of junction and overlap capacitance at Z, which does not follow the MIM corner
+xcz Z VSS sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 
 * wire load estimate
 cw1 drain_p VSS 5f

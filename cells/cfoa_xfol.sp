@@ -27,12 +27,13 @@ xmm2 GN mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12
 xcqfg GN GP sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xrqfg VQP GP VSS sky130_fd_pr__res_high_po w=0.35 l=800
 
-* Miller compensation of the follower's own loop, with nulling resistor (about 1.5 kOhm)
+* Miller compensation of the follower's own loop, 0.75 pF with a nulling resistor of about 2.2 kOhm
 * without it the INM pole, set by the gain network, sits near the loop's crossover and V(INM) peaks by 20 dB at light load
 * 0.8 pF because the loop's second pole, gm_out over the INM and GN capacitance, sets its stable bandwidth
 * its current is copied into Z with the signal, so a larger one feeds V(INM) forward to OUT and peaks the 6 dB response
-xcc X comp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xrc comp GN VSS sky130_fd_pr__res_high_po w=0.69 l=2
+xcc X comp sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+* the zero sits just above the X pole at ss_hot_lowrc; a longer resistor lets 1/(R C_GN) peak the loop near 250 MHz at high R
+xrc comp GN VSS sky130_fd_pr__res_high_po w=0.69 l=3.5
 
 * wire load estimate
 cw1 tail VSS 5f
