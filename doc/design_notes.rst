@@ -60,12 +60,30 @@ C_c is now 0.8 pF and the 6 dB peaking is below 0.1 dB at every corner.
 
 **V(INM) peaking at 20 dB.** The output impedance of the follower is inductive, about 2.1 uH at tt
 (``zx`` bench), and the loop current grows as G C_Z s V_in, so V(INM) rises by about
-G L C_Z w^2 below the closed-loop bandwidth. R_F was raised from 8 to 12 kOhm, which cuts
-this term by its square. The row is met at tt (0.82 dB) and missed at ss_hot_lowrc (1.63 dB)
-and ff_cold (1.20 dB), and stays in ``signoff/pending``. Attempts recorded: C_c from 0.6 to
-1.6 pF with 1 to 4 kOhm in series; a 100 uA input pair; cascode compensation; buffered
-Miller compensation. The remedy is a lower Z_X, which needs a follower output with its own
-fast local loop.
+G L C_Z w^2 below the closed-loop bandwidth. With the follower output driving INM directly the
+row was missed at ss_hot_lowrc (1.63 dB) and ff_cold (1.20 dB), both at 20 dB. Attempts that
+did not close it: C_c from 0.6 to 1.6 pF with 1 to 4 kOhm in series, a 100 uA input pair,
+cascode compensation, buffered Miller compensation. The fix is a kit resistor R_S between the
+follower's sensed output X and the INM pin, outside its loop, so that Z_X gains the real part
+L/(R_F C_Z) that damps the rise. With R_S the 20 dB figure at ss_hot_lowrc is below 0.001 dB.
+
+**6 dB peaking after R_F was lowered.** R_F fell from 12 to 9 kOhm to hold W = R_F + G R_S
+near 12 kOhm at 14 dB, and the 6 dB crossover rose to 86 MHz at ss_hot_lowrc. There the
+follower, nearly unloaded inside the closed loop at 6 dB, peaked: V(INM) by 0.88 dB and OUT by
+0.93 dB with the 1.5 kOhm nulling resistor (``closed_loop``, R_S = 0.6 kOhm). Attempts:
+
+- A longer nulling resistor (l = 4 to 12 um at w = 0.69 um) flattened ss_hot_lowrc but peaked
+  the follower by 2.6 to 14 dB near 250 MHz at ff_cold_highrc and ss_cold, where R is high and
+  1/(R_c C_GN) falls into its loop. C_GN is large because GN also drives the QFG capacitor.
+- A triode NMOS in place of the nulling resistor (gate at VDD, so that its conductance tracks
+  process) was nearly off at ss_cold, 1.14 V, because its source sits at V(GN), near 0.5 V, with
+  body effect. V(INM) peaked by 24 dB at 20 dB there.
+- A larger C_c (0.9 to 1.06 pF) flattened V(INM) but fed more Miller current into Z and raised
+  the 6 dB closed-loop peaking to 1.2 to 1.5 dB.
+
+The nulling resistor is now l = 3.5 um (about 2.2 kOhm) with C_c = 0.72 pF, and R_S is
+0.5 kOhm. Peaking is at most 0.59 dB (closed loop) and 0.50 dB (V(INM)), both at 6 dB,
+ss_hot_lowrc, and the 14 dB bandwidth is at least 17.4 MHz (ff_cold_highrc).
 
 Output follower
 ---------------
@@ -88,10 +106,27 @@ copies left saturation, and its variation over the swing appears at OUT as
 R_F times the change of 1/Z_0 (``z0`` bench, ``thd`` with V(Z) written out). Raising the
 cascode bias fixed it at tt but starved the folding sources, which share VCP, and the slew
 rate fell below 20 V/us. The class-AB pair and its copies now have their own cascode bias,
-VCPO. THD is -53.9 dBc at tt and -48.1 dBc at ss_hot, which stays in ``signoff/pending``.
-Attempts recorded: VCP diode widths from 1.2 to 3.2 um; a separate VCPO from 2.6 to 8 um
-(8 um meets THD at every corner but raises Z_X until the INM row fails at tt); L = 0.5 and
-0.7 um cascodes (lower Z_0, worse); wider class-AB PMOS (gain error near -0.45 dB).
+VCPO. THD was then -53.9 dBc at tt and -48.1 dBc at ss_hot. Attempts recorded: VCP diode
+widths from 1.2 to 3.2 um; L = 0.5 and 0.7 um cascodes (lower Z_0, worse); wider class-AB PMOS
+(gain error near -0.45 dB).
+
+**THD of -44 dBc at ff, 1.14 V, 70 C.** The same Z_0 collapse is worst fast and hot at the low
+supply: Z_0 at Z = 0.8 V was 64 kOhm there and 98 kOhm at ss_hot, against 390 kOhm at
+mid-supply (``z0``). Attempts:
+
+- A wider VCPO diode (6 to 10 um) gave -50.2 to -52.1 dBc at ss_hot and -46.6 to -49.5 dBc at
+  the crossing, but starved the copies of V_SD and raised the 6 dB peaking at ss_hot_lowrc
+  to 1.02 dB.
+- A lower class-AB quiescent current (a QFG bias diode 1.5 times wider) gave -55.7 and
+  -52.4 dBc, because the copies' r_o rises, but the slower follower output peaked the 6 dB
+  response by 2.7 dB at ss_hot_lowrc.
+- A class-AB pair 1.5 times wider at the same current (lower V_DSAT only) gained 0.4 dB.
+
+The Z-side PMOS cascode is now twice as long (w = 440 um, l = 2 um), with about the W/L of its
+X-side twin so that drain_p still tracks drain_px. THD is -54.2 dBc at ss_hot and -51.5 dBc at
+the crossing. The cascode adds about 0.2 pF at Z, which does not follow the MIM corner, so C_Z
+went from 19 to 17.5 um square to hold the bandwidth, and the spread of bandwidth between the
+high and low R, C corners narrowed.
 
 **Folding sources near triode.** With VCP at 0.39 V the folding sources kept only 15 to
 23 mV above V_DSAT at tt (``tracking`` margins). VCP was lowered to 0.3 V, which gives them
