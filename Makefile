@@ -4,8 +4,12 @@ PYTHON ?= python3
 CONFIG := signoff/cfoa.toml
 BENCHES := closed_loop function tracking offset thd slew power noise startup
 CORNER ?= tt
+BLOCK_BENCHES := zx z0 xfol_loop ofol_loop
+CROSSINGS := benches/crossings.toml
+CROSSING_CORNERS := ss_cold_lowrc ff_hot_lowrc_1v14 ss_cold_1v26
+CROSSING_BENCHES := closed_loop tracking slew startup thd xfol_loop ofol_loop z0 zx
 
-.PHONY: all tools sim test unit signoff tables blocks clean
+.PHONY: all tools sim test unit signoff tables blocks crossings clean
 
 all: sim
 
@@ -41,11 +45,29 @@ tables: tools
 	$(PYTHON) sizing/gmid.py
 
 # Block benches that no row uses
+# headroom probes device parameters, which only the schematic keeps
 blocks: tools
-	@for bench in zx z0 xfol_loop ofol_loop; do \
+	@for bench in $(BLOCK_BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
+	@echo "== headroom at $(CORNER)"
+	@signoff sim $(CONFIG) headroom --corner $(CORNER) --schematic
+
+# Shortest bench of each block at the crossings outside the locked corners, not run in CI
+# A missed row is a finding here, so every run goes ahead and the target fails at the end.
+crossings: tools
+	@status=0; \
+	for corner in $(CROSSING_CORNERS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    echo "== $$bench at $$corner"; \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner || status=1; \
+	  done; \
+	  echo "== headroom at $$corner"; \
+	  signoff sim $(CROSSINGS) headroom --corner $$corner --schematic || status=1; \
+	done; \
+	test $$status -eq 0 || echo "crossings: some rows were missed or runs failed, see above"; \
+	exit $$status
 
 clean:
 	rm -rf build

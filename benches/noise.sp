@@ -28,6 +28,8 @@ echo "en_frequency_hz = $&frequency_hz"
 echo "en_nv = $&en_nv"
 
 * Print the output noise of the gain network, which must not be zero
+* xdut.xrf keeps its name only while the top is a schematic. An extracted top renames R_F, and
+* this line would void the run, so drop it before the bench is run on the whole core.
 let rf_onoise_nv = 1e9*onoise_r.xdut.xrf.rbody[point]
 let rg_onoise_nv = 1e9*onoise_r.xrg.rbody[point]
 echo "rf_onoise_nv = $&rf_onoise_nv"

@@ -10,8 +10,14 @@ vsrc SRC 0 dc {vdd/2} ac 1
 rsrc SRC INP 1k
 xdut INP INM OUT IBIAS VDD 0 cfoa
 
+* replica of R_F across 1 V, read for the kit model's resistance at this corner and temperature
+* It stays the last device, so that adding it leaves the mismatch draws of the amplifier unchanged.
+* Its own mismatch draw differs from R_F's, which moves a sample's ib_ua by up to about 0.1 uA against a sigma near 2.4 uA.
+vrf_replica RF_REPLICA 0 1
+xrf_replica RF_REPLICA 0 0 sky130_fd_pr__res_high_po w=1.41 l={rf_length}
+
 .control
-save v(inp) v(inm) v(out) i(vref) @r.xdut.xrf.rbody[i]
+save v(inp) v(inm) v(out) i(vref) i(vrf_replica)
 
 * Read the gain that the network sets
 ac lin 1 100k 100k
@@ -25,11 +31,12 @@ meas tran offset_v avg offset from=3u to=4u
 let vos_mv = 1e3*offset_v
 echo "vos_mv = $&vos_mv"
 
-* Sum the currents that leave INM through R_G and R_F
-* R_F is read at the kit resistor, whose sheet resistance moves with corner and mismatch, and its body current runs from OUT into INM
+* Sum the currents that leave INM through R_G and R_F, from net voltages only
 meas tran rg_current avg i(vref) from=3u to=4u
-let rf = @r.xdut.xrf.rbody[i]
-meas tran rf_current avg rf from=3u to=4u
+let drop = v(out) - v(inm)
+meas tran rf_drop avg drop from=3u to=4u
+meas tran rf_replica_current avg i(vrf_replica) from=3u to=4u
+let rf_current = -rf_drop*rf_replica_current
 let ib_ua = 1e6*(rg_current - rf_current)
 echo "ib_ua = $&ib_ua"
 .endc

@@ -6,11 +6,17 @@ ibias VDD IBIAS 10u
 vsrc SRC 0 dc {vdd/2} ac 1
 rsrc SRC INP 1k
 
-* input follower and copies, Z held at mid-supply
+* input follower, class-AB pair and copies wired as in the top, Z held at mid-supply
 xbias IBIAS VBP VCP VCPO VCN VQP VDD 0 cfoa_bias
-xxfol INP INM GP GN IBIAS VBP VCP VQP VDD 0 cfoa_xfol
-xcfol GP GN INM Z VCPO VCN VDD 0 cfoa_cfol
+xxfol INP X GP GN IBIAS VBP VCP VQP VDD 0 cfoa_xfol
+xcfol GP GN X Z VCPO VCN VDD 0 cfoa_cfol
+xrs X INM 0 sky130_fd_pr__res_high_po w=1.41 l={rs_length}
 vz Z 0 {vdd/2}
+
+* top-level wire load estimates
+cw1 GP 0 30f
+cw2 GN 0 30f
+cw4 X 0 20f
 
 * gain network seen from INM: R_F alone, and R_F || R_G at 6 dB and 20 dB
 .param r_load = 12.2k
@@ -19,24 +25,33 @@ vload LOAD 0 {vdd/2}
 
 .control
 * Sweep the load from light to heavy, printing each result before the next run replaces it
+* Read peaking and bandwidth against the response at 100 kHz, which R_S and the load divide below 0 dB.
 alterparam r_load = 12.2k
 reset
 ac dec 40 1e5 2e9
 let response = db(v(inm)/v(inp))
-meas ac peak_light_db max response
+meas ac lf_light_db find response at=1e5
+meas ac max_light_db max response
+let peak_light_db = max_light_db - lf_light_db
 echo "peak_light_db = $&peak_light_db"
+
 alterparam r_load = 6.1k
 reset
 ac dec 40 1e5 2e9
 let response = db(v(inm)/v(inp))
-meas ac peak_mid_db max response
+meas ac lf_mid_db find response at=1e5
+meas ac max_mid_db max response
+let peak_mid_db = max_mid_db - lf_mid_db
 echo "peak_mid_db = $&peak_mid_db"
+
 alterparam r_load = 1.22k
 reset
 ac dec 40 1e5 2e9
 let response = db(v(inm)/v(inp))
-meas ac peak_heavy_db max response
-let bw = response + 3
+meas ac lf_heavy_db find response at=1e5
+meas ac max_heavy_db max response
+let peak_heavy_db = max_heavy_db - lf_heavy_db
+let bw = response - lf_heavy_db + 3
 meas ac bw_heavy_hz when bw=0 fall=1
 let bw_heavy_mhz = bw_heavy_hz/1e6
 echo "peak_heavy_db = $&peak_heavy_db"

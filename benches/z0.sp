@@ -6,12 +6,18 @@ ibias VDD IBIAS 10u
 vsrc SRC 0 {vdd/2}
 rsrc SRC INP 1k
 
-* input follower and copies at a mid-supply quiescent point
+* input follower, class-AB pair and copies wired as in the top, at a mid-supply quiescent point
 xbias IBIAS VBP VCP VCPO VCN VQP VDD 0 cfoa_bias
-xxfol INP INM GP GN IBIAS VBP VCP VQP VDD 0 cfoa_xfol
-xcfol GP GN INM Z VCPO VCN VDD 0 cfoa_cfol
+xxfol INP X GP GN IBIAS VBP VCP VQP VDD 0 cfoa_xfol
+xcfol GP GN X Z VCPO VCN VDD 0 cfoa_cfol
+xrs X INM 0 sky130_fd_pr__res_high_po w=1.41 l={rs_length}
 rnet INM NET 2.4k
 vnet NET 0 {vdd/2}
+
+* top-level wire load estimates
+cw1 GP 0 30f
+cw2 GN 0 30f
+cw4 X 0 20f
 
 * Z driven by a test voltage at the ends and middle of the 0.37 V to 0.8 V output range
 vz Z 0 dc {vdd/2} ac 1

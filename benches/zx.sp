@@ -6,32 +6,48 @@ ibias VDD IBIAS 10u
 vsrc SRC 0 {vdd/2}
 rsrc SRC INP 1k
 
-* input follower and copies, Z held at mid-supply
+* input follower, class-AB pair and copies wired as in the top, Z held at mid-supply
 xbias IBIAS VBP VCP VCPO VCN VQP VDD 0 cfoa_bias
-xxfol INP INM GP GN IBIAS VBP VCP VQP VDD 0 cfoa_xfol
-xcfol GP GN INM Z VCPO VCN VDD 0 cfoa_cfol
+xxfol INP X GP GN IBIAS VBP VCP VQP VDD 0 cfoa_xfol
+xcfol GP GN X Z VCPO VCN VDD 0 cfoa_cfol
+xrs X INM 0 sky130_fd_pr__res_high_po w=1.41 l={rs_length}
 vz Z 0 {vdd/2}
 
-* gain network of the 20 dB connection, R_F || R_G to mid-supply
-rnet INM NET 1.2k
-vnet NET 0 {vdd/2}
+* top-level wire load estimates
+cw1 GP 0 30f
+cw2 GN 0 30f
+cw4 X 0 20f
 
-* test current
-itest 0 INM dc 0 ac 1
+* test currents, one driven at a time
+* Nothing else loads X or INM, so the follower's own loop sets the DC point and Z_X is read without a parallel load.
+ix 0 X dc 0 ac 1
+iinm 0 INM dc 0 ac 0
 
 .control
-ac dec 20 1e4 1e9
-let zx = mag(v(inm))
-let zx_ohm_copy = mag(i(vz))
-meas ac zx_100khz_ohm find zx at=1e5
-meas ac zx_10mhz_ohm find zx at=1e7
-meas ac zx_35mhz_ohm find zx at=3.5e7
-meas ac copy_gain find zx_ohm_copy at=1e5
-let l_uh = zx_35mhz_ohm/(2*3.14159265*3.5e7)*1e6
-echo "zx_100khz_ohm = $&zx_100khz_ohm"
-echo "zx_10mhz_ohm = $&zx_10mhz_ohm"
-echo "zx_35mhz_ohm = $&zx_35mhz_ohm"
-echo "zx_inductance_uh = $&l_uh"
-echo "copy_gain = $&copy_gain"
+save v(x) v(inm) i(vz)
+
+* Drive X and read Z_X and the copy gain
+ac dec 100 1e4 1e9
+let r = real(v(x))
+let l_uh = 1e6*imag(v(x))/(2*pi*frequency)
+let copy = mag(i(vz))
+meas ac zx_r_100khz_ohm find r at=1e5
+meas ac zx_r_10mhz_ohm find r at=1e7
+meas ac zx_r_35mhz_ohm find r at=3.5e7
+meas ac zx_l_10mhz_uh find l_uh at=1e7
+meas ac zx_l_35mhz_uh find l_uh at=3.5e7
+meas ac copy_gain find copy at=1e5
+
+* Drive INM, so that R_S is in series
+alter @ix[acmag] = 0
+alter @iinm[acmag] = 1
+ac dec 100 1e4 1e9
+let r = real(v(inm))
+let l_uh = 1e6*imag(v(inm))/(2*pi*frequency)
+meas ac zinm_r_100khz_ohm find r at=1e5
+meas ac zinm_r_10mhz_ohm find r at=1e7
+meas ac zinm_r_35mhz_ohm find r at=3.5e7
+meas ac zinm_l_10mhz_uh find l_uh at=1e7
+meas ac zinm_l_35mhz_uh find l_uh at=3.5e7
 .endc
 .end
