@@ -29,10 +29,28 @@ xmn OUT GNO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.5
 xcqfg GNO GPO sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xrqfg VQP GPO VSS sky130_fd_pr__res_high_po w=0.35 l=800
 
-* Miller compensation, 0.47 pF with a 4 kOhm nulling resistor
-* the zero sits near the output pole of 2 pF, so the follower reaches 100 MHz at every corner without peaking
+* Miller capacitor, 0.47 pF
+* sized with the input pair above for the follower's bandwidth and slew rate
 xcc OUT comp sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xrc comp GNO VSS sky130_fd_pr__res_high_po w=0.35 l=3
+
+* nulling device, three units of xmrep_nat in triode
+* It acts as 3.3 kOhm at tt, 3.9 kOhm at ss_hot and ss_hot_lowrc, and 3.0 kOhm at ff_cold_highrc.
+* A poly nulling resistor rose to about 4.6 kOhm at ff_cold_highrc, where the output stage's gm is
+* highest, and the zero fell below the output pole (1.4 to 1.6 dB of peaking). Each unit conducts
+* close to the gm of xmrep_nat, so the zero follows the output pole over process and temperature and
+* ignores R, C and VDD. Three units at 11 uA balance the follower's own peaking at ss_hot_lowrc
+* against the 6 dB closed-loop peaking there.
+xmnull1 comp null_gate GNO VSS sky130_fd_pr__nfet_03v3_nvt w=2.5 l=0.9 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmnull2 comp null_gate GNO VSS sky130_fd_pr__nfet_03v3_nvt w=2.5 l=0.9 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmnull3 comp null_gate GNO VSS sky130_fd_pr__nfet_03v3_nvt w=2.5 l=0.9 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* gate bias of the nulling device, 11 uA
+* xmrep_out runs at the current density of xmn, so replica_source sits at V(GNO) and the nulling
+* units see the V_GS of xmrep_nat. The stack leaves xmrep_src enough V_SD that the follower's
+* bandwidth at ss_cold moves by less than 4% from 1.1 V to 1.26 V.
+xmrep_src null_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmrep_nat null_gate null_gate replica_source VSS sky130_fd_pr__nfet_03v3_nvt w=2.5 l=0.9 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmrep_out replica_source replica_source VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.5 ad=0.986 as=0.986 pd=7.38 ps=7.38
 
 * wire load estimate
 cw1 tail VSS 5f
@@ -43,5 +61,7 @@ cw5 GPO VSS 20f
 cw6 GNO VSS 20f
 cw7 comp VSS 5f
 cw8 OUT VSS 20f
+cw9 null_gate VSS 10f
+cw10 replica_source VSS 5f
 
 .ends cfoa_ofol
