@@ -29,28 +29,19 @@ xmn OUT GNO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.5
 xcqfg GNO GPO sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xrqfg VQP GPO VSS sky130_fd_pr__res_high_po w=0.35 l=800
 
-* Miller capacitor, 0.47 pF
-* sized with the input pair above for the follower's bandwidth and slew rate
-xcc OUT comp sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* Miller capacitor, about 0.53 pF
+* 0.47 pF left the follower 0.1 dB of peaking at ss_hot_lowrc and 0.5 dB there at 0 C, and the
+* larger capacitor costs about 1.5 V/us of slew rate
+xcc OUT comp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* nulling device, three units of xmrep_nat in triode
-* It acts as 3.3 kOhm at tt, 3.9 kOhm at ss_hot and ss_hot_lowrc, and 3.0 kOhm at ff_cold_highrc.
-* A poly nulling resistor rose to about 4.6 kOhm at ff_cold_highrc, where the output stage's gm is
-* highest, and the zero fell below the output pole (1.4 to 1.6 dB of peaking). Each unit conducts
-* close to the gm of xmrep_nat, so the zero follows the output pole over process and temperature and
-* ignores R, C and VDD. Three units at 11 uA balance the follower's own peaking at ss_hot_lowrc
-* against the 6 dB closed-loop peaking there.
-xmnull1 comp null_gate GNO VSS sky130_fd_pr__nfet_03v3_nvt w=2.5 l=0.9 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmnull2 comp null_gate GNO VSS sky130_fd_pr__nfet_03v3_nvt w=2.5 l=0.9 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmnull3 comp null_gate GNO VSS sky130_fd_pr__nfet_03v3_nvt w=2.5 l=0.9 ad=0.725 as=0.725 pd=5.58 ps=5.58
-
-* gate bias of the nulling device, 11 uA
-* xmrep_out runs at the current density of xmn, so replica_source sits at V(GNO) and the nulling
-* units see the V_GS of xmrep_nat. The stack leaves xmrep_src enough V_SD that the follower's
-* bandwidth at ss_cold moves by less than 4% from 1.1 V to 1.26 V.
-xmrep_src null_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xmrep_nat null_gate null_gate replica_source VSS sky130_fd_pr__nfet_03v3_nvt w=2.5 l=0.9 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmrep_out replica_source replica_source VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.5 ad=0.986 as=0.986 pd=7.38 ps=7.38
+* nulling device, native in triode with its gate on VDD
+* A poly resistor rose to about 4.6 kOhm at ff_cold_highrc, where the output stage's gm is highest,
+* and the zero fell below the output pole. This device conducts mu C_ox (W/L) (VDD - V(GNO) - V_T),
+* which rises at ff, cold and high VDD as that gm does and ignores R and C, so the zero stays at or
+* above the output pole. It acts as 2.7 kOhm at tt, 3.7 kOhm at ss_hot and ss_hot_lowrc and 2 kOhm
+* at ff_cold_highrc. A 10% wider device raises the 6 dB closed-loop peaking at ss_hot_lowrc by
+* about 0.13 dB.
+xmnull comp VDD GNO VSS sky130_fd_pr__nfet_03v3_nvt w=3.2 l=0.9 ad=0.928 as=0.928 pd=6.98 ps=6.98
 
 * wire load estimate
 cw1 tail VSS 5f
@@ -61,7 +52,5 @@ cw5 GPO VSS 20f
 cw6 GNO VSS 20f
 cw7 comp VSS 5f
 cw8 OUT VSS 20f
-cw9 null_gate VSS 10f
-cw10 replica_source VSS 5f
 
 .ends cfoa_ofol
