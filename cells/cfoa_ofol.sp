@@ -29,10 +29,19 @@ xmn OUT GNO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.5
 xcqfg GNO GPO sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xrqfg VQP GPO VSS sky130_fd_pr__res_high_po w=0.35 l=800
 
-* Miller compensation, 0.47 pF with a 4 kOhm nulling resistor
-* the zero sits near the output pole of 2 pF, so the follower reaches 100 MHz at every corner without peaking
-xcc OUT comp sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xrc comp GNO VSS sky130_fd_pr__res_high_po w=0.35 l=3
+* Miller capacitor, about 0.53 pF
+* 0.47 pF left the follower 0.1 dB of peaking at ss_hot_lowrc and 0.5 dB there at 0 C, and the
+* larger capacitor costs about 1.5 V/us of slew rate
+xcc OUT comp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* nulling device, native in triode with its gate on VDD
+* A poly resistor rose to about 4.6 kOhm at ff_cold_highrc, where the output stage's gm is highest,
+* and the zero fell below the output pole. This device conducts mu C_ox (W/L) (VDD - V(GNO) - V_T),
+* which rises at ff, cold and high VDD as that gm does and ignores R and C, so the zero stays at or
+* above the output pole. It acts as 2.7 kOhm at tt, 3.7 kOhm at ss_hot and ss_hot_lowrc and 2 kOhm
+* at ff_cold_highrc. A 10% wider device raises the 6 dB closed-loop peaking at ss_hot_lowrc by
+* about 0.13 dB.
+xmnull comp VDD GNO VSS sky130_fd_pr__nfet_03v3_nvt w=3.2 l=0.9 ad=0.928 as=0.928 pd=6.98 ps=6.98
 
 * wire load estimate
 cw1 tail VSS 5f
