@@ -98,6 +98,30 @@ into 0.4 pF, with a wide native pair whose high gm/ID forced a large C_c for its
 Its current was doubled and the pair narrowed (W = 8 um), and C_c is 0.47 pF. The slew rate
 is now 27 V/us at ss_cold and ss_hot.
 
+**Peaking of 1.4 to 1.6 dB at ff_cold_highrc.** The poly nulling resistor rose to about
+4.6 kOhm at ff with high R and C at 0 C, where the output stage's g_m is highest, so the zero
+fell below the output pole. A fixed ideal resistor of 3.5 to 3.9 kOhm met every corner (scratch
+sweep of ``ofol_loop`` and ``closed_loop``), but the poly's spread is wider than that window.
+The nulling resistor is now a native device (w = 3.2 um, l = 0.9 um) in triode with its gate
+on VDD. Its conductance rises at ff, at 0 C and at 1.26 V, as the output stage's g_m does, and
+it does not move with R and C. The Miller capacitor grew from 0.47 to 0.53 pF, which removes
+the follower's own peaking at ss_hot_lowrc for about 1.5 V/us of slew rate. V(OUT)/V(Z) now
+peaks by less than 0.001 dB at every corner and gain. Attempts recorded:
+
+- Poly lengths of 2 and 4 um. The first left 0.64 dB in ``ofol_loop`` at ss_hot_lowrc, the
+  second peaked 2.0 dB at tt and 6.0 dB at ff_cold_highrc.
+- A native device at l = 0.5 um, w = 2 um had too little resistance (6 dB peaking 2.6 dB at
+  ss_hot_lowrc). At l = 0.9 um with w of 1 um or less it peaked 8 to 20 dB.
+- The final device with the old 0.47 pF: 0.90 dB of 6 dB peaking at ss_hot_lowrc with 1.26 V.
+- A replica-biased gate (a native diode stacked on a copy of the output NMOS) stacked two
+  gate-source voltages, and its PMOS source ran short of V_SD at every corner.
+- A narrower input pair (w = 6 um) instead of the larger capacitor: 0.60 dB of 6 dB peaking at
+  ss_hot_lowrc and 25.2 V/us.
+
+**THD does not come from the output follower.** With an ideal unity-gain follower in place of
+this block (scratch deck), THD read -48.05 dBc at ss_hot and -44.02 dBc at ff, 1.14 V, 70 C,
+the same as with transistors at the time.
+
 Linearity
 ---------
 
