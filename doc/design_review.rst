@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before design work by reading and calculation, and twice more against
 the specification. Each failing case below is kept with the fix taken and the test or run that
-covers it. Figures are from the schematic. Block benches that no row reads are run by
-``make blocks`` (``signoff sim signoff/cfoa.toml BENCH --corner CORNER`` for ``zx``, ``z0``,
-``xfol_loop`` and ``ofol_loop``), and their last results at the five corners are given here.
+covers it. The figures of the first table are from the schematic of the first circuit, as it
+stood when that review closed. The second table covers the review of the first circuit and the
+revised plan, with figures from the current schematic. Block benches that no row reads are run
+by ``make blocks``, and their current results at the five corners follow the tables.
 
 .. list-table::
    :header-rows: 1
@@ -94,3 +95,223 @@ covers it. Figures are from the schematic. Block benches that no row reads are r
      - The core is not drawn yet. Its configuration must hold bandwidth, peaking at four
        gains, both follower-stability rows, slew and power on the extracted whole core.
      - ``core_layout`` in ``signoff/pending``.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was run at the crossings of the specification's ranges and read against the
+revised plan. Figures are from ``signoff run signoff/cfoa.toml`` and ``signoff sim
+signoff/cfoa.toml BENCH --corner CORNER`` on the schematic unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - V(INM) peaked 1.63 dB at 20 dB, ss_hot_lowrc: the Miller follower's output is inductive
+       and the CFOA loop removes the damping that R_G gives the follower alone.
+     - serious
+     - The follower senses its own output X, and R_S (0.5 kOhm, ``res_high_po``,
+       w = 1.41 um) joins X to INM outside its loop.
+     - ``xfol_stability`` at every corner: below 0.001 dB at 20 dB, at most 0.50 dB at 6 dB
+       (ff_cold_highrc).
+   * - The output follower peaked 1.6 to 1.8 dB at every gain at ff, 1.26 V, 0 C with high R
+       and C: its R_c C_c zero fell while its g_m was highest.
+     - serious
+     - A native device in triode, gate on VDD, replaces the poly nulling resistor, so the zero
+       follows g_m and not R.
+     - ``ofol_stability`` at every corner: below 0.001 dB at every gain.
+   * - THD was -44.0 dBc at ff, 1.14 V, 70 C with high R and C.
+     - serious
+     - The Z-side PMOS cascode is twice as long (w = 440 um, l = 2 um), which holds Z_0 near
+       the top of the swing when hot.
+     - ``thd_fast_hot``: -50.98 dBc. ``thd``: -53.75 dBc at ss_hot.
+   * - The offset row ran its samples at tt only.
+     - serious
+     - The row runs 30 samples at every corner.
+     - ``offset``: sigma 4.22 to 4.40 mV over the five corners (ss_hot worst).
+   * - R_S sized from tt numbers leaves V(INM) too high at ss_hot_lowrc, and the bandwidth at
+       ff_cold_highrc falls once R_S is sized right.
+     - serious
+     - R_S is 0.5 kOhm nominal against L/(R_F C_Z) at ss_hot_lowrc. The bandwidth was bought
+       back with R_F = 9.0 kOhm and a C_Z of 0.62 pF, since the longer Z-side cascode adds
+       about 0.2 pF at Z.
+     - ``bw``: at least 18.1 MHz (ss_hot). ``zx``: Re(Z_INM) at 35 MHz 566 Ohm at
+       ss_hot_lowrc, with L = 2.81 uH.
+   * - A smaller C_Z alone leaves W = R_F + G R_S large, so THD, output offset and gain error
+       grow.
+     - serious
+     - W at 14 dB is 11.5 kOhm (R_F 9.0 kOhm, R_S 0.5 kOhm), against 12 kOhm in the first
+       circuit.
+     - ``thd``, ``thd_fast_hot``, ``gain_error`` (at most -0.17 dB, ff_cold_highrc, 20 dB),
+       ``ib_ua`` sigma 2.4 to 2.7 uA in the offset runs.
+   * - The Z_X bench read the follower in parallel with its 1.2 kOhm load.
+     - serious
+     - ``zx`` drives X, then INM, with a test current and nothing in parallel.
+     - ``zx`` at every corner, below.
+   * - The tracking deck probed device parameters, which an extracted leaf renumbers.
+     - serious
+     - Row benches probe nets only. V_DS - V_DSAT moved to the block bench ``headroom``, run
+       with ``--schematic``.
+     - ``tracking`` row: at most 1.69 mV (ff_cold_highrc). ``headroom``, below.
+   * - A leaf whose NMOS bulks reach VSS only through the top's substrate tie does not match
+       when extracted alone.
+     - minor
+     - Each leaf taps the substrate to its own VSS port.
+     - LVS of each leaf, with the layout.
+   * - LVS does not compare resistor bodies, so a wrong R_F, R_S or QFG resistor length would
+       pass.
+     - minor
+     - The layout script reads those lengths from the netlists that define them.
+     - The core's rows on the extracted netlist.
+   * - The plan's bandwidth expression leaves out the s^2 G L C_Z term and the copied Miller
+       current.
+     - minor
+     - The model is not built yet and must hold both.
+     - ``model_bw``, listed in ``signoff/pending``.
+   * - The THD bench drove 40 mV whatever the gain it set, so OUT reached 387 to 392 mVpp.
+     - minor
+     - The input is scaled by the gain to OUT at 1 MHz, then once more by the fundamental of a
+       first transient.
+     - ``thd`` prints ``fund_mvpp``: 399.97 to 399.99 mVpp at every corner.
+   * - The class-AB PMOS at X and its copy keep less than the plan's 50 mV above V_DSAT at
+       ss_cold (37 and 27 mV), and the NMOS Z-side cascode 6 mV at the bottom of the unity-gain
+       sweep at ss_hot.
+     - minor
+     - Not fixed. The PMOS stack shares 0.35 V with the top of the Z swing, and a lower VCPO,
+       which would give the copies more V_SD, costs THD at the fast, hot, low-supply crossing
+       (-48.7 dBc with a 3.4 um VCPO diode). Every row that the margin protects (tracking,
+       THD, gain error, slew) is met at every corner and crossing.
+     - ``headroom``, below.
+
+Block benches
+-------------
+
+Run by ``CORNER=CORNER make blocks`` on the schematic. ``zx`` reads Z_X at X and through R_S at
+INM with no parallel load. ``z0`` reads Z at 0.37, 0.6 and 0.8 V. ``xfol_loop`` is the input
+follower with its copies and R_S, loaded at INM by 12.2, 6.1 and 1.22 kOhm to mid-supply.
+``ofol_loop`` is the output follower into 2 pF and 12.2 kOhm. ``headroom`` gives the smallest
+V_DS - V_DSAT of any device in the input follower and the current follower over the tracking
+sweep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ss_hot_lowrc
+     - ff_cold_highrc
+   * - Re(Z_X) at 35 MHz (Ohm)
+     - 140
+     - 160
+     - 218
+     - 125
+     - 152
+   * - L of Z_X at 10 MHz (uH)
+     - 2.54
+     - 2.57
+     - 3.19
+     - 2.84
+     - 2.37
+   * - Re(Z_INM) at 35 MHz (Ohm)
+     - 648
+     - 727
+     - 798
+     - 566
+     - 728
+   * - Copy gain
+     - 0.990
+     - 0.989
+     - 0.991
+     - 0.995
+     - 0.984
+   * - Z_0 at 0.37 / 0.6 / 0.8 V (kOhm)
+     - 497 / 703 / 347
+     - 620 / 732 / 275
+     - 385 / 646 / 133
+     - 385 / 646 / 133
+     - 525 / 698 / 505
+   * - Input follower peaking, 12.2 / 6.1 / 1.22 kOhm (dB)
+     - 1.74 / 0.00 / 0.00
+     - 3.92 / 1.27 / 0.00
+     - 2.00 / 0.00 / 0.00
+     - 0.23 / 0.00 / 0.00
+     - 5.90 / 2.68 / 0.00
+   * - Input follower bandwidth at 1.22 kOhm (MHz)
+     - 58
+     - 52
+     - 43
+     - 65
+     - 52
+   * - Output follower peaking (dB), bandwidth (MHz)
+     - 0.00, 112
+     - 0.00, 152
+     - 0.00, 128
+     - 0.00, 135
+     - 0.00, 90
+   * - Smallest headroom (mV, device)
+     - 15 (xmpc)
+     - 27 (xmpc)
+     - 6 (xmncc)
+     - 10 (xmncc)
+     - 13 (xmpc)
+
+The input follower alone peaks at light load where R is high (the nulling resistor's third
+pole, 1/(R_c C_GN), near 250 MHz). In place at 6 dB and above its peaking is at most 0.50 dB,
+because INM then also sees the gain network and OUT. Below 6 dB the amplifier is outside the
+specified range: ``signoff sim signoff/cfoa.toml closed_loop --corner CORNER --at
+gain_db=1,3,6`` gave closed-loop peaking up to 2.9 dB at 1 dB gain (ss_hot_lowrc) and V(INM)
+peaking up to 3.8 dB (ff_cold_highrc).
+
+Crossings
+---------
+
+``make crossings`` runs ``closed_loop`` (6, 10, 14 and 20 dB), ``tracking``, ``slew``,
+``startup``, ``thd``, ``xfol_loop``, ``ofol_loop``, ``z0``, ``zx`` and ``headroom`` at the three
+crossings that the locked corners do not hold, from ``benches/crossings.toml``. Every row figure
+was met on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 1.14 V, 0 C, low R and C
+     - ff, 1.14 V, 70 C, low R and C
+     - ss, 1.26 V, 0 C, high R and C
+   * - Bandwidth at 14 dB (MHz)
+     - 36.6
+     - 37.4
+     - 18.8
+   * - Worst peaking, closed loop / V(INM) / V(OUT)/V(Z) (dB)
+     - 0.19 / 0.27 / 0.00
+     - 0.74 / 0.33 / 0.00
+     - 0.00 / 0.00 / 0.00
+   * - Gain error, worst (dB)
+     - -0.18
+     - -0.16
+     - -0.14
+   * - Tracking error (mV)
+     - 0.76
+     - 1.17
+     - 1.11
+   * - Slew rate (V/us)
+     - 31.9
+     - 34.2
+     - 24.6
+   * - QFG error at 20 us (mV)
+     - 0
+     - 0.0001
+     - 0.0006
+   * - THD (dBc)
+     - -62.4
+     - -52.4
+     - -64.7
+   * - Input follower peaking, 12.2 kOhm (dB)
+     - 1.09
+     - 0.00
+     - 5.13
