@@ -5,7 +5,7 @@ CONFIG := signoff/cfoa.toml
 BENCHES := closed_loop function tracking offset thd slew power noise startup
 CORNER ?= tt
 
-.PHONY: all tools sim test unit signoff tables blocks clean
+.PHONY: all tools sim test unit signoff tables blocks layout clean
 
 all: sim
 
@@ -46,6 +46,10 @@ blocks: tools
 	  echo "== $$bench at $(CORNER)"; \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
+
+# Draw the core's GDS cells
+layout:
+	$(PYTHON) layout/cfoa_layout.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,574 @@
+# CFOA core layout
+
+import math
+import pathlib
+import re
+import sys
+
+import gdstk
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
+OUTPUT = ROOT / "build" / "gds"
+LEAVES = ["cfoa_bias", "cfoa_xfol", "cfoa_cfol", "cfoa_ofol"]
+GRID = 0.005
+
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
+    "hvi": (75, 20), "lvtn": (125, 44), "lvid": (81, 60),
+}
+LABEL = {"met2": (69, 5), "met3": (70, 5)}
+
+# MOS array geometry
+FINGER_MAX = 8.0
+CONTACT_REGION = 0.33
+ISLAND_GAP = 0.4
+BAR_GAP = 0.36
+BAR_HEIGHT = 0.35
+TAP_GAP = 1.1
+TAP_HEIGHT = 0.41
+DIFF_TOP = -1.0
+RISER = 0.26
+
+# Resistor geometry, after the kit's own res_high_po cells
+HEAD = 2.08
+SLOT = 2.0
+RES_SPACE = 0.48
+SEGMENT_MAX = 20.0
+
+# Channel and spacing
+TRACK_WIDTH = 0.4
+TRACK_PITCH = 0.7
+TRACK_START = 1.0
+DEVICE_GAP = 2.0
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+# Read the netlists
+
+def read_params(text):
+    params = {}
+    for name, value in re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", text, re.M | re.I):
+        params[name] = float(value)
+    return params
+
+
+def value_of(word, params):
+    word = word.strip("{}")
+    return float(eval(word, {"__builtins__": {}}, params))
+
+
+def read_subckt(path, params=None):
+    text = path.read_text()
+    params = dict(params or {}, **read_params(text))
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    circuit = None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            circuit = {"name": words[1], "ports": words[2:], "devices": {}}
+        elif words[0].lower() == ".ends":
+            break
+        elif circuit and words[0][0].lower() == "x":
+            nodes = [word for word in words[1:] if "=" not in word]
+            values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            model = nodes.pop()
+            circuit["devices"][words[0].lower()] = {
+                "name": words[0].lower(), "model": model, "nodes": nodes,
+                "values": {key.lower(): value_of(value, params) for key, value in values.items()}}
+    return circuit
+
+
+def kind_of(model):
+    for kind in ("nfet", "pfet", "res_high_po", "cap_mim"):
+        if kind in model:
+            return kind
+    raise ValueError(f"no drawing for {model}")
+
+
+# Cell with a routing channel
+
+class Drawing:
+    def __init__(self, name, ports):
+        self.cell = gdstk.Cell(name)
+        self.ports = ports
+        self.pins = []
+        self.x = 0.0
+        self.vss = next(port for port in ports if port.upper() == "VSS")
+        self.vdd = next(port for port in ports if port.upper() == "VDD")
+
+    def rect(self, layer, x0, y0, x1, y1):
+        number, datatype = LAYER[layer]
+        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=number, datatype=datatype))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def pin(self, net, x, y, layer="met1"):
+        self.pins.append((net, snap(x), snap(y), layer))
+
+    def label(self, layer, text, x, y):
+        number, texttype = LABEL[layer]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=texttype))
+
+    def route(self, stubs=(), start=TRACK_START):
+        """Draw one met2 track per net above the devices and run every pin to its own track."""
+        nets = list(dict.fromkeys([net for net, *_ in self.pins] + list(stubs)))
+        track = {net: start + index * TRACK_PITCH for index, net in enumerate(nets)}
+        top = start + len(nets) * TRACK_PITCH + 0.5
+
+        # Place the port stubs at the right end
+        self.x += 1.0
+        for net in stubs:
+            self.pins.append((net, snap(self.x), snap(top), "met3"))
+            self.label("met3", net, self.x, top - 0.2)
+            self.x += 1.0
+
+        for net in nets:
+            xs = [x for name, x, _, _ in self.pins if name == net]
+            y = track[net]
+            self.rect("met2", min(xs) - 0.4, y - TRACK_WIDTH / 2, max(xs) + 0.4, y + TRACK_WIDTH / 2)
+        for net, x, y, layer in self.pins:
+            ty = track[net]
+            if layer == "met1":
+                self.rect("met1", x - RISER / 2, min(y, ty - 0.16), x + RISER / 2, max(y, ty + 0.16))
+                self.square("via1", x, ty, 0.15)
+            elif layer == "met3":
+                self.rect("met3", x - 0.2, min(y, ty - 0.2), x + 0.2, max(y, ty + 0.2))
+                self.square("via2", x, ty, 0.2)
+            elif layer == "met4":
+                self.rect("met4", x - 0.3, min(y, ty - 0.3), x + 0.3, max(y, ty + 0.3))
+                self.square("via3", x, ty, 0.2)
+                self.square("met3", x, ty, 0.6)
+                self.square("via2", x, ty, 0.2)
+        self.top = top
+        self.width = self.x
+        return track
+
+
+# MOS arrays
+
+def finger_count(width, least):
+    count = max(least, 2 * math.ceil(width / FINGER_MAX / 2))
+    while abs(width / count / GRID - round(width / count / GRID)) > 1e-6:
+        count += 2
+    return count
+
+
+def orient(fingers):
+    """Turn each finger so that neighbours share a contact; start a new island where they cannot."""
+    islands = []
+    previous = None
+    for index, (gate, source, drain) in enumerate(fingers):
+        if previous in (source, drain):
+            left = previous
+            right = drain if left == source else source
+            islands[-1]["strips"].append(right)
+            islands[-1]["gates"].append(gate)
+        else:
+            following = fingers[index + 1][1:] if index + 1 < len(fingers) else ()
+            left, right = (drain, source) if source in following and drain not in following else (source, drain)
+            islands.append({"strips": [left, right], "gates": [gate]})
+        previous = right
+    return islands
+
+
+def draw_mos(drawing, devices, pattern, dummies=True):
+    """Draw the devices as one row of fingers in the given order, with a dummy at each end."""
+    first = devices[pattern[0]]
+    model = first["model"]
+    channel = first["values"]["l"]
+    nmos = kind_of(model) == "nfet"
+    rail = drawing.vss if nmos else drawing.vdd
+    finger = None
+    fingers = []
+    for name in pattern:
+        device = devices[name]
+        drain, gate, source, bulk = device["nodes"]
+        assert bulk == rail and device["model"] == model and device["values"]["l"] == channel, name
+        size = device["values"]["w"] / device["fingers"]
+        assert finger in (None, size), name
+        finger = size
+        fingers.append((gate, source, drain))
+    if dummies:
+        fingers = [(rail, rail, rail)] + fingers + [(rail, rail, rail)]
+    native = "nvt" in model
+    islands = orient(fingers)
+
+    top, bottom = DIFF_TOP, DIFF_TOP - finger
+    x0 = drawing.x
+    tap_x = x0 + RISER / 2
+    x = x0 + RISER + 0.5
+
+    # Place strips and fingers
+    strips, gates = [], []
+    for island in islands:
+        left = x
+        for index, net in enumerate(island["strips"]):
+            strips.append({"net": net, "x": x + CONTACT_REGION / 2, "gates": []})
+            x += CONTACT_REGION
+            if index < len(island["gates"]):
+                gates.append({"net": island["gates"][index], "x0": x, "x1": x + channel})
+                strips[-1]["gates"].append(len(gates) - 1)
+                x += channel
+            if index > 0:
+                strips[-1]["gates"].append(len(gates) - 1 if index == len(island["gates"]) else len(gates) - 2)
+        drawing.rect("diff", left, bottom, x, top)
+        x += ISLAND_GAP
+    x -= ISLAND_GAP
+    diff_left, diff_right = x0 + RISER + 0.5, x
+
+    # Assign gate sides
+    real = [net for net in dict.fromkeys(gate[0] for gate in fingers) if net != rail or not dummies]
+    assert len(real) <= 2, f"{pattern}: more than two gate nets"
+    for gate in gates:
+        gate["side"] = "bottom" if len(real) == 2 and gate["net"] == real[1] else "top"
+    for gate in gates:
+        if gate["side"] == "top":
+            drawing.rect("poly", gate["x0"], bottom - 0.13, gate["x1"], top + BAR_GAP + BAR_HEIGHT)
+        else:
+            drawing.rect("poly", gate["x0"], bottom - BAR_GAP - BAR_HEIGHT, gate["x1"], top + 0.13)
+
+    # Draw gate bars, tied to a strip of their own net where one is next to them
+    for side in ("top", "bottom"):
+        runs = []
+        for index, gate in enumerate(gates):
+            if gate["side"] != side:
+                continue
+            if runs and runs[-1]["net"] == gate["net"]:
+                runs[-1]["gates"].append(index)
+            else:
+                runs.append({"net": gate["net"], "gates": [index]})
+        if not runs:
+            continue
+        edge, sign = (top, 1) if side == "top" else (bottom, -1)
+        middle = edge + sign * (BAR_GAP + BAR_HEIGHT / 2)
+        drawing.rect("npc", diff_left, middle - 0.185, diff_right, middle + 0.185)
+        for run in runs:
+            members = [gates[index] for index in run["gates"]]
+            drawing.rect("poly", members[0]["x0"], middle - BAR_HEIGHT / 2, members[-1]["x1"], middle + BAR_HEIGHT / 2)
+            centers = [(gate["x0"] + gate["x1"]) / 2 for gate in members]
+            for center in centers:
+                drawing.square("licon", center, middle, 0.17)
+            li_left, li_right = centers[0] - 0.165, centers[-1] + 0.165
+            tied = False
+            for strip in strips:
+                if strip["net"] != run["net"] or not set(strip["gates"]) & set(run["gates"]):
+                    continue
+                if any(gates[index]["side"] == side and index not in run["gates"] for index in strip["gates"]):
+                    continue
+                li_left = min(li_left, strip["x"] - 0.085)
+                li_right = max(li_right, strip["x"] + 0.085)
+                strip.setdefault("tie", []).append(middle)
+                tied = True
+            drawing.rect("li", li_left, middle - 0.125, li_right, middle + 0.125)
+            if not tied:
+                center = centers[len(centers) // 2]
+                drawing.square("mcon", center, middle, 0.17)
+                drawing.pin(run["net"], center, middle - 0.145)
+
+    # Draw source and drain contacts
+    rows = max(1, int((finger - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
+    first_licon = (top + bottom) / 2 - (rows - 1) * 0.34 / 2
+    li_low, li_high = first_licon - 0.085 - 0.08, first_licon + (rows - 1) * 0.34 + 0.085 + 0.08
+    vias = max(1, int((li_high - li_low - 0.17) / 0.36 + 1e-6) + 1)
+    first_mcon = (li_low + li_high) / 2 - (vias - 1) * 0.36 / 2
+    for strip in strips:
+        for row in range(rows):
+            drawing.square("licon", strip["x"], first_licon + row * 0.34, 0.17)
+        low = min([li_low] + strip.get("tie", []))
+        high = max([li_high] + strip.get("tie", []))
+        drawing.rect("li", strip["x"] - 0.085, low, strip["x"] + 0.085, high)
+        for via in range(vias):
+            drawing.square("mcon", strip["x"], first_mcon + via * 0.36, 0.17)
+        drawing.pin(strip["net"], strip["x"], first_mcon - 0.085 - 0.06)
+
+    # Draw implants and threshold layers
+    poly_left, poly_right = gates[0]["x0"], gates[-1]["x1"]
+    drawing.rect("nsdm" if nmos else "psdm", diff_left - 0.125, bottom - 0.125, diff_right + 0.125, top + 0.125)
+    if "lvt" in model or native:
+        drawing.rect("lvtn", poly_left - 0.18, bottom - 0.18, poly_right + 0.18, top + 0.18)
+    if native:
+        drawing.rect("hvi", diff_left - 0.185, bottom - 0.9, diff_right + 0.185, top + 0.9)
+        for gate in gates:
+            drawing.rect("lvid", gate["x0"] - 0.1, bottom - 0.1, gate["x1"] + 0.1, top + 0.1)
+
+    # Draw the substrate or well tap
+    gap = TAP_GAP + (0.6 if native else 0.0)
+    tap_top = bottom - gap
+    tap_bottom = tap_top - TAP_HEIGHT
+    tap_right = diff_right
+    drawing.rect("tap", x0, tap_bottom, tap_right, tap_top)
+    drawing.rect("psdm" if nmos else "nsdm", x0 - 0.125, tap_bottom - 0.125, tap_right + 0.125, tap_top + 0.125)
+    count = int((tap_right - x0 - 0.24 - 0.17) / 0.34 + 1e-6) + 1
+    start = (x0 + tap_right) / 2 - (count - 1) * 0.34 / 2
+    for index in range(count):
+        drawing.square("licon", start + index * 0.34, (tap_top + tap_bottom) / 2, 0.17)
+    drawing.rect("li", x0, tap_bottom, tap_right, tap_top)
+    drawing.square("mcon", tap_x, (tap_top + tap_bottom) / 2, 0.17)
+    drawing.pin(rail, tap_x, (tap_top + tap_bottom) / 2 - 0.145)
+    right = tap_right + 0.3
+    if not nmos:
+        drawing.rect("nwell", x0 - 0.4, tap_bottom - 0.4, right + 0.4, top + 0.9)
+        right += 0.4
+    drawing.x = right + DEVICE_GAP
+    return gates
+
+
+def interleave(names, units):
+    """Unit order that mirrors itself every other pass, so each device's centroid stays central."""
+    order = []
+    for index in range(units):
+        order += names if index % 2 == 0 else names[::-1]
+    return order
+
+
+def mos_group(drawing, circuit, names, style="units", dummies=None, least=2):
+    devices = circuit["devices"]
+    count = max(finger_count(devices[name]["values"]["w"], least) for name in names)
+    for name in names:
+        devices[name]["fingers"] = finger_count(devices[name]["values"]["w"], count)
+    print(f"  {', '.join(names)}: {count} fingers of {devices[names[0]]['values']['w'] / count:g} um each")
+    if style == "centroid":
+        pattern = []
+        for index in range(count):
+            pattern += names if index % 2 == 0 else names[::-1]
+    else:
+        pattern = []
+        for name in interleave(names, count // 2):
+            pattern += [name, name]
+    draw_mos(drawing, devices, pattern, len(names) > 1 if dummies is None else dummies)
+
+
+# Resistors
+
+def draw_resistor(drawing, device, serpentine=False):
+    first, second, bulk = device["nodes"]
+    assert bulk == drawing.vss, device["name"]
+    width, length = device["values"]["w"], device["values"]["l"]
+    count = math.ceil(length / SEGMENT_MAX - 1e-9) if serpentine else 1
+    segment = snap(length / count)
+    print(f"  {device['name']}: {count} segments of {segment:g} um at w = {width:g} um")
+    pitch = width + RES_SPACE
+    slots = max(1, round((width - 0.16) / 0.71))
+    head_top = -0.5
+    body_top = head_top - HEAD
+    body_bottom = body_top - segment
+    head_bottom = body_bottom - HEAD
+    extra = 1 if serpentine else 0
+    x0 = drawing.x + (0.6 if count == 1 else 0.0)
+    lefts = [x0 + index * pitch for index in range(count + 2 * extra)]
+
+    def terminal(left, end):
+        low, high = (body_top - 0.055, head_top - 0.03) if end == "top" else (head_bottom + 0.03, body_bottom + 0.055)
+        columns = max(1, int((width - 0.1 - 0.17) / 0.36 + 1e-6) + 1)
+        rows = int((high - low - 0.06 - 0.17) / 0.36 + 1e-6) + 1
+        for column in range(columns):
+            for row in range(rows):
+                drawing.square("mcon", left + width / 2 + (column - (columns - 1) / 2) * 0.36,
+                               (low + high) / 2 + (row - (rows - 1) / 2) * 0.36, 0.17)
+        drawing.rect("met1", left + 0.05, low, left + width - 0.05, high)
+        return low
+
+    for index, left in enumerate(lefts):
+        center = left + width / 2
+        drawing.rect("poly", left, head_bottom, left + width, head_top)
+        drawing.rect("polyres", left, body_bottom, left + width, body_top)
+        for slot in range(slots):
+            offset = (slot - (slots - 1) / 2) * 0.71
+            drawing.rect("licon", center + offset - 0.095, body_top, center + offset + 0.095, body_top + SLOT)
+            drawing.rect("licon", center + offset - 0.095, body_bottom - SLOT, center + offset + 0.095, body_bottom)
+        drawing.rect("li", left, body_top - 0.08, left + width, head_top)
+        drawing.rect("li", left, head_bottom, left + width, body_bottom + 0.08)
+        position = index - extra
+        if position < 0 or position >= count:
+            low = terminal(left, "bottom")
+            terminal(left, "top")
+            drawing.pin(drawing.vss, center, low)
+            continue
+
+        # Join the segments in series, top and bottom in turn
+        if position + 1 < count:
+            if position % 2 == 0:
+                drawing.rect("li", left, body_top - 0.08, left + pitch + width, head_top)
+            else:
+                drawing.rect("li", left, head_bottom, left + pitch + width, body_bottom + 0.08)
+        if position == 0 and count == 1:
+            # A lone segment has its other end on top, so this riser runs up beside the body
+            low = terminal(left, "bottom")
+            drawing.rect("met1", left - 0.6 - RISER / 2, low, left + width - 0.05, low + 0.3)
+            drawing.pin(first, left - 0.6, low)
+        elif position == 0:
+            drawing.pin(first, center, terminal(left, "bottom"))
+        if position == count - 1:
+            end = "bottom" if count % 2 == 0 else "top"
+            drawing.pin(second, center, terminal(left, end))
+
+    right = lefts[-1] + width
+    x0 = lefts[0]
+    drawing.rect("rpm", x0 - 0.2, head_bottom - 0.2, right + 0.2, head_top + 0.2)
+    drawing.rect("psdm", x0 - 0.11, head_bottom - 0.11, right + 0.11, head_top + 0.11)
+    drawing.rect("npc", x0 - 0.095, head_bottom - 0.095, right + 0.095, head_top + 0.095)
+    drawing.x = right + 0.2 + DEVICE_GAP
+
+
+# MIM capacitors
+
+def draw_mim(drawing, device):
+    upper, lower = device["nodes"]
+    width, length = device["values"]["w"], device["values"]["l"]
+    print(f"  {device['name']}: {width:g} x {length:g} um MIM")
+    x0 = drawing.x + 0.2
+    top = -3.0
+    bottom = top - length
+    drawing.rect("capm", x0, bottom, x0 + width, top)
+    drawing.rect("met3", x0 - 0.2, bottom - 0.2, x0 + width + 0.2, top + 1.6)
+    drawing.rect("met4", x0 + 0.195, bottom + 0.195, x0 + width - 0.195, top - 0.195)
+    columns = int((width - 0.6 - 0.2) / 1.0 + 1e-6) + 1
+    rows = int((length - 0.6 - 0.2) / 1.0 + 1e-6) + 1
+    for column in range(columns):
+        for row in range(rows):
+            drawing.square("via3", x0 + width / 2 + (column - (columns - 1) / 2) * 1.0,
+                           bottom + length / 2 + (row - (rows - 1) / 2) * 1.0, 0.2)
+    drawing.pin(upper, x0 + 0.8, top - 0.5, "met4")
+    plate = x0 + width - 0.8
+    drawing.square("via3", plate, top + 1.0, 0.2)
+    drawing.pin(lower, plate, top + 0.7, "met4")
+    drawing.x = x0 + width + 0.2 + DEVICE_GAP
+
+
+# Leaf cells
+
+def draw_leaf(name, plan):
+    circuit = read_subckt(CELLS / f"{name}.sp")
+    print(f"{name}: {len(circuit['devices'])} devices")
+    drawing = Drawing(name, circuit["ports"])
+    devices = circuit["devices"]
+    drawn = set()
+    for step in plan:
+        kind, names, options = step[0], step[1], step[2] if len(step) > 2 else {}
+        if kind == "mos":
+            mos_group(drawing, circuit, names, **options)
+        elif kind == "res":
+            draw_resistor(drawing, devices[names[0]], **options)
+        elif kind == "mim":
+            draw_mim(drawing, devices[names[0]])
+        drawn.update(names)
+    missing = set(devices) - drawn
+    assert not missing, f"{name}: no place for {sorted(missing)}"
+    drawing.route(stubs=circuit["ports"])
+    print(f"  {drawing.width:.2f} x {drawing.top - min_y(drawing.cell):.2f} um")
+    return drawing, circuit
+
+
+def min_y(cell):
+    return cell.bounding_box()[0][1]
+
+
+PLANS = {
+    "cfoa_bias": [
+        ("mos", ["xmref", "xmsink1", "xmsink2", "xmsink4", "xmsink3"], {"least": 4}),
+        ("mos", ["xmncas"]),
+        ("mos", ["xmpdiode", "xmsrc1"], {"least": 4}),
+        ("mos", ["xmpcas"]),
+        ("mos", ["xmpcaso"]),
+        ("mos", ["xmqdiode"]),
+    ],
+    "cfoa_xfol": [
+        ("mos", ["xm1", "xm2"], {"style": "centroid", "least": 4}),
+        ("mos", ["xmtail"]),
+        ("mos", ["xmm1", "xmm2"], {"least": 4}),
+        ("mos", ["xms1", "xms2"], {"least": 4}),
+        ("mos", ["xmc1", "xmc2"], {"least": 4}),
+        ("mim", ["xcqfg"]),
+        ("res", ["xrqfg"], {"serpentine": True}),
+        ("mim", ["xcc"]),
+        ("res", ["xrc"]),
+    ],
+    "cfoa_cfol": [
+        ("mos", ["xmp", "xmpc"], {"least": 4}),
+        ("mos", ["xmpx", "xmpcc"], {"least": 4}),
+        ("mos", ["xmn", "xmnc"], {"least": 4}),
+        ("mos", ["xmnx", "xmncc"], {"least": 4}),
+        ("mim", ["xcz"]),
+    ],
+    "cfoa_ofol": [
+        ("mos", ["xm1", "xm2"], {"style": "centroid", "least": 4}),
+        ("mos", ["xmtail"]),
+        ("mos", ["xmm1", "xmm2"], {"least": 4}),
+        ("mos", ["xms1", "xms2"], {"least": 4}),
+        ("mos", ["xmc1", "xmc2"], {"least": 4}),
+        ("mos", ["xmn"]),
+        ("mos", ["xmp"]),
+        ("mim", ["xcqfg"]),
+        ("res", ["xrqfg"], {"serpentine": True}),
+        ("mim", ["xcc"]),
+        ("res", ["xrc"]),
+    ],
+}
+
+
+# Top cell
+
+def draw_top(leaves):
+    top_text = (CELLS / "cfoa.sp").read_text()
+    circuit = read_subckt(CELLS / "cfoa.sp", read_params(top_text))
+    print(f"cfoa: {len(circuit['devices'])} instances")
+    drawing = Drawing("cfoa", circuit["ports"])
+    for name, device in circuit["devices"].items():
+        leaf = device["model"]
+        if leaf not in leaves:
+            continue
+        child, child_circuit = leaves[leaf]
+        origin = snap(drawing.x)
+        drawing.cell.add(gdstk.Reference(child.cell, (origin, 0)))
+        mapping = dict(zip(child_circuit["ports"], device["nodes"]))
+        for net, x, y, layer in child.pins:
+            if layer == "met3" and abs(y - child.top) < 1e-6:
+                drawing.pin(mapping[net], origin + x, child.top, "met3")
+        print(f"  {name} ({leaf}) at x = {origin:g} um")
+        drawing.x = origin + child.width + 3.0
+    for name, device in circuit["devices"].items():
+        if "res_high_po" in device["model"]:
+            draw_resistor(drawing, device)
+    track = drawing.route(start=max(child.top for child, _ in leaves.values()) + 1.0)
+    for port in circuit["ports"]:
+        xs = [x for net, x, _, _ in drawing.pins if net == port]
+        drawing.label("met2", port, min(xs), track[port])
+    print(f"  {drawing.width:.2f} x {drawing.top - min_y(drawing.cell):.2f} um")
+    return drawing
+
+
+def main():
+    OUTPUT.mkdir(parents=True, exist_ok=True)
+    leaves = {}
+    for name in LEAVES:
+        drawing, circuit = draw_leaf(name, PLANS[name])
+        library = gdstk.Library(name)
+        library.add(drawing.cell)
+        library.write_gds(OUTPUT / f"{name}.gds")
+        print(f"  wrote {OUTPUT / name}.gds")
+        leaves[name] = (drawing, circuit)
+    top = draw_top(leaves)
+    library = gdstk.Library("cfoa")
+    library.add(top.cell, *top.cell.dependencies(True))
+    library.write_gds(OUTPUT / "cfoa.gds")
+    print(f"  wrote {OUTPUT / 'cfoa'}.gds")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
