@@ -115,7 +115,9 @@ class Drawing:
         self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=number, datatype=datatype))
 
     def square(self, layer, x, y, size):
-        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        # Snap the corner and keep the size, so that a cut centred off the grid keeps its width
+        x0, y0 = snap(x - size / 2 + 1e-4), snap(y - size / 2 + 1e-4)
+        self.rect(layer, x0, y0, x0 + size, y0 + size)
 
     def pin(self, net, x, y, layer="met1"):
         self.pins.append((net, snap(x), snap(y), layer))
@@ -419,10 +421,11 @@ def draw_resistor(drawing, device, serpentine=False):
 
     right = lefts[-1] + width
     x0 = lefts[0]
-    drawing.rect("rpm", x0 - 0.2, head_bottom - 0.2, right + 0.2, head_top + 0.2)
+    margin = max(0.2, (1.27 - (right - x0)) / 2)
+    drawing.rect("rpm", x0 - margin, head_bottom - 0.2, right + margin, head_top + 0.2)
     drawing.rect("psdm", x0 - 0.11, head_bottom - 0.11, right + 0.11, head_top + 0.11)
     drawing.rect("npc", x0 - 0.095, head_bottom - 0.095, right + 0.095, head_top + 0.095)
-    drawing.x = right + 0.2 + DEVICE_GAP
+    drawing.x = right + margin + DEVICE_GAP
 
 
 # MIM capacitors
