@@ -41,9 +41,10 @@ SEGMENT_MAX = 20.0
 
 # Channel and spacing
 TRACK_WIDTH = 0.4
-TRACK_PITCH = 0.7
+TRACK_PITCH = 1.0
 TRACK_START = 1.0
 DEVICE_GAP = 2.0
+QUIET = {"VDD", "VSS", "IBIAS", "VTN", "VBP", "VCP", "VCPO", "VCN", "VQP"}
 
 
 def snap(value):
@@ -126,18 +127,32 @@ class Drawing:
         number, texttype = LABEL[layer]
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=texttype))
 
-    def route(self, stubs=(), start=TRACK_START):
+    def route(self, stubs=(), right=(), start=TRACK_START):
         """Draw one met2 track per net above the devices and run every pin to its own track."""
         nets = list(dict.fromkeys([net for net, *_ in self.pins] + list(stubs)))
-        track = {net: start + index * TRACK_PITCH for index, net in enumerate(nets)}
-        top = start + len(nets) * TRACK_PITCH + 0.5
 
-        # Place the port stubs at the right end
-        self.x += 1.0
+        # Order the tracks so that a supply or bias track lies between two signal tracks
+        quiet = [net for net in nets if net.upper() in QUIET]
+        signal = [net for net in nets if net.upper() not in QUIET]
+        order = []
+        while quiet or signal:
+            for group in (signal, quiet):
+                if group:
+                    order.append(group.pop(0))
+        track = {net: start + index * TRACK_PITCH for index, net in enumerate(order)}
+        top = start + len(order) * TRACK_PITCH + 0.5
+
+        # Place each port stub beside its net's pins, on the side that the top cell reaches
+        taken = [x for _, x, _, layer in self.pins if layer == "met4"]
         for net in stubs:
-            self.pins.append((net, snap(self.x), snap(top), "met3"))
-            self.label("met3", net, self.x, top - 0.2)
-            self.x += 1.0
+            xs = [x for name, x, _, _ in self.pins if name == net]
+            step = 0.9 if net in right else -0.9
+            x = (max(xs) if net in right else min(xs)) + step
+            while any(abs(x - other) < 0.9 for other in taken):
+                x += step
+            taken.append(x)
+            self.pins.append((net, snap(x), snap(top), "met3"))
+            self.label("met3", net, x, top - 0.2)
 
         for net in nets:
             xs = [x for name, x, _, _ in self.pins if name == net]
@@ -157,7 +172,6 @@ class Drawing:
                 self.square("met3", x, ty, 0.6)
                 self.square("via2", x, ty, 0.2)
         self.top = top
-        self.width = self.x
         return track
 
 
@@ -472,13 +486,14 @@ def draw_leaf(name, plan):
         drawn.update(names)
     missing = set(devices) - drawn
     assert not missing, f"{name}: no place for {sorted(missing)}"
-    drawing.route(stubs=circuit["ports"])
-    print(f"  {drawing.width:.2f} x {drawing.top - min_y(drawing.cell):.2f} um")
+    drawing.route(stubs=circuit["ports"], right=circuit["ports"] if FACING_RIGHT[name] is None else FACING_RIGHT[name])
+    report_size(drawing.cell)
     return drawing, circuit
 
 
-def min_y(cell):
-    return cell.bounding_box()[0][1]
+def report_size(cell):
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"  {cell.name}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
 
 
 PLANS = {
@@ -524,34 +539,39 @@ PLANS = {
 }
 
 
+# Ports whose stubs go on the right of their pins, towards the blocks that they feed (None for all)
+FACING_RIGHT = {"cfoa_bias": None, "cfoa_xfol": ["GP", "GN", "X"], "cfoa_cfol": ["Z"], "cfoa_ofol": []}
+TOP_ORDER = ["xbias", "xxfol", "xrs", "xrf", "xcfol", "xofol"]
+
+
 # Top cell
 
 def draw_top(leaves):
-    top_text = (CELLS / "cfoa.sp").read_text()
-    circuit = read_subckt(CELLS / "cfoa.sp", read_params(top_text))
+    circuit = read_subckt(CELLS / "cfoa.sp")
     print(f"cfoa: {len(circuit['devices'])} instances")
     drawing = Drawing("cfoa", circuit["ports"])
-    for name, device in circuit["devices"].items():
-        leaf = device["model"]
-        if leaf not in leaves:
+    for name in TOP_ORDER:
+        device = circuit["devices"][name]
+        if "res_high_po" in device["model"]:
+            draw_resistor(drawing, device)
+            drawing.x += 1.0
             continue
-        child, child_circuit = leaves[leaf]
-        origin = snap(drawing.x)
+        child, child_circuit = leaves[device["model"]]
+        (left, _), (right, _) = child.cell.bounding_box()
+        origin = snap(drawing.x - left)
         drawing.cell.add(gdstk.Reference(child.cell, (origin, 0)))
         mapping = dict(zip(child_circuit["ports"], device["nodes"]))
         for net, x, y, layer in child.pins:
             if layer == "met3" and abs(y - child.top) < 1e-6:
                 drawing.pin(mapping[net], origin + x, child.top, "met3")
-        print(f"  {name} ({leaf}) at x = {origin:g} um")
-        drawing.x = origin + child.width + 3.0
-    for name, device in circuit["devices"].items():
-        if "res_high_po" in device["model"]:
-            draw_resistor(drawing, device)
+        print(f"  {name} ({device['model']}) at x = {origin:g} um")
+        drawing.x = origin + right + 3.0
+    assert set(TOP_ORDER) == set(circuit["devices"]), "the top cell has unplaced instances"
     track = drawing.route(start=max(child.top for child, _ in leaves.values()) + 1.0)
     for port in circuit["ports"]:
         xs = [x for net, x, _, _ in drawing.pins if net == port]
         drawing.label("met2", port, min(xs), track[port])
-    print(f"  {drawing.width:.2f} x {drawing.top - min_y(drawing.cell):.2f} um")
+    report_size(drawing.cell)
     return drawing
 
 
