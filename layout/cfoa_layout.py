@@ -23,7 +23,10 @@ LAYER = {
 LABEL = {"met2": (69, 5), "met3": (70, 5)}
 
 # MOS array geometry
-FINGER_MAX = 8.0
+# The kit's models bin by finger width, and a narrow finger carries a different current density
+# (a 2 um PMOS finger 36% more than a 32 um device), so fingers stay at least 6 um wide where W allows.
+FINGER_MAX = 13.5
+FINGER_MIN = 6.0
 CONTACT_REGION = 0.33
 ISLAND_GAP = 0.4
 BAR_GAP = 0.36
@@ -177,10 +180,12 @@ class Drawing:
 
 # MOS arrays
 
-def finger_count(width, least):
-    count = max(least, 2 * math.ceil(width / FINGER_MAX / 2))
+def finger_count(width, least=1):
+    """Fewest fingers on the grid that are no wider than FINGER_MAX and no narrower than FINGER_MIN."""
+    count = max(least, math.ceil(width / FINGER_MAX - 1e-9))
     while abs(width / count / GRID - round(width / count / GRID)) > 1e-6:
-        count += 2
+        count += 1
+    assert width / count >= min(width, FINGER_MIN) - 1e-9 or count == least, width
     return count
 
 
@@ -344,29 +349,17 @@ def draw_mos(drawing, devices, pattern, dummies=True):
     return gates
 
 
-def interleave(names, units):
-    """Unit order that mirrors itself every other pass, so each device's centroid stays central."""
-    order = []
-    for index in range(units):
-        order += names if index % 2 == 0 else names[::-1]
-    return order
-
-
-def mos_group(drawing, circuit, names, style="units", dummies=None, least=2):
+def mos_group(drawing, circuit, names, least=1):
+    """Draw equal devices as one array, alternating ABBA so that every device has the same centroid."""
     devices = circuit["devices"]
     count = max(finger_count(devices[name]["values"]["w"], least) for name in names)
     for name in names:
-        devices[name]["fingers"] = finger_count(devices[name]["values"]["w"], count)
-    print(f"  {', '.join(names)}: {count} fingers of {devices[names[0]]['values']['w'] / count:g} um each")
-    if style == "centroid":
-        pattern = []
-        for index in range(count):
-            pattern += names if index % 2 == 0 else names[::-1]
-    else:
-        pattern = []
-        for name in interleave(names, count // 2):
-            pattern += [name, name]
-    draw_mos(drawing, devices, pattern, len(names) > 1 if dummies is None else dummies)
+        devices[name]["fingers"] = count
+    print(f"  {', '.join(names)}: {count} x {devices[names[0]]['values']['w'] / count:g} um fingers")
+    pattern = []
+    for index in range(count):
+        pattern += names if index % 2 == 0 else names[::-1]
+    draw_mos(drawing, devices, pattern, len(names) > 1)
 
 
 # Resistors
@@ -498,37 +491,37 @@ def report_size(cell):
 
 PLANS = {
     "cfoa_bias": [
-        ("mos", ["xmref", "xmsink1", "xmsink2", "xmsink4", "xmsink3"], {"least": 4}),
+        ("mos", ["xmsink1", "xmsink2", "xmref", "xmsink4", "xmsink3"]),
         ("mos", ["xmncas"]),
-        ("mos", ["xmpdiode", "xmsrc1"], {"least": 4}),
+        ("mos", ["xmpdiode", "xmsrc1"]),
         ("mos", ["xmpcas"]),
         ("mos", ["xmpcaso"]),
         ("mos", ["xmqdiode"]),
     ],
     "cfoa_xfol": [
-        ("mos", ["xm1", "xm2"], {"style": "centroid", "least": 4}),
+        ("mos", ["xm1", "xm2"], {"least": 2}),
         ("mos", ["xmtail"]),
-        ("mos", ["xmm1", "xmm2"], {"least": 4}),
-        ("mos", ["xms1", "xms2"], {"least": 4}),
-        ("mos", ["xmc1", "xmc2"], {"least": 4}),
+        ("mos", ["xmm1", "xmm2"]),
+        ("mos", ["xms1", "xms2"]),
+        ("mos", ["xmc1", "xmc2"]),
         ("mim", ["xcqfg"]),
         ("res", ["xrqfg"], {"serpentine": True}),
         ("mim", ["xcc"]),
         ("res", ["xrc"]),
     ],
     "cfoa_cfol": [
-        ("mos", ["xmp", "xmpc"], {"least": 4}),
-        ("mos", ["xmpx", "xmpcc"], {"least": 4}),
-        ("mos", ["xmn", "xmnc"], {"least": 4}),
-        ("mos", ["xmnx", "xmncc"], {"least": 4}),
+        ("mos", ["xmp", "xmpc"]),
+        ("mos", ["xmpx", "xmpcc"]),
+        ("mos", ["xmn", "xmnc"]),
+        ("mos", ["xmnx", "xmncc"]),
         ("mim", ["xcz"]),
     ],
     "cfoa_ofol": [
-        ("mos", ["xm1", "xm2"], {"style": "centroid", "least": 4}),
+        ("mos", ["xm1", "xm2"], {"least": 2}),
         ("mos", ["xmtail"]),
-        ("mos", ["xmm1", "xmm2"], {"least": 4}),
-        ("mos", ["xms1", "xms2"], {"least": 4}),
-        ("mos", ["xmc1", "xmc2"], {"least": 4}),
+        ("mos", ["xmm1", "xmm2"]),
+        ("mos", ["xms1", "xms2"]),
+        ("mos", ["xmc1", "xmc2"]),
         ("mos", ["xmn"]),
         ("mos", ["xmp"]),
         ("mim", ["xcqfg"]),
