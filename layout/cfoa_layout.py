@@ -43,7 +43,7 @@ RES_SPACE = 0.48
 SEGMENT_MAX = 20.0
 
 # Channel and spacing
-TRACK_WIDTH = 0.4
+TRACK_WIDTH = 0.3
 TRACK_PITCH = 1.0
 TRACK_START = 1.0
 DEVICE_GAP = 2.0
@@ -499,35 +499,35 @@ PLANS = {
         ("mos", ["xmqdiode"]),
     ],
     "cfoa_xfol": [
-        ("mos", ["xm1", "xm2"], {"least": 2}),
         ("mos", ["xmtail"]),
-        ("mos", ["xmm1", "xmm2"]),
+        ("mos", ["xm1", "xm2"], {"least": 2}),
         ("mos", ["xms1", "xms2"]),
         ("mos", ["xmc1", "xmc2"]),
+        ("mos", ["xmm1", "xmm2"]),
+        ("res", ["xrc"]),
+        ("mim", ["xcc"]),
         ("mim", ["xcqfg"]),
         ("res", ["xrqfg"], {"serpentine": True}),
-        ("mim", ["xcc"]),
-        ("res", ["xrc"]),
     ],
     "cfoa_cfol": [
-        ("mos", ["xmp", "xmpc"]),
-        ("mos", ["xmpx", "xmpcc"]),
         ("mos", ["xmn", "xmnc"]),
         ("mos", ["xmnx", "xmncc"]),
+        ("mos", ["xmpx", "xmpcc"]),
+        ("mos", ["xmp", "xmpc"]),
         ("mim", ["xcz"]),
     ],
     "cfoa_ofol": [
-        ("mos", ["xm1", "xm2"], {"least": 2}),
         ("mos", ["xmtail"]),
-        ("mos", ["xmm1", "xmm2"]),
+        ("mos", ["xm1", "xm2"], {"least": 2}),
         ("mos", ["xms1", "xms2"]),
         ("mos", ["xmc1", "xmc2"]),
+        ("mos", ["xmm1", "xmm2"]),
         ("mos", ["xmn"]),
-        ("mos", ["xmp"]),
-        ("mim", ["xcqfg"]),
-        ("res", ["xrqfg"], {"serpentine": True}),
-        ("mim", ["xcc"]),
         ("res", ["xrc"]),
+        ("mim", ["xcc"]),
+        ("mim", ["xcqfg"]),
+        ("mos", ["xmp"]),
+        ("res", ["xrqfg"], {"serpentine": True}),
     ],
 }
 
