@@ -181,11 +181,13 @@ class Drawing:
 # MOS arrays
 
 def finger_count(width, least=1):
-    """Fewest fingers on the grid that are no wider than FINGER_MAX and no narrower than FINGER_MIN."""
+    """Fewest fingers no wider than FINGER_MAX, preferring a count that splits W exactly on the grid."""
     count = max(least, math.ceil(width / FINGER_MAX - 1e-9))
-    while abs(width / count / GRID - round(width / count / GRID)) > 1e-6:
-        count += 1
-    assert width / count >= min(width, FINGER_MIN) - 1e-9 or count == least, width
+    for trial in range(count, count + 4):
+        if abs(width / trial / GRID - round(width / trial / GRID)) < 1e-6:
+            count = trial
+            break
+    assert width / count >= min(width, FINGER_MIN) - 1e-9 or count == least, f"fingers of {width / count:g} um"
     return count
 
 
@@ -220,7 +222,7 @@ def draw_mos(drawing, devices, pattern, dummies=True):
         device = devices[name]
         drain, gate, source, bulk = device["nodes"]
         assert bulk == rail and device["model"] == model and device["values"]["l"] == channel, name
-        size = device["values"]["w"] / device["fingers"]
+        size = snap(device["values"]["w"] / device["fingers"])
         assert finger in (None, size), name
         finger = size
         fingers.append((gate, source, drain))
@@ -503,7 +505,7 @@ PLANS = {
         ("mos", ["xm1", "xm2"], {"least": 2}),
         ("mos", ["xms1", "xms2"]),
         ("mos", ["xmc1", "xmc2"]),
-        ("mos", ["xmm1", "xmm2"]),
+        ("mos", ["xmm1", "xmm2"], {"least": 2}),
         ("res", ["xrc"]),
         ("mim", ["xcc"]),
         ("mim", ["xcqfg"]),
@@ -521,7 +523,7 @@ PLANS = {
         ("mos", ["xm1", "xm2"], {"least": 2}),
         ("mos", ["xms1", "xms2"]),
         ("mos", ["xmc1", "xmc2"]),
-        ("mos", ["xmm1", "xmm2"]),
+        ("mos", ["xmm1", "xmm2"], {"least": 2}),
         ("mos", ["xmn"]),
         ("res", ["xrc"]),
         ("mim", ["xcc"]),
