@@ -96,19 +96,11 @@ def read_subckt(path, params=None):
     return circuit
 
 
-def kind_of(model):
-    for kind in ("nfet", "pfet", "res_high_po", "cap_mim"):
-        if kind in model:
-            return kind
-    raise ValueError(f"no drawing for {model}")
-
-
 # Cell with a routing channel
 
 class Drawing:
     def __init__(self, name, ports):
         self.cell = gdstk.Cell(name)
-        self.ports = ports
         self.pins = []
         self.x = 0.0
         self.vss = next(port for port in ports if port.upper() == "VSS")
@@ -134,7 +126,7 @@ class Drawing:
         """Draw one met2 track per net above the devices and run every pin to its own track."""
         nets = list(dict.fromkeys([net for net, *_ in self.pins] + list(stubs)))
 
-        # Order the tracks so that a supply or bias track lies between two signal tracks
+        # Interleave signal tracks with supply and bias tracks
         quiet = [net for net in nets if net.upper() in QUIET]
         signal = [net for net in nets if net.upper() not in QUIET]
         order = []
@@ -145,7 +137,7 @@ class Drawing:
         track = {net: start + index * TRACK_PITCH for index, net in enumerate(order)}
         top = start + len(order) * TRACK_PITCH + 0.5
 
-        # Place each port stub beside its net's pins, on the side that the top cell reaches
+        # Place each port stub beside its pins, towards the block it feeds
         taken = [x for _, x, _, layer in self.pins if layer == "met4"]
         for net in stubs:
             xs = [x for name, x, _, _ in self.pins if name == net]
@@ -214,7 +206,7 @@ def draw_mos(drawing, devices, pattern, dummies=True):
     first = devices[pattern[0]]
     model = first["model"]
     channel = first["values"]["l"]
-    nmos = kind_of(model) == "nfet"
+    nmos = "nfet" in model
     rail = drawing.vss if nmos else drawing.vdd
     finger = None
     fingers = []
@@ -254,7 +246,7 @@ def draw_mos(drawing, devices, pattern, dummies=True):
     x -= ISLAND_GAP
     diff_left, diff_right = x0 + RISER + 0.5, x
 
-    # Assign gate sides
+    # Put a second gate net on the bottom side
     real = [net for net in dict.fromkeys(gate[0] for gate in fingers) if net != rail or not dummies]
     assert len(real) <= 2, f"{pattern}: more than two gate nets"
     for gate in gates:
@@ -319,7 +311,7 @@ def draw_mos(drawing, devices, pattern, dummies=True):
             drawing.square("mcon", strip["x"], first_mcon + via * 0.36, 0.17)
         drawing.pin(strip["net"], strip["x"], first_mcon - 0.085 - 0.06)
 
-    # Draw implants and threshold layers
+    # Draw implants and threshold marks
     poly_left, poly_right = gates[0]["x0"], gates[-1]["x1"]
     drawing.rect("nsdm" if nmos else "psdm", diff_left - 0.125, bottom - 0.125, diff_right + 0.125, top + 0.125)
     if "lvt" in model or native:
@@ -330,6 +322,7 @@ def draw_mos(drawing, devices, pattern, dummies=True):
             drawing.rect("lvid", gate["x0"] - 0.1, bottom - 0.1, gate["x1"] + 0.1, top + 0.1)
 
     # Draw the substrate or well tap
+    # A native array's tap sits further down, so that it stays a thin-oxide tap outside the HVI mark.
     gap = TAP_GAP + (0.6 if native else 0.0)
     tap_top = bottom - gap
     tap_bottom = tap_top - TAP_HEIGHT
@@ -411,7 +404,7 @@ def draw_resistor(drawing, device, serpentine=False):
             drawing.pin(drawing.vss, center, low)
             continue
 
-        # Join the segments in series, top and bottom in turn
+        # Join segments in series, top and bottom in turn
         if position + 1 < count:
             if position % 2 == 0:
                 drawing.rect("li", left, body_top - 0.08, left + pitch + width, head_top)
@@ -446,6 +439,8 @@ def draw_mim(drawing, device):
     x0 = drawing.x + 0.2
     top = -3.0
     bottom = top - length
+
+    # Draw the plates and the top plate's via field
     drawing.rect("capm", x0, bottom, x0 + width, top)
     drawing.rect("met3", x0 - 0.2, bottom - 0.2, x0 + width + 0.2, top + 1.6)
     drawing.rect("met4", x0 + 0.195, bottom + 0.195, x0 + width - 0.195, top - 0.195)
@@ -455,6 +450,8 @@ def draw_mim(drawing, device):
         for row in range(rows):
             drawing.square("via3", x0 + width / 2 + (column - (columns - 1) / 2) * 1.0,
                            bottom + length / 2 + (row - (rows - 1) / 2) * 1.0, 0.2)
+
+    # Bring both plates up on met4, the bottom one through a via on its extension above the capm
     drawing.pin(upper, x0 + 0.8, top - 0.5, "met4")
     plate = x0 + width - 0.8
     drawing.square("via3", plate, top + 1.0, 0.2)
@@ -545,6 +542,8 @@ def draw_top(leaves):
     circuit = read_subckt(CELLS / "cfoa.sp")
     print(f"cfoa: {len(circuit['devices'])} instances")
     drawing = Drawing("cfoa", circuit["ports"])
+
+    # Place leaves and resistors in a row along the signal path
     for name in TOP_ORDER:
         device = circuit["devices"][name]
         if "res_high_po" in device["model"]:
@@ -562,6 +561,8 @@ def draw_top(leaves):
         print(f"  {name} ({device['model']}) at x = {origin:g} um")
         drawing.x = origin + right + 3.0
     assert set(TOP_ORDER) == set(circuit["devices"]), "the top cell has unplaced instances"
+
+    # Route above the tallest leaf and label the ports
     track = drawing.route(start=max(child.top for child, _ in leaves.values()) + 1.0)
     for port in circuit["ports"]:
         xs = [x for net, x, _, _ in drawing.pins if net == port]
@@ -572,6 +573,8 @@ def draw_top(leaves):
 
 def main():
     OUTPUT.mkdir(parents=True, exist_ok=True)
+
+    # Draw and write the leaves
     leaves = {}
     for name in LEAVES:
         drawing, circuit = draw_leaf(name, PLANS[name])
@@ -580,6 +583,8 @@ def main():
         library.write_gds(OUTPUT / f"{name}.gds")
         print(f"  wrote {OUTPUT / name}.gds")
         leaves[name] = (drawing, circuit)
+
+    # Write the top with its leaves
     top = draw_top(leaves)
     library = gdstk.Library("cfoa")
     library.add(top.cell, *top.cell.dependencies(True))
