@@ -183,21 +183,35 @@ def finger_count(width, least=1):
     return count
 
 
-def orient(fingers):
-    """Turn each finger so that neighbours share a contact; start a new island where they cannot."""
+def orient(fingers, rail):
+    """Turn the fingers for the fewest diffusion breaks, putting any break beside a dummy rather than between devices."""
+    choices = [[(source, drain), (drain, source)] for _, source, drain in fingers]
+    cost = [0.0, 0.0]
+    back = []
+    for index in range(1, len(fingers)):
+        dummy = rail in (fingers[index - 1][0], fingers[index][0])
+        penalty = 0.99 if dummy else 1.0
+        step, links = [], []
+        for left, _ in choices[index]:
+            options = [cost[turn] + (0 if choices[index - 1][turn][1] == left else penalty) for turn in (0, 1)]
+            best = min((0, 1), key=lambda turn: options[turn])
+            step.append(options[best])
+            links.append(best)
+        cost = step
+        back.append(links)
+    turns = [min((0, 1), key=lambda turn: cost[turn])]
+    for links in reversed(back):
+        turns.append(links[turns[-1]])
+    turns.reverse()
+
     islands = []
-    previous = None
-    for index, (gate, source, drain) in enumerate(fingers):
-        if previous in (source, drain):
-            left = previous
-            right = drain if left == source else source
+    for (gate, _, _), options, turn in zip(fingers, choices, turns):
+        left, right = options[turn]
+        if islands and islands[-1]["strips"][-1] == left:
             islands[-1]["strips"].append(right)
             islands[-1]["gates"].append(gate)
         else:
-            following = fingers[index + 1][1:] if index + 1 < len(fingers) else ()
-            left, right = (drain, source) if source in following and drain not in following else (source, drain)
             islands.append({"strips": [left, right], "gates": [gate]})
-        previous = right
     return islands
 
 
@@ -221,7 +235,7 @@ def draw_mos(drawing, devices, pattern, dummies=True):
     if dummies:
         fingers = [(rail, rail, rail)] + fingers + [(rail, rail, rail)]
     native = "nvt" in model
-    islands = orient(fingers)
+    islands = orient(fingers, rail)
 
     top, bottom = DIFF_TOP, DIFF_TOP - finger
     x0 = drawing.x
