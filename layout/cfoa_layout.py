@@ -184,22 +184,34 @@ def finger_count(width, least=1):
 
 
 def orient(fingers, rail):
-    """Turn the fingers for the fewest diffusion breaks, putting any break beside a dummy rather than between devices."""
+    """Turn the fingers for the fewest diffusion breaks, with any break beside a dummy rather than between devices.
+
+    Among equal layouts, a drain keeps off an island's end, where its strip is not shared and its junction is
+    twice as large: on Z that costs a fifth of the closed-loop bandwidth."""
     choices = [[(source, drain), (drain, source)] for _, source, drain in fingers]
-    cost = [0.0, 0.0]
+
+    def exposed(index, strip):
+        gate, source, drain = fingers[index]
+        return 0.01 if strip == drain and drain != source else 0.0
+
+    cost = [exposed(0, left) for left, _ in choices[0]]
     back = []
     for index in range(1, len(fingers)):
-        dummy = rail in (fingers[index - 1][0], fingers[index][0])
-        penalty = 0.99 if dummy else 1.0
+        penalty = 0.99 if rail in (fingers[index - 1][0], fingers[index][0]) else 1.0
         step, links = [], []
         for left, _ in choices[index]:
-            options = [cost[turn] + (0 if choices[index - 1][turn][1] == left else penalty) for turn in (0, 1)]
+            options = []
+            for turn in (0, 1):
+                right = choices[index - 1][turn][1]
+                options.append(cost[turn] + (0.0 if right == left else
+                                             penalty + exposed(index - 1, right) + exposed(index, left)))
             best = min((0, 1), key=lambda turn: options[turn])
             step.append(options[best])
             links.append(best)
         cost = step
         back.append(links)
-    turns = [min((0, 1), key=lambda turn: cost[turn])]
+    last = len(fingers) - 1
+    turns = [min((0, 1), key=lambda turn: cost[turn] + exposed(last, choices[last][turn][1]))]
     for links in reversed(back):
         turns.append(links[turns[-1]])
     turns.reverse()
