@@ -191,7 +191,7 @@ def orient(fingers, rail):
     choices = [[(source, drain), (drain, source)] for _, source, drain in fingers]
 
     def exposed(index, strip):
-        gate, source, drain = fingers[index]
+        _, source, drain = fingers[index]
         return 0.01 if strip == drain and drain != source else 0.0
 
     cost = [exposed(0, left) for left, _ in choices[0]]
