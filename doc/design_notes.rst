@@ -104,3 +104,21 @@ Measurement
 **No time constant at ff_cold.** The start-up script began its fit at the largest error,
 which at ff_cold falls inside the supply ramp, before the error changes sign. The fit now
 starts after the ramp (``--fit-after 1.5e-6``).
+
+Layout
+------
+
+**Fold nodes at 0.5 V in the extracted core.** The first drawing split every device into
+fingers of at most 8 um, so the reference diode became four 1 um fingers and the PMOS bias
+diode four 2 um fingers. The kit's models are binned by finger width, and at these widths the
+NMOS carries about 20% less current per micrometre than a 20 um device while the PMOS carries
+36% more. The follower tails ran hot and their folding sources cold: V(fold_p) in
+``cfoa_xfol`` fell from 0.92 V to 0.55 V and the closed-loop gain to -48 dB (tt, extracted
+core, scratch configuration). ``layout/cfoa_layout.py`` now keeps fingers at least 6 um wide,
+or draws one finger where W is smaller, so that every device stays in the width bin of its
+schematic device.
+
+**A fifth of the bandwidth lost to drain junctions.** A finger orientation that put the drains
+of the copy cascodes at the ends of their diffusion islands left each Z strip unshared, which
+doubles its junction. The 14 dB bandwidth fell from 22.8 MHz to 18.5 MHz (tt, extracted core).
+The script now keeps drains on shared strips wherever the number of diffusion breaks allows.

@@ -100,6 +100,7 @@ fail CI.
 | `cells/` | hand-written SPICE, one block a file, and the top `cfoa.sp` with R_F |
 | `benches/` | ngspice decks of the rows and block benches, the gain network, and the THD and start-up scripts |
 | `signoff/` | the configuration, the locked limits (a copy, not edited here) and the pending list |
+| `layout/` | the gdstk script that draws the core's GDS cells into `build/gds` (`make layout`) |
 | `sizing/` | the gm/ID sweep and the tables it generates |
 | `tests/` | unit tests, their cases, and the planted faults |
 | `doc/` | design notes and the design review |
