@@ -9,7 +9,7 @@ CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := ss_cold_lowrc ff_hot_lowrc_1v14 ss_cold_1v26
 CROSSING_BENCHES := closed_loop tracking slew startup thd xfol_loop ofol_loop z0 zx
 
-.PHONY: all tools sim test unit signoff tables blocks crossings clean
+.PHONY: all tools sim test unit signoff tables blocks crossings layout clean
 
 all: sim
 
@@ -68,6 +68,10 @@ crossings: tools
 	done; \
 	test $$status -eq 0 || echo "crossings: some rows were missed or runs failed, see above"; \
 	exit $$status
+
+# Draw the core's GDS cells
+layout:
+	$(PYTHON) layout/cfoa_layout.py
 
 clean:
 	rm -rf build
