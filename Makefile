@@ -2,6 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/cfoa.toml
+CORE_CONFIG := signoff/cfoa_core.toml
 BENCHES := closed_loop function tracking offset thd slew power noise startup
 CORNER ?= tt
 BLOCK_BENCHES := zx z0 xfol_loop ofol_loop
@@ -9,7 +10,7 @@ CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := ss_cold_lowrc ff_hot_lowrc_1v14 ss_cold_1v26
 CROSSING_BENCHES := closed_loop tracking slew startup thd xfol_loop ofol_loop z0 zx
 
-.PHONY: all tools sim test unit signoff tables blocks crossings layout clean
+.PHONY: all tools sim test unit signoff tables blocks crossings layout layout-png clean
 
 all: sim
 
@@ -20,6 +21,7 @@ tools:
 	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH"; exit 1; }
 	@command -v signoff >/dev/null || { echo "error: the signoff command is not on PATH"; exit 1; }
 	@$(PYTHON) -c "import numpy" 2>/dev/null || { echo "error: $(PYTHON) has no numpy"; exit 1; }
+	@$(PYTHON) -c "import gdstk" 2>/dev/null || { echo "error: $(PYTHON) has no gdstk (pip install gdstk==1.0.3)"; exit 1; }
 
 # Simulate every bench at one corner
 sim: tools
@@ -32,9 +34,11 @@ sim: tools
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Whole sign-off, then the open items
-signoff: tools
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+# Whole sign-off of both configurations, then the open items
+signoff: tools layout
+	@status=0; \
+	echo "== signoff run $(CONFIG)"; signoff run $(CONFIG) || status=$$?; \
+	echo "== signoff run $(CORE_CONFIG)"; signoff run $(CORE_CONFIG) || status=$$?; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; \
 	exit $$status
 
@@ -72,6 +76,10 @@ crossings: tools
 # Draw the core's GDS cells
 layout:
 	$(PYTHON) layout/cfoa_layout.py
+
+# Picture of the drawn core for the documents
+layout-png: layout
+	klayout -zz -rd gds=build/gds/cfoa.gds -rd png=doc/layout.png -r layout/layout_png.py
 
 clean:
 	rm -rf build

@@ -13,10 +13,6 @@ xcfol GP GN X Z VCPO VCN VDD 0 cfoa_cfol
 xrs X INM 0 sky130_fd_pr__res_high_po w=1.41 l={rs_length}
 vz Z 0 {vdd/2}
 
-* top-level wire load estimates
-cw1 GP 0 30f
-cw2 GN 0 30f
-cw4 X 0 20f
 
 * gain network seen from INM: R_F alone, and R_F || R_G at 6 dB and 20 dB
 .param r_load = 12.2k

@@ -14,10 +14,6 @@ xrs X INM 0 sky130_fd_pr__res_high_po w=1.41 l={rs_length}
 rnet INM NET 2.4k
 vnet NET 0 {vdd/2}
 
-* top-level wire load estimates
-cw1 GP 0 30f
-cw2 GN 0 30f
-cw4 X 0 20f
 
 * Z driven by a test voltage at the ends and middle of the 0.37 V to 0.8 V output range
 vz Z 0 dc {vdd/2} ac 1

@@ -13,10 +13,6 @@ xcfol GP GN X Z VCPO VCN VDD 0 cfoa_cfol
 xrs X INM 0 sky130_fd_pr__res_high_po w=1.41 l={rs_length}
 vz Z 0 {vdd/2}
 
-* top-level wire load estimates
-cw1 GP 0 30f
-cw2 GN 0 30f
-cw4 X 0 20f
 
 * test currents, one driven at a time
 * Nothing else loads X or INM, so the follower's own loop sets the DC point and Z_X is read without a parallel load.

@@ -19,10 +19,4 @@ xrf OUT INM VSS sky130_fd_pr__res_high_po w=1.41 l={rf_length}
 * gives Z_X the real part L/(R_F C_Z) that damps V(INM), sized at ss_hot_lowrc with low R
 xrs X INM VSS sky130_fd_pr__res_high_po w=1.41 l={rs_length}
 
-* wire load estimate
-cw1 GP VSS 30f
-cw2 GN VSS 30f
-cw3 Z VSS 20f
-cw4 X VSS 20f
-
 .ends cfoa

@@ -31,12 +31,4 @@ xmncas VCN VCN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=2 ad=0.406 as=0.406 p
 xmsink3 VQP IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmqdiode VQP VQP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* wire load estimate
-cw1 IBIAS VSS 10f
-cw2 VBP VSS 20f
-cw3 VCP VSS 20f
-cw6 VCPO VSS 20f
-cw4 VCN VSS 10f
-cw5 VQP VSS 10f
-
 .ends cfoa_bias

@@ -25,12 +25,4 @@ xmncc Z VCN drain_n VSS sky130_fd_pr__nfet_01v8_lvt w=45 l=0.7 ad=13.05 as=13.05
 * the cascode drains add about 0.2 pF of junction and overlap capacitance at Z, which does not follow the MIM corner
 xcz Z VSS sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 
-* wire load estimate
-cw1 drain_p VSS 5f
-cw2 drain_n VSS 5f
-cw3 Z VSS 20f
-cw4 drain_px VSS 5f
-cw5 drain_nx VSS 5f
-cw6 X VSS 20f
-
 .ends cfoa_cfol

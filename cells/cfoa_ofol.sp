@@ -43,14 +43,4 @@ xcc OUT comp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * about 0.13 dB.
 xmnull comp VDD GNO VSS sky130_fd_pr__nfet_03v3_nvt w=3.2 l=0.9 ad=0.928 as=0.928 pd=6.98 ps=6.98
 
-* wire load estimate
-cw1 tail VSS 5f
-cw2 fold_p VSS 5f
-cw3 fold_m VSS 5f
-cw4 mirror VSS 5f
-cw5 GPO VSS 20f
-cw6 GNO VSS 20f
-cw7 comp VSS 5f
-cw8 OUT VSS 20f
-
 .ends cfoa_ofol

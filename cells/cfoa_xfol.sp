@@ -35,14 +35,4 @@ xcc X comp sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 * the zero sits just above the X pole at ss_hot_lowrc; a longer resistor lets 1/(R C_GN) peak the loop near 250 MHz at high R
 xrc comp GN VSS sky130_fd_pr__res_high_po w=0.69 l=3.5
 
-* wire load estimate
-cw1 tail VSS 5f
-cw2 fold_p VSS 5f
-cw3 fold_m VSS 5f
-cw4 mirror VSS 5f
-cw5 GP VSS 20f
-cw6 GN VSS 20f
-cw7 X VSS 10f
-cw10 comp VSS 5f
-
 .ends cfoa_xfol

@@ -537,7 +537,8 @@ PLANS = {
     "cfoa_cfol": [
         ("mos", ["xmn", "xmnc"]),
         ("mos", ["xmnx", "xmncc"]),
-        ("mos", ["xmpx", "xmpcc"]),
+        ("mos", ["xmpx"]),
+        ("mos", ["xmpcc"]),
         ("mos", ["xmp", "xmpc"]),
         ("mim", ["xcz"]),
     ],
@@ -548,7 +549,7 @@ PLANS = {
         ("mos", ["xmc1", "xmc2"]),
         ("mos", ["xmm1", "xmm2"], {"least": 2}),
         ("mos", ["xmn"]),
-        ("res", ["xrc"]),
+        ("mos", ["xmnull"]),
         ("mim", ["xcc"]),
         ("mim", ["xcqfg"]),
         ("mos", ["xmp"]),
