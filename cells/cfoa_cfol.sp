@@ -21,8 +21,8 @@ xmnc drain_n GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=27 l=0.5 ad=7.83 as=7.83 p
 xmpcc Z VCPO drain_p VDD sky130_fd_pr__pfet_01v8_lvt w=440 l=2 ad=127.6 as=127.6 pd=880.6 ps=880.6
 xmncc Z VCN drain_n VSS sky130_fd_pr__nfet_01v8_lvt w=45 l=0.7 ad=13.05 as=13.05 pd=90.58 ps=90.58
 
-* transimpedance capacitor, 0.62 pF, sets the closed-loop bandwidth with R_F
+* transimpedance capacitor, about 0.66 pF, sets the closed-loop bandwidth with R_F
 * the cascode drains add about 0.2 pF of junction and overlap capacitance at Z, which does not follow the MIM corner
-xcz Z VSS sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+xcz Z VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 .ends cfoa_cfol

@@ -529,7 +529,7 @@ PLANS = {
         ("mos", ["xms1", "xms2"]),
         ("mos", ["xmc1", "xmc2"]),
         ("mos", ["xmm1", "xmm2"], {"least": 2}),
-        ("res", ["xrc"]),
+        ("mos", ["xmnull"]),
         ("mim", ["xcc"]),
         ("mim", ["xcqfg"]),
         ("res", ["xrqfg"], {"serpentine": True}),
