@@ -81,9 +81,21 @@ follower, nearly unloaded inside the closed loop at 6 dB, peaked: V(INM) by 0.88
 - A larger C_c (0.9 to 1.06 pF) flattened V(INM) but fed more Miller current into Z and raised
   the 6 dB closed-loop peaking to 1.2 to 1.5 dB.
 
-The nulling resistor is now l = 3.5 um (about 2.2 kOhm) with C_c = 0.72 pF, and R_S is
-0.5 kOhm. Peaking is at most 0.59 dB (closed loop) and 0.50 dB (V(INM)), both at 6 dB,
-ss_hot_lowrc, and the 14 dB bandwidth is at least 17.4 MHz (ff_cold_highrc).
+The nulling resistor became l = 3.5 um (about 2.2 kOhm) with C_c = 0.72 pF, and R_S is
+0.5 kOhm. Peaking was then at most 0.59 dB (closed loop) and 0.50 dB (V(INM)), both at 6 dB,
+ss_hot_lowrc, and the 14 dB bandwidth at least 17.4 MHz (ff_cold_highrc).
+
+**Input follower alone peaking 5.9 dB at light load.** With the 3.5 um poly nulling resistor
+the follower and its copies, loaded by 12.2 kOhm at INM, peaked by 5.9 dB at ff_cold_highrc
+and 3.9 dB at ss_cold (``xfol_loop``). The rows held, because in place INM also sees the gain
+network and OUT, but below 6 dB gain the closed loop peaked up to 3.8 dB. The poly's high
+corner again put 1/(R_c C_GN) into the loop. The nulling resistor is now a native device in
+triode with its gate on VDD (w = 6 um, l = 0.9 um), as in the output follower. It reads 1.4 kOhm
+at tt, 1.9 kOhm at ss_hot and 1.0 kOhm at ff_cold_highrc (operating point, scratch deck), so it
+is larger where the follower is slow and smaller where it is fast, whatever the R corner. The
+follower alone is now flat (below 0.001 dB) at every load and corner, and V(INM) in place
+peaks by at most 0.33 dB. A device 3 um wide was too resistive (10 dB at ss_cold), and 8 um gave more
+peaking at ss_hot_lowrc (0.40 dB).
 
 Output follower
 ---------------
@@ -181,3 +193,17 @@ schematic device.
 of the copy cascodes at the ends of their diffusion islands left each Z strip unshared, which
 doubles its junction. The 14 dB bandwidth fell from 22.8 MHz to 18.5 MHz (tt, extracted core).
 The script now keeps drains on shared strips wherever the number of diffusion breaks allows.
+
+**Cascode arrays split after the Z-side cascode grew.** Once the Z-side PMOS cascode became
+l = 2 um, it could no longer share one row of fingers with its X-side twin (l = 1 um). Drawing
+both at l = 2 um was tried in the schematic and raised V(INM) peaking to 2.9 dB at
+ff_cold_highrc, from the larger drain at X. The two cascodes are now separate arrays, while the
+class-AB pair and its copies, whose match sets the inverting-input current, stay in one array
+with dummies at both ends.
+
+**Closed-loop peaking of 0.79 dB after extraction.** With C_Z at 17.5 um square the extracted
+core peaked by 0.79 dB at 6 dB, ss_hot_lowrc, against 0.50 dB on the schematic, because the
+wiring adds capacitance at X, GN and the fold nodes (``signoff run signoff/cfoa_core.toml``).
+C_Z is now 18 um square: the extracted core peaks by 0.55 dB there, and the 14 dB bandwidth is
+17.5 MHz at ss_hot (18.5 MHz before). At 18.5 um the bandwidth fell to 16.5 MHz.
+

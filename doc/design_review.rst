@@ -100,8 +100,9 @@ Review of the first circuit
 ---------------------------
 
 The first circuit was run at the crossings of the specification's ranges and read against the
-revised plan. Figures are from ``signoff run signoff/cfoa.toml`` and ``signoff sim
-signoff/cfoa.toml BENCH --corner CORNER`` on the schematic unless a row says otherwise.
+revised plan. Figures are from ``signoff run signoff/cfoa.toml``, whose rows simulate the
+extracted leaves under the schematic top, and ``signoff run signoff/cfoa_core.toml``, whose rows
+simulate the extracted whole core. A row that says "schematic" was run with ``--schematic``.
 
 .. list-table::
    :header-rows: 1
@@ -116,38 +117,38 @@ signoff/cfoa.toml BENCH --corner CORNER`` on the schematic unless a row says oth
      - serious
      - The follower senses its own output X, and R_S (0.5 kOhm, ``res_high_po``,
        w = 1.41 um) joins X to INM outside its loop.
-     - ``xfol_stability`` at every corner: below 0.001 dB at 20 dB, at most 0.50 dB at 6 dB
-       (ff_cold_highrc).
+     - ``xfol_stability`` at every corner: below 0.001 dB at 20 dB, at most 0.33 dB at 6 dB
+       (ss_hot_lowrc), 0.38 dB on the extracted core.
    * - The output follower peaked 1.6 to 1.8 dB at every gain at ff, 1.26 V, 0 C with high R
        and C: its R_c C_c zero fell while its g_m was highest.
      - serious
      - A native device in triode, gate on VDD, replaces the poly nulling resistor, so the zero
-       follows g_m and not R.
-     - ``ofol_stability`` at every corner: below 0.001 dB at every gain.
+       follows g_m and not R. The input follower's nulling resistor got the same device.
+     - ``ofol_stability`` at every corner: below 0.001 dB at every gain, extracted core too.
    * - THD was -44.0 dBc at ff, 1.14 V, 70 C with high R and C.
      - serious
      - The Z-side PMOS cascode is twice as long (w = 440 um, l = 2 um), which holds Z_0 near
        the top of the swing when hot.
-     - ``thd_fast_hot``: -50.98 dBc. ``thd``: -53.75 dBc at ss_hot.
+     - ``thd_fast_hot``: -50.95 dBc. ``thd``: -53.99 dBc at ss_hot.
    * - The offset row ran its samples at tt only.
      - serious
      - The row runs 30 samples at every corner.
-     - ``offset``: sigma 4.22 to 4.40 mV over the five corners (ss_hot worst).
+     - ``offset``: sigma 3.10 to 3.19 mV over the five corners.
    * - R_S sized from tt numbers leaves V(INM) too high at ss_hot_lowrc, and the bandwidth at
        ff_cold_highrc falls once R_S is sized right.
      - serious
      - R_S is 0.5 kOhm nominal against L/(R_F C_Z) at ss_hot_lowrc. The bandwidth was bought
-       back with R_F = 9.0 kOhm and a C_Z of 0.62 pF, since the longer Z-side cascode adds
+       back with R_F = 9.0 kOhm and C_Z of about 0.66 pF, since the longer Z-side cascode adds
        about 0.2 pF at Z.
-     - ``bw``: at least 18.1 MHz (ss_hot). ``zx``: Re(Z_INM) at 35 MHz 566 Ohm at
-       ss_hot_lowrc, with L = 2.81 uH.
+     - ``bw``: at least 17.5 MHz (ss_hot, extracted core), 18.4 MHz at ff_cold_highrc.
+       ``zx``: Re(Z_INM) at 35 MHz is 580 Ohm at ss_hot_lowrc, with L = 2.99 uH.
    * - A smaller C_Z alone leaves W = R_F + G R_S large, so THD, output offset and gain error
        grow.
      - serious
      - W at 14 dB is 11.5 kOhm (R_F 9.0 kOhm, R_S 0.5 kOhm), against 12 kOhm in the first
        circuit.
      - ``thd``, ``thd_fast_hot``, ``gain_error`` (at most -0.17 dB, ff_cold_highrc, 20 dB),
-       ``ib_ua`` sigma 2.4 to 2.7 uA in the offset runs.
+       ``ib_ua`` sigma 1.4 to 1.5 uA (tt, ss_hot) in the offset runs.
    * - The Z_X bench read the follower in parallel with its 1.2 kOhm load.
      - serious
      - ``zx`` drives X, then INM, with a test current and nothing in parallel.
@@ -156,17 +157,20 @@ signoff/cfoa.toml BENCH --corner CORNER`` on the schematic unless a row says oth
      - serious
      - Row benches probe nets only. V_DS - V_DSAT moved to the block bench ``headroom``, run
        with ``--schematic``.
-     - ``tracking`` row: at most 1.69 mV (ff_cold_highrc). ``headroom``, below.
+     - ``tracking`` row on the extracted leaves: at most 1.79 mV (ff_cold_highrc).
+       ``headroom``, below.
    * - A leaf whose NMOS bulks reach VSS only through the top's substrate tie does not match
        when extracted alone.
      - minor
      - Each leaf taps the substrate to its own VSS port.
-     - LVS of each leaf, with the layout.
+     - ``signoff extract signoff/cfoa.toml CELL`` matches for each leaf, and every row of
+       ``signoff/cfoa.toml`` runs the leaves extracted alone.
    * - LVS does not compare resistor bodies, so a wrong R_F, R_S or QFG resistor length would
        pass.
      - minor
      - The layout script reads those lengths from the netlists that define them.
-     - The core's rows on the extracted netlist.
+     - The fault ``qfg_resistor_tenfold`` lengthens the resistor in the netlist only, rebuilds
+       the layout, and fails the ``startup`` row on the extracted leaf.
    * - The plan's bandwidth expression leaves out the s^2 G L C_Z term and the copied Miller
        current.
      - minor
@@ -177,23 +181,23 @@ signoff/cfoa.toml BENCH --corner CORNER`` on the schematic unless a row says oth
      - The input is scaled by the gain to OUT at 1 MHz, then once more by the fundamental of a
        first transient.
      - ``thd`` prints ``fund_mvpp``: 399.97 to 399.99 mVpp at every corner.
-   * - The class-AB PMOS at X and its copy keep less than the plan's 50 mV above V_DSAT at
-       ss_cold (37 and 27 mV), and the NMOS Z-side cascode 6 mV at the bottom of the unity-gain
-       sweep at ss_hot.
+   * - The class-AB PMOS copy keeps less than the plan's 50 mV above V_DSAT at ss_cold (27 mV),
+       and the NMOS Z-side cascode 6 mV at the bottom of the unity-gain sweep at ss_hot.
      - minor
      - Not fixed. The PMOS stack shares 0.35 V with the top of the Z swing, and a lower VCPO,
        which would give the copies more V_SD, costs THD at the fast, hot, low-supply crossing
        (-48.7 dBc with a 3.4 um VCPO diode). Every row that the margin protects (tracking,
        THD, gain error, slew) is met at every corner and crossing.
-     - ``headroom``, below.
+     - ``headroom`` (schematic), below.
 
 Block benches
 -------------
 
-Run by ``CORNER=CORNER make blocks`` on the schematic. ``zx`` reads Z_X at X and through R_S at
-INM with no parallel load. ``z0`` reads Z at 0.37, 0.6 and 0.8 V. ``xfol_loop`` is the input
-follower with its copies and R_S, loaded at INM by 12.2, 6.1 and 1.22 kOhm to mid-supply.
-``ofol_loop`` is the output follower into 2 pF and 12.2 kOhm. ``headroom`` gives the smallest
+Run by ``CORNER=CORNER make blocks`` on the extracted leaves, except ``headroom``, which reads
+device parameters and runs on the schematic. ``zx`` reads Z_X at X and through R_S at INM with
+no parallel load. ``z0`` reads Z at 0.37, 0.6 and 0.8 V. ``xfol_loop`` is the input follower
+with its copies and R_S, loaded at INM by 12.2, 6.1 and 1.22 kOhm to mid-supply. ``ofol_loop``
+is the output follower into 2 pF and 12.2 kOhm. ``headroom`` gives the smallest
 V_DS - V_DSAT of any device in the input follower and the current follower over the tracking
 sweep.
 
@@ -207,53 +211,53 @@ sweep.
      - ss_hot_lowrc
      - ff_cold_highrc
    * - Re(Z_X) at 35 MHz (Ohm)
-     - 140
-     - 160
-     - 218
-     - 125
-     - 152
+     - 136
+     - 165
+     - 234
+     - 139
+     - 139
    * - L of Z_X at 10 MHz (uH)
-     - 2.54
-     - 2.57
-     - 3.19
-     - 2.84
-     - 2.37
+     - 2.66
+     - 2.73
+     - 3.37
+     - 2.99
+     - 2.47
    * - Re(Z_INM) at 35 MHz (Ohm)
-     - 648
-     - 727
-     - 798
-     - 566
-     - 728
+     - 644
+     - 733
+     - 813
+     - 580
+     - 715
    * - Copy gain
-     - 0.990
      - 0.989
-     - 0.991
-     - 0.995
-     - 0.984
+     - 0.988
+     - 0.990
+     - 0.994
+     - 0.983
    * - Z_0 at 0.37 / 0.6 / 0.8 V (kOhm)
-     - 497 / 703 / 347
-     - 620 / 732 / 275
-     - 385 / 646 / 133
-     - 385 / 646 / 133
-     - 525 / 698 / 505
+     - 494 / 696 / 345
+     - 628 / 740 / 280
+     - 390 / 651 / 135
+     - 390 / 651 / 135
+     - 512 / 680 / 492
    * - Input follower peaking, 12.2 / 6.1 / 1.22 kOhm (dB)
-     - 1.74 / 0.00 / 0.00
-     - 3.92 / 1.27 / 0.00
-     - 2.00 / 0.00 / 0.00
-     - 0.23 / 0.00 / 0.00
-     - 5.90 / 2.68 / 0.00
+     - 0.00 / 0.00 / 0.00
+     - 0.00 / 0.00 / 0.00
+     - 0.00 / 0.00 / 0.00
+     - 0.00 / 0.00 / 0.00
+     - 0.00 / 0.00 / 0.00
    * - Input follower bandwidth at 1.22 kOhm (MHz)
-     - 58
-     - 52
-     - 43
+     - 64
+     - 55
+     - 44
+     - 60
      - 65
-     - 52
    * - Output follower peaking (dB), bandwidth (MHz)
-     - 0.00, 112
-     - 0.00, 152
-     - 0.00, 128
-     - 0.00, 135
-     - 0.00, 90
+     - 0.00, 106
+     - 0.00, 142
+     - 0.00, 119
+     - 0.00, 127
+     - 0.00, 87
    * - Smallest headroom (mV, device)
      - 15 (xmpc)
      - 27 (xmpc)
@@ -261,20 +265,18 @@ sweep.
      - 10 (xmncc)
      - 13 (xmpc)
 
-The input follower alone peaks at light load where R is high (the nulling resistor's third
-pole, 1/(R_c C_GN), near 250 MHz). In place at 6 dB and above its peaking is at most 0.50 dB,
-because INM then also sees the gain network and OUT. Below 6 dB the amplifier is outside the
-specified range: ``signoff sim signoff/cfoa.toml closed_loop --corner CORNER --at
-gain_db=1,3,6`` gave closed-loop peaking up to 2.9 dB at 1 dB gain (ss_hot_lowrc) and V(INM)
-peaking up to 3.8 dB (ff_cold_highrc).
+Below 6 dB the amplifier is outside the specified range. ``signoff sim signoff/cfoa.toml
+closed_loop --corner CORNER --at gain_db=1,3`` on the extracted leaves gave closed-loop peaking
+of 1.5 to 3.1 dB at 1 dB gain and 0.4 to 1.9 dB at 3 dB gain over tt, ss_cold, ss_hot_lowrc and
+ff_cold_highrc, with V(INM) peaking at most 0.67 dB.
 
 Crossings
 ---------
 
 ``make crossings`` runs ``closed_loop`` (6, 10, 14 and 20 dB), ``tracking``, ``slew``,
 ``startup``, ``thd``, ``xfol_loop``, ``ofol_loop``, ``z0``, ``zx`` and ``headroom`` at the three
-crossings that the locked corners do not hold, from ``benches/crossings.toml``. Every row figure
-was met on the schematic.
+crossings that the locked corners do not hold, from ``benches/crossings.toml``, on the extracted
+leaves. Every row figure was met.
 
 .. list-table::
    :header-rows: 1
@@ -284,34 +286,34 @@ was met on the schematic.
      - ff, 1.14 V, 70 C, low R and C
      - ss, 1.26 V, 0 C, high R and C
    * - Bandwidth at 14 dB (MHz)
-     - 36.6
-     - 37.4
-     - 18.8
+     - 35.6
+     - 35.5
+     - 18.3
    * - Worst peaking, closed loop / V(INM) / V(OUT)/V(Z) (dB)
-     - 0.19 / 0.27 / 0.00
-     - 0.74 / 0.33 / 0.00
+     - 0.20 / 0.29 / 0.00
+     - 0.64 / 0.45 / 0.00
      - 0.00 / 0.00 / 0.00
    * - Gain error, worst (dB)
-     - -0.18
+     - -0.17
      - -0.16
      - -0.14
    * - Tracking error (mV)
-     - 0.76
-     - 1.17
-     - 1.11
+     - 0.78
+     - 1.26
+     - 1.12
    * - Slew rate (V/us)
-     - 31.9
-     - 34.2
-     - 24.6
+     - 30.8
+     - 32.6
+     - 23.3
    * - QFG error at 20 us (mV)
      - 0
-     - 0.0001
-     - 0.0006
+     - 0.0002
+     - 0.0011
    * - THD (dBc)
-     - -62.4
-     - -52.4
-     - -64.7
+     - -62.9
+     - -52.5
+     - -65.9
    * - Input follower peaking, 12.2 kOhm (dB)
-     - 1.09
+     - 0.23
      - 0.00
-     - 5.13
+     - 0.00
