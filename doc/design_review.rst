@@ -267,8 +267,8 @@ sweep.
 
 Below 6 dB the amplifier is outside the specified range. ``signoff sim signoff/cfoa.toml
 closed_loop --corner CORNER --at gain_db=1,3`` on the extracted leaves gave closed-loop peaking
-of 1.5 to 3.1 dB at 1 dB gain and 0.4 to 1.9 dB at 3 dB gain over tt, ss_cold, ss_hot_lowrc and
-ff_cold_highrc, with V(INM) peaking at most 0.67 dB.
+of 1.2 to 2.7 dB at 1 dB gain and 0.2 to 1.6 dB at 3 dB gain over the five corners (ss_hot_lowrc
+worst), with V(INM) peaking at most 0.59 dB.
 
 Crossings
 ---------
