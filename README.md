@@ -9,54 +9,65 @@ capacitor and biased through a poly resistor.
 ```
             +-----------+  GP, GN   +-----------+          +-----------+
   INP ----->| cfoa_xfol |==========>| cfoa_cfol |--- Z --->| cfoa_ofol |---+---> OUT
-            |  input    |           |  current  |    |     |  output   |   |
-  INM <---->|  follower |           |  follower |   C_Z    |  follower |   |
-   |        +-----------+           +-----------+    |     +-----------+   |
-   |              ^                       ^         VSS          ^         |
-   |              +------------ cfoa_bias (IBIAS) ---------------+         |
-   |                                                                       |
-   +------------------------------ R_F (12 kOhm, on chip) -----------------+
+            |  input    |<--- X ----|  class-AB |    |     |  output   |   |
+            |  follower |           |  pair and |   C_Z    |  follower |   |
+            +-----------+           |  copies   |    |     +-----------+   |
+                  ^                 +-----------+   VSS          ^         |
+                  |                       | X                    |         |
+                  +------- cfoa_bias -----|----------------------+         |
+                           (IBIAS)       R_S (0.5 kOhm)                    |
+                                          |                                |
+  INM <-----------------------------------+---- R_F (9.0 kOhm) ------------+
    |
   R_G (user, res_high_po, w = 1.41 um)
    |
   VREF (mid-supply)
 ```
 
-The input follower copies INP onto INM. Its class-AB output pair (NMOS driven, PMOS
-quasi-floating) supplies the current that the gain network draws from INM, and cascoded 1:1
-copies of that pair deliver the same current into Z. C_Z integrates it, and the output
-follower copies Z onto OUT. The gain is 1 + R_F/R_G.
+The input follower copies INP onto X, its own output, which its loop senses. The class-AB pair
+at X (NMOS driven, PMOS quasi-floating) supplies the current that the gain network draws from
+INM through R_S, and cascoded 1:1 copies of that pair, drawn in one array with it, deliver the
+same current into Z. C_Z integrates it, and the output follower copies Z onto OUT. The gain is
+1 + R_F/R_G. R_S sits outside the follower loop and gives the follower's inductive output the
+real part that keeps V(INM) flat at high gain.
 
 ## Results
 
-Figures are from the schematic with estimated wire loads, at the five corners of
-`signoff/cfoa.limits.toml` (tt; ss 1.14 V 0 C and 70 C with high R and C; ss 1.14 V 70 C with
-low R and C; ff 1.26 V 0 C with low R and C). Each was made by
-`signoff sim signoff/cfoa.toml BENCH --corner CORNER` (offset with `--samples 30`), the same
-benches that `signoff run` judges. The core is not drawn yet, so no figure is from an
-extracted layout, and the model is not built yet.
+Each figure is the worst over the five corners of `signoff/cfoa.limits.toml` (tt; ss 1.14 V
+0 C and 70 C with high R and C; ss 1.14 V 70 C with low R and C; ff 1.26 V 0 C with high R and
+C), and the crossing ff 1.14 V 70 C with high R and C where the row says so. Rows marked
+"extracted core" come from `signoff run signoff/cfoa_core.toml`, which simulates the extracted
+netlist of the whole drawn core. The others come from `signoff run signoff/cfoa.toml`, which
+simulates each drawn leaf extracted, under the schematic top. The model is not built yet.
 
 | Row | Limit | Worst value | Where | Source |
 |---|---|---|---|---|
-| Closed-loop bandwidth, 14 dB | at least 15 MHz | 16.3 MHz | ss_hot | schematic |
-| Peaking, 6 to 20 dB | at most 1 dB | 0.06 dB | ss_hot_lowrc, 20 dB | schematic |
-| Input follower peaking in place | at most 1 dB | 1.63 dB, **unmet** | ss_hot_lowrc, 20 dB | schematic |
-| Output follower peaking in place | at most 1 dB | 0.05 dB | ff_cold | schematic |
-| Gain, 80 mVpp at 100 kHz, 14 dB (tt) | 13.5 to 14.5 dB | 13.78 dB | tt | schematic |
-| Gain, 80 mVpp at 100 kHz, 14 dB | 13.5 to 14.5 dB | 13.72 dB | ss_hot | schematic |
-| Gain error, 6 to 20 dB | within 0.5 dB | -0.23 dB | ff_cold, 20 dB | schematic |
-| Tracking error, 0.35 V to VDD - 0.35 V | at most 20 mV | 0.17 mV | ss_cold | schematic |
-| Input offset sigma, 30 samples | at most 5 mV | 3.8 mV | ss_hot | schematic |
-| THD, 400 mVpp at 1 MHz, 14 dB | at most -50 dBc | -48.1 dBc, **unmet** | ss_hot | schematic |
-| Slew rate, 0.37 V to 0.77 V | at least 20 V/us | 26.9 V/us | ss_hot | schematic |
-| Power, mid-supply input | at most 0.72 mW | 0.51 mW | tt | schematic |
-| QFG settling 20 us after power-up | at most 5 mV | 0.003 mV | ss_cold | schematic |
-| Input noise at 1 MHz (stretch) | at most 25 nV/rtHz | 33.1 nV/rtHz, unmet | ss_hot | schematic |
+| Closed-loop bandwidth, 14 dB | at least 15 MHz | 17.5 MHz | ss_hot | extracted core |
+| Peaking, 6 to 20 dB | at most 1 dB | 0.55 dB | ss_hot_lowrc, 6 dB | extracted core |
+| Input follower peaking in place | at most 1 dB | 0.38 dB | ss_hot_lowrc, 6 dB | extracted core |
+| Output follower peaking in place | at most 1 dB | 0.0001 dB | ss_hot, 20 dB | extracted core |
+| Gain, 80 mVpp at 100 kHz, 14 dB | 13.5 to 14.5 dB | 13.86 dB | ss_hot | extracted core |
+| Slew rate, 0.37 V to 0.77 V | at least 20 V/us | 22.8 V/us | ss_hot | extracted core |
+| Power, mid-supply input | at most 0.72 mW | 0.51 mW | tt | extracted core |
+| QFG settling 20 us after power-up | at most 5 mV | 0.021 mV | ff_cold_highrc | extracted core |
+| Gain, 80 mVpp at 100 kHz, 14 dB (tt) | 13.5 to 14.5 dB | 13.89 dB | tt | extracted leaves |
+| Gain error, 6 to 20 dB | within 0.5 dB | -0.17 dB | ff_cold_highrc, 20 dB | extracted leaves |
+| Tracking error, 0.35 V to VDD - 0.35 V | at most 20 mV | 1.8 mV | ff_cold_highrc | extracted leaves |
+| Input offset sigma, 30 samples | at most 5 mV | 3.2 mV | ss_hot | extracted leaves |
+| THD, 400 mVpp at 1 MHz, 14 dB | at most -50 dBc | -54.0 dBc | ss_hot | extracted leaves |
+| THD at ff, 1.14 V, 70 C, high R and C | at most -50 dBc | -51.0 dBc | that crossing | extracted leaves |
+| Input noise at 1 MHz (stretch) | at most 25 nV/rtHz | 32.2 nV/rtHz, unmet | ss_hot | extracted leaves |
 | Model against transistors, bandwidth | at most 10% | not built | | model |
+
+The amplifier is specified for gains of 6 to 20 dB. Below that it peaks more: at 1 dB gain the
+closed loop peaks by up to 2.7 dB (ss_hot_lowrc, extracted leaves). The inverting-input bias
+current has a sigma of about 1.5 uA (`ib_ua` in the offset runs at tt and ss_hot), so expect an
+output offset sigma of about R_F times that, 13 mV at any gain, on top of the input offset
+times the gain.
 
 Every unmet row and every part not built yet is listed in `signoff/pending`, which CI prints.
 The design failures met so far, with their causes and fixes, are in `doc/design_notes.rst`,
-and the review of the plan in `doc/design_review.rst`.
+and the review of the plan with the block benches and the crossings in `doc/design_review.rst`.
 
 ## Ports
 
@@ -73,23 +84,46 @@ Size R_G as the same kit resistor as R_F (`sky130_fd_pr__res_high_po`, w = 1.41 
 its length from the kit model, whose head adds about 221 Ohm at this width:
 R = 221 + 325 (l + 0.247)/1.409 Ohm. `benches/feedback.inc` does this for a gain in dB.
 
+## Layout
+
+The core is drawn by `layout/cfoa_layout.py`, which reads every device size, resistor length and
+capacitor size from the netlists in `cells/` and writes one GDS cell per leaf and the top cell
+`cfoa` into `build/gds`. The core is 559 um x 74 um, a row of the four leaves with R_S and R_F
+between the input follower and the current follower. Its ports are labelled on metal 2 in the
+top cell, and its only substrate net is VSS. The input pairs are common-centroid with dummies,
+the class-AB pair and its copies are one interdigitated array with dummies at both ends, the
+QFG resistors are serpentines of 40 equal segments with a dummy at each side, and every
+capacitor is MIM. DRC (KLayout and Magic) has no error, and LVS matches.
+
+![Layout of the core](doc/layout.png)
+
+`doc/layout.png` is generated by `make layout-png`, which draws it with KLayout from the built GDS.
+
 ## Using the project
 
-You need the SKY130 PDK under `PDK_ROOT` (sky130A), ngspice, Python 3 with NumPy and pytest,
-and `signoff`, the sign-off command installed on this machine. Two commands do everything:
+You need the SKY130 PDK under `PDK_ROOT` (sky130A), ngspice, Python 3 with NumPy, pytest and
+gdstk 1.0.3, and `signoff`, the sign-off command installed on this machine. Two commands do
+everything:
 
 | Command | What it does |
 |---|---|
 | `make` | simulates every bench at the typical corner and prints its figures (`CORNER=ss_hot make` for another corner) |
-| `make test` | the CI test: unit tests of the project's measurement scripts, then `signoff run signoff/cfoa.toml` whole, then the pending list |
+| `make test` | the CI test: unit tests of the project's measurement scripts, the layout from source, `signoff run` whole on `signoff/cfoa.toml` and `signoff/cfoa_core.toml`, then the pending list |
 
-`make tables` regenerates the gm/ID tables in `sizing/tables` from the project's own ngspice
-sweeps, and `make blocks` runs the block benches that no row reads (input follower output
-impedance, Z node resistance, and each follower's own loop).
+Other targets:
+
+| Command | What it does |
+|---|---|
+| `make layout` | draws the core into `build/gds` |
+| `make blocks` | runs the block benches that no row reads: Z_X, Z_0, each follower's own loop, and the headroom of every device over the input range (on the schematic) |
+| `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and R, C ranges that the locked corners do not hold (`benches/crossings.toml`), outside CI |
+| `make tables` | regenerates the gm/ID tables in `sizing/tables` from the project's own ngspice sweeps |
+| `make layout-png` | redraws `doc/layout.png` (needs KLayout) |
 
 `signoff` judges the benches at every corner, with mismatch where a row asks for it, and
-against the locked limits. The last line of `signoff run` is the verdict, and only
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+against the locked limits. For the drawn core it also requires zero DRC errors and an LVS
+match, and simulates the extracted netlist. The last line of `signoff run` is the verdict, and
+only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, and the run exits 0. `SIGNOFF FAIL` and `SIGNOFF ERROR` exit non-zero and
 fail CI.
 
@@ -97,13 +131,13 @@ fail CI.
 
 | Path | Contents |
 |---|---|
-| `cells/` | hand-written SPICE, one block a file, and the top `cfoa.sp` with R_F |
+| `cells/` | hand-written SPICE, one block a file, and the top `cfoa.sp` with R_F and R_S |
 | `benches/` | ngspice decks of the rows and block benches, the gain network, and the THD and start-up scripts |
-| `signoff/` | the configuration, the locked limits (a copy, not edited here) and the pending list |
-| `layout/` | the gdstk script that draws the core's GDS cells into `build/gds` (`make layout`) |
+| `signoff/` | the two configurations, the locked limits (a copy, not edited here) and the pending list |
+| `layout/` | the gdstk script that draws the core, and the KLayout script of its picture |
 | `sizing/` | the gm/ID sweep and the tables it generates |
 | `tests/` | unit tests, their cases, and the planted faults |
-| `doc/` | design notes and the design review |
+| `doc/` | design notes, the design review and the layout picture |
 
 The original 0.18 um, 1 V design that this IP adapts is described in "Low-Voltage CFOA with
 Bulk-Driven, Quasi-Floating-Gate and Bulk-Driven-Quasi-Floating-Gate MOS Transistors"
