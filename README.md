@@ -120,6 +120,10 @@ Other targets:
 | `make tables` | regenerates the gm/ID tables in `sizing/tables` from the project's own ngspice sweeps |
 | `make layout-png` | redraws `doc/layout.png` (needs KLayout) |
 
+On a clean clone, `.ci/run` took 66 s on an 8-core machine (about 40 s of it in the mismatch
+and corner runs of `signoff/cfoa.toml`). The runs spread over the cores, so expect three to
+four times as long on two.
+
 `signoff` judges the benches at every corner, with mismatch where a row asks for it, and
 against the locked limits. For the drawn core it also requires zero DRC errors and an LVS
 match, and simulates the extracted netlist. The last line of `signoff run` is the verdict, and
