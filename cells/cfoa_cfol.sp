@@ -8,7 +8,7 @@
 xmp drain_px GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=0.5 ad=26.1 as=26.1 pd=180.6 ps=180.6
 xmn drain_nx GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=27 l=0.5 ad=7.83 as=7.83 pd=54.58 ps=54.58
 
-* cascodes equal to those of the copies, so that V(X) does not reach the V_DS of the pair that is copied
+* cascodes biased as those of the copies, so that V(X) does not reach the V_DS of the pair that is copied
 xmpx X VCPO drain_px VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=69.6 as=69.6 pd=480.6 ps=480.6
 xmnx X VCN drain_nx VSS sky130_fd_pr__nfet_01v8_lvt w=45 l=0.7 ad=13.05 as=13.05 pd=90.58 ps=90.58
 
@@ -17,7 +17,7 @@ xmpc drain_p GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=0.5 ad=26.1 as=26.1 p
 xmnc drain_n GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=27 l=0.5 ad=7.83 as=7.83 pd=54.58 ps=54.58
 
 * cascodes for Z_0 of several hundred kOhm
-* the PMOS is twice as long as its X-side twin for Z_0 near VDD - 0.35 V when hot, at the same W/L so that drain_p tracks drain_px
+* the PMOS is twice as long as its X-side twin for Z_0 near VDD - 0.35 V when hot, at nearly its W/L so that drain_p tracks drain_px
 xmpcc Z VCPO drain_p VDD sky130_fd_pr__pfet_01v8_lvt w=440 l=2 ad=127.6 as=127.6 pd=880.6 ps=880.6
 xmncc Z VCN drain_n VSS sky130_fd_pr__nfet_01v8_lvt w=45 l=0.7 ad=13.05 as=13.05 pd=90.58 ps=90.58
 

@@ -121,8 +121,8 @@ Other targets:
 | `make layout-png` | redraws `doc/layout.png` (needs KLayout) |
 
 On a clean clone, `.ci/run` took 66 s on an 8-core machine (about 40 s of it in the mismatch
-and corner runs of `signoff/cfoa.toml`). The runs spread over the cores, so expect three to
-four times as long on two.
+and corner runs of `signoff/cfoa.toml`). It used 6.4 minutes of processor time, and its runs
+spread over the cores, so expect about three and a half minutes on two.
 
 `signoff` judges the benches at every corner, with mismatch where a row asks for it, and
 against the locked limits. For the drawn core it also requires zero DRC errors and an LVS
