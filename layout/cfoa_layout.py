@@ -514,6 +514,15 @@ def report_size(cell):
     print(f"  {cell.name}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
 
 
+# Both followers start with the same folded-cascode input stage
+FOLDED_PAIR = [
+    ("mos", ["xmtail"]),
+    ("mos", ["xm1", "xm2"], {"least": 2}),
+    ("mos", ["xms1", "xms2"]),
+    ("mos", ["xmc1", "xmc2"]),
+    ("mos", ["xmm1", "xmm2"], {"least": 2}),
+]
+
 PLANS = {
     "cfoa_bias": [
         ("mos", ["xmsink1", "xmsink2", "xmref", "xmsink4", "xmsink3"]),
@@ -523,12 +532,7 @@ PLANS = {
         ("mos", ["xmpcaso"]),
         ("mos", ["xmqdiode"]),
     ],
-    "cfoa_xfol": [
-        ("mos", ["xmtail"]),
-        ("mos", ["xm1", "xm2"], {"least": 2}),
-        ("mos", ["xms1", "xms2"]),
-        ("mos", ["xmc1", "xmc2"]),
-        ("mos", ["xmm1", "xmm2"], {"least": 2}),
+    "cfoa_xfol": FOLDED_PAIR + [
         ("mos", ["xmnull"]),
         ("mim", ["xcc"]),
         ("mim", ["xcqfg"]),
@@ -542,12 +546,7 @@ PLANS = {
         ("mos", ["xmp", "xmpc"]),
         ("mim", ["xcz"]),
     ],
-    "cfoa_ofol": [
-        ("mos", ["xmtail"]),
-        ("mos", ["xm1", "xm2"], {"least": 2}),
-        ("mos", ["xms1", "xms2"]),
-        ("mos", ["xmc1", "xmc2"]),
-        ("mos", ["xmm1", "xmm2"], {"least": 2}),
+    "cfoa_ofol": FOLDED_PAIR + [
         ("mos", ["xmn"]),
         ("mos", ["xmnull"]),
         ("mim", ["xcc"]),
