@@ -1,0 +1,273 @@
+coqfoa low-voltage CFOA
+=======================
+
+coqfoa is a current-feedback op-amp (CFOA) drawn as hard IP on SKY130 for a 1.2 V rail. It has
+three stages built with quasi-floating gates (QFG): a QFG pseudo voltage follower at the input,
+a class-AB QFG current follower into the high-impedance node Z, and a QFG output follower with
+RC compensation. Plain mirrors distribute the bias from a 10 uA bench current. In every class-AB
+pair the NMOS is driven and the PMOS gate is quasi-floating, coupled to the NMOS gate by a MIM
+capacitor and biased through a kit poly resistor.
+
+::
+
+              +-----------+  GP, GN   +-----------+          +-----------+
+    INP ----->| cfoa_xfol |==========>| cfoa_cfol |--- Z --->| cfoa_ofol |---+---> OUT
+              |  input    |<--- X ----|  class-AB |    |     |  output   |   |
+              |  follower |           |  pair and |   C_Z    |  follower |   |
+              +-----------+           |  copies   |    |     +-----------+   |
+                    ^                 +-----------+   VSS          ^         |
+                    |                       | X                    |         |
+                    +------- cfoa_bias -----|----------------------+         |
+                             (IBIAS)       R_S (0.5 kOhm)                    |
+                                            |                                |
+    INM <-----------------------------------+---- R_F (9.0 kOhm) ------------+
+     |
+    R_G (user, res_high_po, w = 1.41 um)
+     |
+    VREF (mid-supply)
+
+The input follower copies INP onto X, the output that its loop senses. The class-AB pair at X
+supplies the current that the gain network draws from INM through R_S. Cascoded 1:1 copies of
+that pair, drawn in one array with it, deliver the same current into Z, where C_Z integrates
+it. The output follower copies Z onto OUT. R_F is on chip, and you set the gain with R_G, so
+the gain is 1 + R_F/R_G.
+
+Ports
+-----
+
+.. csv-table::
+   :header: Port, Direction, Description
+   :widths: 12 12 60
+
+   INP, input, "Non-inverting input, 0.35 V to VDD - 0.35 V"
+   INM, inout, "Inverting input, low impedance. R_G connects here."
+   OUT, output, Drives 2 pF plus R_F + R_G
+   IBIAS, input, "10 uA bias current sunk by the IP, from a source on the supply"
+   VDD, supply, 1.14 V to 1.26 V
+   VSS, ground, Ground and substrate
+
+Operating conditions
+--------------------
+
+.. csv-table::
+   :header: Parameter, Range
+   :widths: 30 50
+
+   Supply VDD, 1.14 V to 1.26 V
+   Temperature, 0 C to 70 C
+   Load at OUT, 2 pF plus the feedback network
+   Bias current into IBIAS, "10 uA, sunk by the IP"
+   Closed-loop gain, "6 dB to 20 dB, set by R_G with the fixed on-chip R_F"
+   Input voltage at INP, 0.35 V to VDD - 0.35 V
+
+IBIAS is the drain and gate of an NMOS diode. Feed it from a current source tied to VDD.
+Return R_G to a quiet reference at mid-supply. The testbenches drive INP through 1 kOhm and
+return R_G to VDD/2.
+
+The figures below hold at the five corners of the limits, which cover process, supply,
+temperature and the kit's resistor and capacitor corners.
+
+.. csv-table::
+   :header: Corner, Process, VDD, Temperature, R and C
+   :widths: 20 12 12 12 20
+
+   tt, tt, 1.2 V, 27 C, typical
+   ss_cold, ss, 1.14 V, 0 C, high
+   ss_hot, ss, 1.14 V, 70 C, high
+   ss_hot_lowrc, ss, 1.14 V, 70 C, low
+   ff_cold_highrc, ff, 1.26 V, 0 C, high
+
+Electrical characteristics
+--------------------------
+
+Each value is the worst over the five corners, or at the corner or crossing that the row names.
+"Extracted core" is the extracted netlist of the whole drawn core. "Extracted leaves" is each
+drawn block extracted on its own, under the schematic top with R_F and R_S. The gain error row
+is the project's own, and every other limit is the specification's.
+
+.. csv-table::
+   :header: Figure, Limit, Worst value, Corner, Source, Run
+   :widths: 26 12 12 16 10 24
+
+   "Closed-loop bandwidth, 14 dB", at least 15 MHz, 17.5 MHz, ss_hot, extracted core, ``signoff run signoff/cfoa_core.toml``
+   "Peaking, 6 to 20 dB", at most 1 dB, 0.55 dB, "ss_hot_lowrc, 6 dB", extracted core, ``signoff run signoff/cfoa_core.toml``
+   "Input follower peaking in place, V(INM)/V(INP)", at most 1 dB, 0.38 dB, "ss_hot_lowrc, 6 dB", extracted core, ``signoff run signoff/cfoa_core.toml``
+   "Output follower peaking in place, V(OUT)/V(Z)", at most 1 dB, 0.0001 dB, "ss_hot, 20 dB", extracted core, ``signoff run signoff/cfoa_core.toml``
+   "Gain, 80 mVpp at 100 kHz, 14 dB", 13.5 to 14.5 dB, 13.86 dB, ss_hot, extracted core, ``signoff run signoff/cfoa_core.toml``
+   "Slew rate, 0.37 V to 0.77 V step, 14 dB", at least 20 V/us, 22.8 V/us, ss_hot, extracted core, ``signoff run signoff/cfoa_core.toml``
+   "Power, mid-supply input, with the feedback network", at most 0.72 mW, 0.51 mW, tt, extracted core, ``signoff run signoff/cfoa_core.toml``
+   "QFG settling, 20 us after power-up", at most 5 mV, 0.021 mV, ff_cold_highrc, extracted core, ``signoff run signoff/cfoa_core.toml``
+   "Gain, 80 mVpp at 100 kHz, 14 dB", 13.5 to 14.5 dB, 13.89 dB, tt, extracted leaves, ``signoff run signoff/cfoa.toml``
+   "Gain error, 6 to 20 dB", within 0.5 dB, -0.17 dB, "ff_cold_highrc, 20 dB", extracted leaves, ``signoff run signoff/cfoa.toml``
+   "Tracking error of INM, 0.35 V to VDD - 0.35 V, nominal devices", at most 20 mV, 1.8 mV, ff_cold_highrc, extracted leaves, ``signoff run signoff/cfoa.toml``
+   "Input offset sigma, 30 mismatch samples, untrimmed", at most 5 mV, 3.2 mV, ss_hot, extracted leaves, ``signoff run signoff/cfoa.toml``
+   "THD, 400 mVpp at 1 MHz, 14 dB", at most -50 dBc, -54.0 dBc, ss_hot, extracted leaves, ``signoff run signoff/cfoa.toml``
+   "THD at the fast, hot, low-supply crossing", at most -50 dBc, -51.0 dBc, "ff, 1.14 V, 70 C, high R and C", extracted leaves, ``signoff run signoff/cfoa.toml``
+   "Input-referred noise at 1 MHz, 14 dB (stretch)", at most 25 nV/rtHz, "32.2 nV/rtHz, unmet", ss_hot, extracted leaves, ``signoff run signoff/cfoa.toml``
+   "Model against transistors, closed-loop bandwidth at 14 dB", at most 10%, see Behavioural model, , model, ``signoff run signoff/cfoa.toml``
+
+The noise row is a stretch goal and is not met. It is printed by every run and gates nothing.
+
+The inverting input carries a bias current with a sigma of about 1.5 uA (``ib_ua`` in the
+offset runs of ``signoff run signoff/cfoa.toml`` at tt and ss_hot, extracted leaves). Expect an
+output offset sigma of about 13 mV from R_F times that current at any gain, on top of the input
+offset times the gain.
+
+Typical curves
+--------------
+
+.. image:: plot_response.png
+
+Closed-loop response at 6, 10, 14 and 20 dB (extracted leaves at tt, from ``make plots``).
+
+.. image:: plot_zx.png
+
+Output impedance Z_X of the input follower against frequency (extracted leaves at tt, from
+``make plots``).
+
+.. image:: plot_step.png
+
+Step response of the closed loop (extracted leaves at tt, from ``make plots``).
+
+.. image:: plot_noise.png
+
+Input-referred noise spectrum (extracted leaves at tt, from ``make plots``).
+
+Behavioural model
+-----------------
+
+MODEL SECTION
+
+Setting the gain
+----------------
+
+R_G must be the same kit resistor as R_F, ``sky130_fd_pr__res_high_po`` at w = 1.41 um. The
+kit model is a head in series with a body:
+
+   R = 345.8312/(w_eff + 0.1558) + 325 (l + 0.247)/w_eff Ohm
+
+with w_eff = 1.409 um at w = 1.41 um and 325 Ohm/sq as the typical sheet resistance. The head
+adds 221.0 Ohm at this width. R_F has l = 37.81 um, which gives 8.999 kOhm. For a gain G, solve
+R_G = R_F/(G - 1), then l = (R_G - 221.0) w_eff/325 - 0.247 um, as the testbenches do.
+
+.. csv-table::
+   :header: Gain (dB), G (V/V), R_G (kOhm), l (um)
+   :widths: 14 14 16 16
+
+   0, 1, none, no R_G
+   6, 1.995, 9.042, 38.00
+   10, 3.162, 4.162, 16.84
+   14, 5.012, 2.243, 8.52
+   20, 10.00, 1.000, 3.13
+   26, 19.95, 0.475, 0.85
+
+The lengths follow from the typical values of the kit model. R_F and R_G track over the corners
+because they are the same type at the same width, and the head and the sheet resistance of the
+model move by nearly the same fraction between the high and low R corners. The gain error row
+holds the result at every corner from 6 to 20 dB.
+
+The IP is specified for gains of 6 to 20 dB. Below 6 dB the loop peaks more, by up to 2.7 dB at
+1 dB gain and by up to 1.6 dB at 3 dB gain (ss_hot_lowrc, extracted leaves,
+``signoff sim signoff/cfoa.toml closed_loop --corner ss_hot_lowrc --at gain_db=1,3``). Neither
+0 dB nor 26 dB has been simulated.
+
+Layout
+------
+
+``make layout`` draws the core with ``layout/cfoa_layout.py`` into ``build/gds``, one cell per
+block and the top cell ``cfoa``, 559 um x 74 um. The script reads every device size, resistor
+length and capacitor size from ``cells/``. The blocks sit in a row along the signal path, from
+left to right ``cfoa_bias``, ``cfoa_xfol``, R_S, R_F, ``cfoa_cfol`` and ``cfoa_ofol``.
+``make layout-png`` redraws the picture below with KLayout.
+
+.. image:: layout.png
+
+Layout of the drawn core (from ``make layout-png``).
+
+The ports are horizontal met2 tracks (69/20) along the top edge of the top cell, labelled on
+69/5 near the left end of each track. The positions below are those of ``make layout``, taken
+from the lower-left corner of ``cfoa``.
+
+.. csv-table::
+   :header: Port, Layer, "Label at x, y (um)"
+   :widths: 12 12 28
+
+   IBIAS, met2, "8.1, 61.2"
+   INP, met2, "61.5, 60.2"
+   INM, met2, "209.7, 68.2"
+   OUT, met2, "213.6, 70.2"
+   VDD, met2, "44.6, 73.2"
+   VSS, met2, "17.0, 74.2"
+
+The core draws nothing above met4, which carries the MIM top plates. The substrate is tapped to
+VSS only. Every block taps it to its own VSS, which lets each block match when it is extracted
+alone. The matching measures are these:
+
+- The input pairs are common-centroid arrays with a dummy at each end.
+- The class-AB pair and its copies are one interdigitated array with dummies at both ends.
+- Each QFG resistor is a serpentine of 40 equal segments with a dummy segment at each side.
+- Every capacitor is a MIM capacitor.
+
+Fingers are at least 6 um wide where W allows, because the kit's models are binned by finger
+width and a narrow finger carries a different current density. DRC in KLayout and Magic reports
+no error, and LVS matches (``signoff run signoff/cfoa_core.toml``).
+
+Changes from the 0.18 um, 1 V original, and why
+-----------------------------------------------
+
+The design is adapted from "Low-Voltage CFOA with Bulk-Driven, Quasi-Floating-Gate and
+Bulk-Driven-Quasi-Floating-Gate MOS Transistors" (T. Thongleam). That paper gives three
+versions, bulk-driven (Section III.A), QFG (Section III.B) and bulk-driven QFG (Section III.C).
+This design uses the QFG technique alone, as its requirement says, and no device is
+bulk-driven. The original's figures are context only.
+
+**Supply.** The original runs from 1 V in 0.18 um CMOS (Section IV). coqfoa runs from 1.14 V to
+1.26 V, because SKY130's thresholds need the extra headroom. Even the low-threshold input pair
+is off at the bottom of the input range (see the threshold choices below), and at 1.14 V the
+cascoded stacks of the current follower keep as little as 6 mV of V_DS - V_DSAT (ss_hot,
+``headroom`` bench of ``make blocks``, schematic). No run was made at 1 V.
+
+**QFG bias resistors.** The original sets the quasi-floating gates from fixed bias voltages
+(V_B3 = 0.5 V in Section III.B) through large resistors, whose device and value its text does
+not give. Here every QFG resistor is a kit ``res_high_po`` serpentine, 800 um long at
+w = 0.35 um (about 0.8 MOhm), from the node VQP to the PMOS gate. VQP is a diode at the current
+density of the class-AB PMOS devices. The resistor is sized for the settling row. Because the stage's
+own loop moves the driven gate against the idle one, the time constant is
+R (C (1 + g_m,idle/g_m,driven) + C_gate), which is about 1.7 us at tt and 2.1 us at ss_hot by
+calculation. With 1.5 MOhm and 1 pF the same calculation gives 4.5 us at ss_hot, which misses
+5 mV at 20 us.
+
+**Threshold choices.** The input pairs of both followers are native ``nfet_03v3_nvt`` devices
+(L = 0.9 um), because an ``nfet_01v8_lvt`` pair is off with its gates at 0.35 V at ss, 0 C and
+1.14 V. The native models stop at L = 0.9 um, so the pairs get their matching from width. The
+original instead reaches its input range with QFG input devices biased at 0.5 V (Section III.B),
+while here the quasi-floating devices are the idle PMOS of each class-AB pair. Every other
+transistor is a low-threshold 1.8 V device (``nfet_01v8_lvt``, ``pfet_01v8_lvt``), to keep the
+stacked gate-source and drain-source voltages inside 1.14 V. The PMOS stack of each class-AB
+copy and its cascode, for example, shares the top 0.35 V of the Z swing. These devices are not
+native because the mirrors use L = 1 um, beyond the native models, to copy within a few percent
+at unequal V_DS.
+
+**Compensation.** The original compensates with two resistors and three capacitors (R_C1, R_C2
+and C_C1 to C_C3, Section III.A). coqfoa uses four elements:
+
+- A Miller capacitor in each follower, 0.72 pF in the input follower and 0.53 pF in the output
+  follower. Without it the INM pole of the input follower falls near its loop crossover.
+- A nulling device in series with each Miller capacitor. It is a native NMOS in triode with its
+  gate on VDD. Its conductance tracks the class-AB g_m over process and temperature and
+  ignores the resistor corner. Poly nulling resistors failed at ff_cold_highrc, where the high R
+  corner put the output follower's zero below its output pole and let the input follower alone
+  peak by 5.9 dB (schematic, ``xfol_loop`` bench). The input follower's device acts as 1.0 kOhm at
+  ff_cold_highrc to 1.9 kOhm at ss_hot, and the output follower's as 2.0 kOhm at ff_cold_highrc
+  to 3.7 kOhm at ss_hot (schematic operating point).
+- R_S = 0.5 kOhm between X and INM, outside the input follower's loop. The follower's output is
+  inductive, Z_X = R_X + sL, and the loop current raises V(INM) by about G L C_Z w^2 at high
+  gain. R_S gives Z_X the real part that keeps V(INM) flat. Without it V(INM) peaked by 1.63 dB
+  at 20 dB, ss_hot_lowrc (schematic, ``closed_loop`` bench).
+- C_Z, about 0.66 pF of MIM (18 um square) at Z, which sets the dominant pole with R_F. The
+  cascode drains add about 0.2 pF at Z that does not follow the MIM corner.
+
+With R_S in place, R_F was lowered from 12 kOhm to 9.0 kOhm so that W = R_F + G R_S stays near
+12 kOhm at 14 dB (11.5 kOhm). With the smaller C_Z this buys back the bandwidth that R_S cost.
+THD, output offset and gain error grow with W, and a smaller C_Z alone would have left W
+large.
