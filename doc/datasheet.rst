@@ -222,8 +222,9 @@ This design uses the QFG technique alone, as its requirement says, and no device
 bulk-driven. The original's figures are context only.
 
 **Supply.** The original runs from 1 V in 0.18 um CMOS (Section IV). coqfoa runs from 1.14 V to
-1.26 V, because SKY130's thresholds need the extra headroom. Even the low-threshold input pair
-is off at the bottom of the input range (see the threshold choices below), and at 1.14 V the
+1.26 V, because SKY130's thresholds need the extra headroom. An input pair of the kit's
+low-threshold 1.8 V devices would be off at the bottom of the input range (see the threshold
+choices below), and at 1.14 V the
 cascoded stacks of the current follower keep as little as 6 mV of V_DS - V_DSAT (ss_hot,
 ``headroom`` bench of ``make blocks``, schematic). No run was made at 1 V.
 
