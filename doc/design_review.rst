@@ -68,9 +68,10 @@ by ``make blocks``, and their current results at the five corners follow the tab
      - Every closed-loop bench prints the gain it set. ``gain_error`` row.
    * - A one-pole model with a resistive R_X misses the bandwidth by about 40%.
      - serious
-     - The model is not built yet. It will hold Z_X as R + sL and each follower's two-pole
-       response, fitted from block runs at the same corner.
-     - ``model_bw`` row, listed in ``signoff/pending``.
+     - The model holds Z_X as R + sL and each follower's two-pole response, fitted from block
+       runs at the run's corner with INM open, so no load sits in parallel with Z_X.
+     - ``model_bw`` row: 0.1% to 3.2% over the five corners (``signoff run signoff/cfoa.toml``,
+       extracted leaves).
    * - V(INM)/V(INP) in place also carries the CFOA loop through G Z_X.
      - minor
      - The follower alone is flat at every corner and load. The in-place figure is dominated
@@ -174,8 +175,9 @@ simulate the extracted whole core. A row that says "schematic" was run with ``--
    * - The plan's bandwidth expression leaves out the s^2 G L C_Z term and the copied Miller
        current.
      - minor
-     - The model is not built yet and must hold both.
-     - ``model_bw``, listed in ``signoff/pending``.
+     - The model holds both. Taking either out lowers the model's 14 dB bandwidth by 7.5% to
+       10.7% (``make records``, terms table of ``doc/model_records.rst``).
+     - ``model_bw`` row.
    * - The THD bench drove 40 mV whatever the gain it set, so OUT reached 387 to 392 mVpp.
      - minor
      - The input is scaled by the gain to OUT at 1 MHz, then once more by the fundamental of a

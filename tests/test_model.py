@@ -255,3 +255,12 @@ def test_parameters_round_trip():
     p = ideal()
     assert cfoa_model.Parameters(**p.as_dict()) == p
     assert set(p.as_dict()) == {field.name for field in dataclasses.fields(p)}
+
+
+def test_compose_puts_corner_first_and_roots_includes():
+    print("composing the block deck")
+    text = bench.compose("benches/model_blocks.sp", "/run/header.spice", "/run/cells.spice").splitlines()
+    assert text[0] == "* CFOA model blocks"
+    assert text[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert f".include {ROOT / 'cells/cfoa.sp'}" in text
+    assert not any(line.startswith(".include cells/") for line in text)
