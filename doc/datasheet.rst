@@ -83,7 +83,8 @@ Electrical characteristics
 Each value is the worst over the five corners, or at the corner or crossing that the row names.
 "Extracted core" is the extracted netlist of the whole drawn core. "Extracted leaves" is each
 drawn block extracted on its own, under the schematic top with R_F and R_S. The gain error row
-is the project's own, and every other limit is the specification's.
+and the model's peaking row are the project's own, and they hold the specification's limits on
+gain and peaking. Every other limit is the specification's.
 
 .. csv-table::
    :header: Figure, Limit, Worst value, Corner, Source, Run
@@ -104,7 +105,8 @@ is the project's own, and every other limit is the specification's.
    "THD, 400 mVpp at 1 MHz, 14 dB", at most -50 dBc, -54.0 dBc, ss_hot, extracted leaves, ``signoff run signoff/cfoa.toml``
    "THD at the fast, hot, low-supply crossing", at most -50 dBc, -51.0 dBc, "ff, 1.14 V, 70 C, high R and C", extracted leaves, ``signoff run signoff/cfoa.toml``
    "Input-referred noise at 1 MHz, 14 dB (stretch)", at most 25 nV/rtHz, "32.2 nV/rtHz, unmet", ss_hot, extracted leaves, ``signoff run signoff/cfoa.toml``
-   "Model against transistors, closed-loop bandwidth at 14 dB", at most 10%, see Behavioural model, , model, ``signoff run signoff/cfoa.toml``
+   "Model against transistors, closed-loop bandwidth at 14 dB", at most 10%, 3.2%, ss_cold, model and extracted leaves, ``signoff run signoff/cfoa.toml``
+   "Peaking of the model, 6 to 20 dB", at most 1 dB, 0.64 dB, "ss_hot_lowrc, 6 dB", model, ``signoff run signoff/cfoa.toml``
 
 The noise row is a stretch goal and is not met. It is printed by every run and gates nothing.
 
@@ -136,7 +138,113 @@ Input-referred noise spectrum (extracted leaves at tt, from ``make plots``).
 Behavioural model
 -----------------
 
-MODEL SECTION
+The Python model in ``model/cfoa_model.py`` stands in for the transistors in small-signal work:
+gain error, transimpedance, inverting-input resistance, closed-loop response and input noise.
+Its parameters are fitted at each corner to block simulations of the drawn leaves, extracted,
+by the ``model`` bench of ``signoff/cfoa.toml`` (``benches/model.py`` with the deck
+``benches/model_blocks.sp``). The same run simulates the whole amplifier at 14 dB, so each fit
+is checked against the transistors at its own corner.
+
+The model holds these blocks:
+
+::
+
+    input follower     V(X)    = A(s) V(INP) - Z_X(s) I
+                       A(s)    = a_x / (1 + s/(w_x Q_x) + s^2/w_x^2)
+                       Z_X(s)  = R_X + sL (1 - s tau_X),   Z_INM = R_S + Z_X
+    copies into Z      I_Z     = k A(s) (g_d + s C_m/(1 + s tau_m)) V(INP) + k (1 - s C_k Z_X) I
+    Z node             V(Z)    = I_Z / (1/Z_0 + s C_Z)
+    output follower    V(OUT)  = A_o(s) V(Z),   A_o two-pole like A
+    gain network       I       = V(INM)/(R_F || R_G) - V(OUT)/R_F
+
+I is the current drawn from INM. With T = A_o k (1 - s C_k Z_X) Z_Z, the feedforward
+M = A_o (I_Z per volt at INP) Z_Z and D = R_F + G Z_INM + T, the closed loop is
+
+::
+
+    V(OUT)/V(INP) = M + T (G A - M) / D
+
+D/Z_Z holds the s^2 G L C_Z term, and C_m and C_k carry the Miller and X-node current that the
+copies pass into Z. Taking either out lowers the 14 dB bandwidth by 7.5% to 10.7%
+(``doc/model_records.rst``). The input-referred noise adds in power the follower's
+open-circuit noise at INM, the copies' current noise into Z (referred to INM, this is the
+inverting-input current noise i_z/k), the output follower's noise and the thermal noise of
+R_F, R_G and the source, each through its own transfer to OUT. Each source is fitted as a white
+level with a 1/f corner. The follower's and the copies' noise share the class-AB pair, and
+that correlation is left out.
+
+The fits use the block responses of ``benches/model_blocks.sp``, in which every block is wired
+as in the top with Z held by a source and INM left open, so nothing loads Z_X. A drives INP, a
+test current into INM gives Z_INM, Z_X and the copy gain, and a drive at Z gives its admittance
+and the output follower in place. The two-pole and impedance fits use 1 MHz to 50 MHz, about
+twice the highest closed-loop bandwidth. Above about 60 MHz the followers have more phase than
+two poles give, so do not use the model there.
+
+Fitted parameters at each corner, extracted leaves (``signoff run signoff/cfoa.toml``, model
+bench):
+
+.. csv-table::
+   :header: Parameter, tt, ss_cold, ss_hot, ss_hot_lowrc, ff_cold_highrc
+   :widths: 30 12 12 12 14 14
+
+   "R_X (Ohm)", 6.7, 6.6, 8.4, 8.9, 5.7
+   "R_S (Ohm)", 508, 567, 579, 441, 576
+   "L (uH)", 2.63, 2.67, 3.27, 2.96, 2.44
+   "tau_X (ns)", 0.99, 1.24, 1.44, 0.90, 1.11
+   "Input follower f_x (MHz), Q_x", "101, 0.68", "119, 0.53", "109, 0.51", "107, 0.65", "96, 0.68"
+   "Copy gain k", 0.996, 0.996, 0.996, 0.998, 0.994
+   "C_m, C_k (pF)", "0.91, 0.61", "1.01, 0.75", "1.02, 0.78", "0.84, 0.62", "0.99, 0.60"
+   "Z_0 (kOhm)", 694, 751, 676, 676, 673
+   "C_Z (pF)", 0.96, 1.05, 1.06, 0.90, 1.03
+   "Output follower f_o (MHz), Q_o", "88, 0.58", "126, 0.38", "111, 0.37", "89, 0.56", "86, 0.58"
+   "R_F (kOhm)", 8.99, 10.02, 10.39, 7.78, 10.18
+
+C_Z is the whole capacitance at Z: the 0.66 pF MIM capacitor, the copies' drains and the output
+follower's input. The model against the transistors at 14 dB, the same run:
+
+.. csv-table::
+   :header: Figure, tt, ss_cold, ss_hot, ss_hot_lowrc, ff_cold_highrc
+   :widths: 30 12 12 12 14 14
+
+   "Bandwidth, model (MHz)", 25.5, 18.2, 18.0, 33.9, 18.8
+   "Bandwidth, transistors (MHz)", 25.0, 17.7, 17.5, 33.9, 18.2
+   "Bandwidth error (%)", 2.1, 3.2, 2.8, 0.1, 3.0
+   "Gain error, model (dB)", -0.097, -0.101, -0.096, -0.087, -0.114
+   "Gain error, transistors (dB)", -0.094, -0.098, -0.093, -0.085, -0.110
+   "Noise at 1 MHz, model (nV/rtHz)", 27.4, 26.7, 32.2, 27.7, 28.2
+   "Noise at 1 MHz, transistors (nV/rtHz)", 27.5, 26.8, 32.3, 27.8, 28.4
+   "Transimpedance (kOhm)", 691, 747, 673, 674, 669
+   "Inverting-input resistance (Ohm)", 515, 574, 588, 450, 581
+
+The copies' current noise is the largest source. At tt it is about 8.8 pA/rtHz at 1 MHz, which
+refers to about 20 nV/rtHz at INP through (R_F + G Z_INM)/G, against about 17 nV/rtHz from the
+follower itself.
+
+The model also prints the largest closed-loop peaking it predicts at 6, 10, 14 and 20 dB. Its
+row ``model_peaking`` holds that to the peaking limit of 1 dB (worst 0.64 dB, ss_hot_lowrc at
+6 dB). A C_Z drawn at half its area makes the fitted model peak by 1.6 dB to 4.2 dB, and the
+planted fault ``tests/faults/cz_half_size.patch`` checks that the row catches it.
+
+To use the model, load a fitted parameter set and evaluate it:
+
+.. code-block:: python
+
+    import json, sys
+    import numpy as np
+    sys.path.insert(0, "model")
+    import cfoa_model
+
+    values = json.load(open("build/signoff/cfoa/spec/model/tt/parameters.json"))
+    rg_14db = values.pop("rg_ohm")
+    p = cfoa_model.Parameters(**values)
+    frequency = np.logspace(4, 9, 2001)
+    rg = cfoa_model.rg_for_gain(p.rf_ohm, rg_14db, 14, 20)
+    print(cfoa_model.bandwidth(frequency, cfoa_model.closed_loop(p, frequency, rg)))
+
+``signoff run signoff/cfoa.toml`` leaves one ``parameters.json`` for each corner. ``make
+records`` fits every corner again and writes ``doc/model_records.rst``: bandwidth and peaking
+from 0 to 26 dB, the input noise from 10 kHz to 100 MHz, and the bandwidth with each term of
+the model taken out.
 
 Setting the gain
 ----------------
