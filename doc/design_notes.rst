@@ -207,3 +207,23 @@ wiring adds capacitance at X, GN and the fold nodes (``signoff run signoff/cfoa_
 C_Z is now 18 um square: the extracted core peaks by 0.55 dB there, and the 14 dB bandwidth is
 17.5 MHz at ss_hot (18.5 MHz before). At 18.5 um the bandwidth fell to 16.5 MHz.
 
+
+Model
+-----
+
+**No noise run in the model's block deck.** With a ``save`` line for the AC vectors, every
+``noise`` analysis of ``benches/model_blocks.sp`` stopped with "no data saved for Noise
+analysis" after a converged operating point (tt, ngspice-45). The deck now saves everything.
+
+**Bandwidth error of 11% to 35% from the first fits.** A two-pole fit of 1/A over 0.1 MHz to
+200 MHz was pulled by the followers' extra phase above 100 MHz and put the low-frequency gain
+at 1.027, and a single resistive Z_X missed the rise of Re(Z_X) with frequency (7 Ohm at
+1 MHz, 1 kOhm at 100 MHz at X, tt). The fits now take the gain at 10 kHz to 100 kHz, solve the
+poles over 1 MHz to 50 MHz with each point weighted by 1/|s|, and hold Z_X as
+R_X + sL (1 - s tau_X). Combining the simulated block responses themselves, with no fit, gave
+2.3% at tt, so the structure of the model was never the error.
+
+**The copies' Miller current is not one capacitor.** The current copied into Z when INP moves
+fits 0.91 pF, but when the load draws current from INM the first stage of the follower moves
+the other plate of the Miller capacitor too, and the copied current fits 0.61 pF (tt). Using
+0.91 pF for both put the bandwidth 7% high. The model keeps the two as C_m and C_k.
