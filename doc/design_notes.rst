@@ -215,15 +215,15 @@ Model
 ``noise`` analysis of ``benches/model_blocks.sp`` stopped with "no data saved for Noise
 analysis" after a converged operating point (tt, ngspice-45). The deck now saves everything.
 
-**Bandwidth error of 11% to 35% from the first fits.** A two-pole fit of 1/A over 0.1 MHz to
+**Bandwidth 12% low from the first fits.** A two-pole fit of 1/A over 0.1 MHz to
 200 MHz was pulled by the followers' extra phase above 100 MHz and put the low-frequency gain
 at 1.027, and a single resistive Z_X missed the rise of Re(Z_X) with frequency (7 Ohm at
 1 MHz, 1 kOhm at 100 MHz at X, tt). The fits now take the gain at 10 kHz to 100 kHz, solve the
 poles over 1 MHz to 50 MHz with each point weighted by 1/|s|, and hold Z_X as
 R_X + sL (1 - s tau_X). Combining the simulated block responses themselves, with no fit, gave
-2.3% at tt, so the structure of the model was never the error.
+2.3% at tt (scratch script), so the structure of the model was never the error.
 
 **The copies' Miller current is not one capacitor.** The current copied into Z when INP moves
 fits 0.91 pF, but when the load draws current from INM the first stage of the follower moves
 the other plate of the Miller capacitor too, and the copied current fits 0.61 pF (tt). Using
-0.91 pF for both put the bandwidth 7% high. The model keeps the two as C_m and C_k.
+0.91 pF for both put the model's bandwidth about 5% higher (tt, scratch fit). The model keeps the two as C_m and C_k.
