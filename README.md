@@ -38,7 +38,8 @@ Each figure is the worst over the five corners of `signoff/cfoa.limits.toml` (tt
 C), and the crossing ff 1.14 V 70 C with high R and C where the row says so. Rows marked
 "extracted core" come from `signoff run signoff/cfoa_core.toml`, which simulates the extracted
 netlist of the whole drawn core. The others come from `signoff run signoff/cfoa.toml`, which
-simulates each drawn leaf extracted, under the schematic top. The model is not built yet.
+simulates each drawn leaf extracted, under the schematic top, and fits the Python model to
+those leaves at each corner.
 
 | Row | Limit | Worst value | Where | Source |
 |---|---|---|---|---|
@@ -57,13 +58,25 @@ simulates each drawn leaf extracted, under the schematic top. The model is not b
 | THD, 400 mVpp at 1 MHz, 14 dB | at most -50 dBc | -54.0 dBc | ss_hot | extracted leaves |
 | THD at ff, 1.14 V, 70 C, high R and C | at most -50 dBc | -51.0 dBc | that crossing | extracted leaves |
 | Input noise at 1 MHz (stretch) | at most 25 nV/rtHz | 32.2 nV/rtHz, unmet | ss_hot | extracted leaves |
-| Model against transistors, bandwidth | at most 10% | not built | | model |
+| Model against transistors, bandwidth at 14 dB | at most 10% | 3.2% | ss_cold | model and extracted leaves |
+| Peaking of the model, 6 to 20 dB | at most 1 dB | 0.64 dB | ss_hot_lowrc, 6 dB | model |
 
 The amplifier is specified for gains of 6 to 20 dB. Below that it peaks more: at 1 dB gain the
 closed loop peaks by up to 2.7 dB (ss_hot_lowrc, extracted leaves). The inverting-input bias
 current has a sigma of about 1.5 uA (`ib_ua` in the offset runs at tt and ss_hot), so expect an
 output offset sigma of about R_F times that, 13 mV at any gain, on top of the input offset
 times the gain.
+
+## Model
+
+`model/cfoa_model.py` is a small-signal model of the amplifier: the input follower as a
+two-pole response with its inductive output Z_X = R_X + sL, R_S, the copies with the Miller
+current that they pass into Z, Z_0 in parallel with C_Z, the output follower and the gain
+network. It gives the closed-loop response, gain error, transimpedance, inverting-input
+resistance and input-referred noise. The `model` bench (`benches/model.py`) fits it at the run's
+corner to block runs of the extracted leaves (`benches/model_blocks.sp`) and compares it with
+the whole amplifier at 14 dB in the same run. `doc/datasheet.rst` lists its equations, the
+fitted parameters and its agreement with the transistors at every corner.
 
 Every unmet row and every part not built yet is listed in `signoff/pending`, which CI prints.
 The design failures met so far, with their causes and fixes, are in `doc/design_notes.rst`,
@@ -140,8 +153,9 @@ fail CI.
 | `signoff/` | the two configurations, the locked limits (a copy, not edited here) and the pending list |
 | `layout/` | the gdstk script that draws the core, and the KLayout script of its picture |
 | `sizing/` | the gm/ID sweep and the tables it generates |
+| `model/` | the Python model, its fitting and its records |
 | `tests/` | unit tests, their cases, and the planted faults |
-| `doc/` | design notes, the design review and the layout picture |
+| `doc/` | the datasheet, design notes, the design review, the records and the plots |
 
 The original 0.18 um, 1 V design that this IP adapts is described in "Low-Voltage CFOA with
 Bulk-Driven, Quasi-Floating-Gate and Bulk-Driven-Quasi-Floating-Gate MOS Transistors"
