@@ -10,7 +10,7 @@ CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := ss_cold_lowrc ff_hot_lowrc_1v14 ss_cold_1v26
 CROSSING_BENCHES := closed_loop tracking slew startup thd xfol_loop ofol_loop z0 zx
 
-.PHONY: all tools sim test unit signoff tables blocks crossings layout layout-png clean
+.PHONY: all tools sim test unit signoff tables blocks crossings plots records layout layout-png clean
 
 all: sim
 
@@ -72,6 +72,15 @@ crossings: tools
 	done; \
 	test $$status -eq 0 || echo "crossings: some rows were missed or runs failed, see above"; \
 	exit $$status
+
+# Typical curves of the extracted leaves, not run in CI
+plots: tools layout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || { echo "error: $(PYTHON) has no matplotlib (python3 -m pip install matplotlib)"; exit 1; }
+	$(PYTHON) doc/plots.py --run
+
+# Long records of the extracted leaves, not run in CI
+records: tools layout
+	$(PYTHON) doc/records.py
 
 # Draw the core's GDS cells
 layout:

@@ -1,0 +1,52 @@
+* CFOA output offset record
+.param gain_db = 14
+.param gain_set = {gain_db}
+.include cells/cfoa.sp
+.include benches/feedback.inc
+.csparam gain_ideal = {gain_lin}
+
+vdd VDD 0 {vdd}
+ibias VDD IBIAS 10u
+vsrc SRC 0 dc {vdd/2} ac 1
+rsrc SRC INP 1k
+xdut INP INM OUT IBIAS VDD 0 cfoa
+
+* replica of R_F across 1 V, read for the kit model's resistance at this corner and temperature
+* It stays the last device, so that adding it leaves the mismatch draws of the amplifier unchanged.
+vrf_replica RF_REPLICA 0 1
+xrf_replica RF_REPLICA 0 0 sky130_fd_pr__res_high_po w=1.41 l={rf_length}
+
+.control
+save v(inp) v(inm) v(out) v(vref) i(vref) i(vrf_replica)
+
+* Read the gain that the network sets
+ac lin 1 100k 100k
+let gain_db = db(v(out)/v(inp))
+echo "gain_db = $&gain_db"
+
+* Read the quiescent point from a settled transient, which cannot fall back silently as op can
+tran 50n 4u 0 50n
+let offset = v(inm) - v(inp)
+meas tran offset_v avg offset from=3u to=4u
+let vos_mv = 1e3*offset_v
+echo "vos_mv = $&vos_mv"
+
+* Sum the currents that leave INM through R_G and R_F, from net voltages only
+meas tran rg_current avg i(vref) from=3u to=4u
+let drop = v(out) - v(inm)
+meas tran rf_drop avg drop from=3u to=4u
+meas tran rf_replica_current avg i(vrf_replica) from=3u to=4u
+let rf_current = -rf_drop*rf_replica_current
+let ib_ua = 1e6*(rg_current - rf_current)
+echo "ib_ua = $&ib_ua"
+
+* Take OUT against its ideal value VREF + G (INP - VREF) at the set gain
+let ideal = v(vref) + gain_ideal*(v(inp) - v(vref))
+let error = v(out) - ideal
+meas tran vout_offset_v avg error from=3u to=4u
+let vout_offset_mv = 1e3*vout_offset_v
+let rf_kohm = -1e-3/rf_replica_current
+echo "vout_offset_mv = $&vout_offset_mv"
+echo "rf_kohm = $&rf_kohm"
+.endc
+.end

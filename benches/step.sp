@@ -1,0 +1,38 @@
+* CFOA step response record
+.param gain_db = 14
+.param gain_set = {gain_db}
+.include cells/cfoa.sp
+.include benches/feedback.inc
+
+* Input step referred from the output levels through the set gain
+.param out_start = 0.37
+.param out_stop = 0.77
+.param inp_low = {vdd/2 + (out_start - vdd/2)/gain_lin}
+.param inp_high = {vdd/2 + (out_stop - vdd/2)/gain_lin}
+
+vdd VDD 0 {vdd}
+ibias VDD IBIAS 10u
+vsrc SRC 0 dc {inp_low} ac 1 pulse({inp_low} {inp_high} 200n 2n 2n 1u 2u)
+rsrc SRC INP 1k
+xdut INP INM OUT IBIAS VDD 0 cfoa
+
+.control
+save v(inp) v(out)
+set wr_singlescale
+set wr_vecnames
+
+* Step at 200 ns and write both sides
+tran 0.1n 600n 0 0.2n
+wrdata step.txt v(inp) v(out)
+
+* Print the step and its peak slope as a check of the record
+meas tran out_low find v(out) at=190n
+meas tran out_high find v(out) at=600n
+let slope = deriv(v(out))
+meas tran slope_max max slope from=190n to=500n
+let out_step_mv = 1e3*(out_high - out_low)
+let sr_vus = slope_max/1e6
+echo "out_step_mv = $&out_step_mv"
+echo "sr_vus = $&sr_vus"
+.endc
+.end

@@ -63,7 +63,17 @@ The amplifier is specified for gains of 6 to 20 dB. Below that it peaks more: at
 closed loop peaks by up to 2.7 dB (ss_hot_lowrc, extracted leaves). The inverting-input bias
 current has a sigma of about 1.5 uA (`ib_ua` in the offset runs at tt and ss_hot), so expect an
 output offset sigma of about R_F times that, 13 mV at any gain, on top of the input offset
-times the gain.
+times the gain. The two parts are correlated, and `doc/records.rst` gives the split from 30
+mismatch samples at 6 and 20 dB.
+
+## Typical curves
+
+The curves below come from `make plots`, on the extracted leaves at the corners named on each.
+
+![Closed-loop magnitude](doc/plot_response.png)
+![Z_X through R_S](doc/plot_zx.png)
+![Step response](doc/plot_step.png)
+![Input-referred noise](doc/plot_noise.png)
 
 Every unmet row and every part not built yet is listed in `signoff/pending`, which CI prints.
 The design failures met so far, with their causes and fixes, are in `doc/design_notes.rst`,
@@ -118,6 +128,8 @@ Other targets:
 | `make blocks` | runs the block benches that no row reads: Z_X, Z_0, each follower's own loop, and the headroom of every device over the input range (on the schematic) |
 | `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and R, C ranges that the locked corners do not hold (`benches/crossings.toml`), outside CI |
 | `make tables` | regenerates the gm/ID tables in `sizing/tables` from the project's own ngspice sweeps |
+| `make plots` | runs the record benches of `benches/records.toml` and draws the typical curves into `doc/plot_*.png` (needs matplotlib), outside CI |
+| `make records` | runs bandwidth and peaking at 0 to 26 dB at every corner, the noise spectrum and the mismatch split of the output offset, and writes `doc/records.rst`, outside CI |
 | `make layout-png` | redraws `doc/layout.png` (needs KLayout) |
 
 On a clean clone, `.ci/run` took 66 s on an 8-core machine (about 40 s of it in the mismatch
@@ -141,7 +153,7 @@ fail CI.
 | `layout/` | the gdstk script that draws the core, and the KLayout script of its picture |
 | `sizing/` | the gm/ID sweep and the tables it generates |
 | `tests/` | unit tests, their cases, and the planted faults |
-| `doc/` | design notes, the design review and the layout picture |
+| `doc/` | design notes, the design review, the records and the scripts that make them, the typical curves and the layout picture |
 
 The original 0.18 um, 1 V design that this IP adapts is described in "Low-Voltage CFOA with
 Bulk-Driven, Quasi-Floating-Gate and Bulk-Driven-Quasi-Floating-Gate MOS Transistors"
