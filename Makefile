@@ -9,6 +9,8 @@ BLOCK_BENCHES := zx z0 xfol_loop ofol_loop
 CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := ss_cold_lowrc ff_hot_lowrc_1v14 ss_cold_1v26
 CROSSING_BENCHES := closed_loop tracking slew startup thd xfol_loop ofol_loop z0 zx
+MODEL_CORNERS := tt,ss_cold,ss_hot,ss_hot_lowrc,ff_cold_highrc
+MODEL_FIT := signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --out build/records/model -j 3
 
 .PHONY: all tools sim test unit signoff tables blocks crossings plots records layout layout-png clean
 
@@ -78,9 +80,15 @@ plots: tools layout
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || { echo "error: $(PYTHON) has no matplotlib (python3 -m pip install matplotlib)"; exit 1; }
 	$(PYTHON) doc/plots.py --run
 
-# Long records of the extracted leaves, not run in CI
+# Long records of the extracted leaves and of the model fitted to them, not run in CI
+# Every part runs, and the target fails at the end if one of them did.
 records: tools layout
-	$(PYTHON) doc/records.py
+	@status=0; \
+	$(PYTHON) doc/records.py || status=1; \
+	echo "== $(MODEL_FIT)"; $(MODEL_FIT) || status=1; \
+	$(PYTHON) model/model_records.py --fits build/records/model/spec/model --corners $(MODEL_CORNERS) \
+	  --command "$(MODEL_FIT)" --transistor-runs build/signoff --output doc/model_records.rst || status=1; \
+	exit $$status
 
 # Draw the core's GDS cells
 layout:

@@ -7,7 +7,7 @@ runs split into its two causes. Every figure is simulated by ``signoff sim`` on 
 leaves, which are the drawn leaves extracted by Magic under the schematic top that holds R_F
 and R_S. The runs are defined in ``benches/records.toml``, which CI never reads.
 
-You can make them again with ``make records``, which took 1.2 minutes on three cores.
+You can make them again with ``make records``, which took 1.3 minutes on three cores.
 The file is written by ``doc/records.py``, so edit the script and not the file.
 
 Bandwidth and peaking

@@ -11,7 +11,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
-import records  # noqa: E402
+import model_records as records  # noqa: E402
 from test_model import ideal  # noqa: E402
 
 
@@ -70,3 +70,9 @@ def test_records_of_a_known_loop(tmp_path):
     # One pole at 1/(2 pi C_Z R_F) at every gain, 17.7 MHz for 9 kOhm and 1 pF
     assert re.search(r"^14\s+17\.[67]$", text, re.MULTILINE)
     assert re.search(r"^20\s+17\.[67]$", text, re.MULTILINE)
+
+
+def test_missing_transistor_run_fails(tmp_path):
+    print("comparing with transistor runs that were not made")
+    with pytest.raises(records.RecordError, match="no such run folder"):
+        records.transistor_sweep(tmp_path, ["tt"])

@@ -3,6 +3,7 @@
 
 import argparse
 import dataclasses
+import importlib.util
 import json
 import math
 import pathlib
@@ -10,9 +11,18 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
 
 import cfoa_model  # noqa: E402
+
+
+def transistor_records():
+    """The run-folder readers of doc/records.py, which makes the transistor records."""
+    spec = importlib.util.spec_from_file_location("transistor_records", ROOT / "doc" / "records.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 REFERENCE_DB = 14
 GAINS_DB = tuple(range(0, 27, 2))
@@ -60,6 +70,24 @@ def gain_sweep(p, rg_reference):
     return rows
 
 
+def transistor_sweep(runs, corners):
+    """Bandwidth and peaking of the transistors from the run folders of make records."""
+    readers = transistor_records()
+    found = {}
+    for corner in corners:
+        for gain_db in GAINS_DB:
+            if gain_db == 0:
+                folder = readers.case_folder("unity_loop", corner, runs=runs)
+            else:
+                folder = readers.case_folder("closed_loop", corner, gain_db, runs=runs)
+            try:
+                values = readers.read_figures(folder, ["bw_mhz", "peaking_db"])
+            except readers.RecordError as error:
+                raise RecordError(str(error))
+            found[(corner, gain_db)] = (values["bw_mhz"], values["peaking_db"])
+    return found
+
+
 def without_inductance(p):
     return dataclasses.replace(p, lx_henry=0.0, lx_tau_s=0.0)
 
@@ -83,14 +111,13 @@ def misses(sweeps):
     return sorted(found, reverse=True)
 
 
-def write(fitted, command, output):
+def write(fitted, command, output, transistors=None):
     corners = list(fitted)
     sweeps = {corner: gain_sweep(p, rg) for corner, (p, rg) in fitted.items()}
 
     text = ["Model records", "=============", "",
             "These records come from the Python model, fitted at each corner to the extracted leaves by",
-            f"``{command}``, and were written by ``model/records.py``. They take seconds once the",
-            "fits exist, which the fitting runs do not, so they are not part of CI.", ""]
+            f"``{command}``, and were written by ``model/model_records.py`` (``make records``, outside CI).", ""]
 
     # Bandwidth and peaking against gain
     text += ["Bandwidth and peaking against gain", "----------------------------------", "",
@@ -108,6 +135,23 @@ def write(fitted, command, output):
         text += ["Within 6 to 20 dB the model peaks by at most "
                  f"{max(row[2] for rows in sweeps.values() for row in rows if 6 <= row[0] <= 20):.2f} dB."]
     text += [""]
+
+    # Model against the transistors over gain
+    if transistors is not None:
+        text += ["Model against the transistors", "-----------------------------", "",
+                 "Bandwidth of the model less that of the extracted leaves, in percent of the latter, and the",
+                 "transistors' peaking in dB beside the model's, from the bandwidth table of ``doc/records.rst``",
+                 "(``make records``). The model is fitted up to 50 MHz, so it reads low where the closed loop",
+                 "is faster than that.", ""]
+        rows = []
+        for index, gain_db in enumerate(GAINS_DB):
+            row = [str(gain_db)]
+            for corner in corners:
+                bw_transistor, peaking_transistor = transistors[(corner, gain_db)]
+                _, bw_model, peaking_model = sweeps[corner][index]
+                row.append(f"{100 * (bw_model / bw_transistor - 1):+.1f}% ({peaking_model:.2f}/{peaking_transistor:.2f})")
+            rows.append(row)
+        text += [table(["Gain (dB)"] + corners, rows), ""]
 
     # Noise spectrum
     text += ["Input-referred noise", "--------------------", "",
@@ -143,11 +187,16 @@ def main():
     parser.add_argument("--corners", required=True, help="corners, with commas between them")
     parser.add_argument("--command", required=True, help="the command that made the fits, for the record")
     parser.add_argument("--output", required=True)
+    parser.add_argument("--transistor-runs", help="build/signoff of make records, to compare with the transistors")
     options = parser.parse_args()
     try:
         fitted = load(options.fits, options.corners.split(","))
         log(f"loaded the fits of {', '.join(fitted)}")
-        write(fitted, options.command, options.output)
+        transistors = None
+        if options.transistor_runs:
+            transistors = transistor_sweep(pathlib.Path(options.transistor_runs), list(fitted))
+            log(f"read {len(transistors)} transistor runs")
+        write(fitted, options.command, options.output, transistors)
     except (RecordError, ValueError) as error:
         print(f"records: error: {error}", file=sys.stderr)
         return 1
