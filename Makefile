@@ -78,6 +78,7 @@ crossings: tools
 # Typical curves of the extracted leaves, not run in CI
 plots: tools layout
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || { echo "error: $(PYTHON) has no matplotlib (python3 -m pip install matplotlib)"; exit 1; }
+	$(MODEL_FIT)
 	$(PYTHON) doc/plots.py --run
 
 # Long records of the extracted leaves and of the model fitted to them, not run in CI
