@@ -111,21 +111,34 @@ gain and peaking. Every other limit is the specification's.
 The noise row is a stretch goal and is not met. It is printed by every run and gates nothing.
 
 The inverting input carries a bias current with a sigma of about 1.5 uA (``ib_ua`` in the
-offset runs of ``signoff run signoff/cfoa.toml`` at tt and ss_hot, extracted leaves). Expect an
-output offset sigma of about 13 mV from R_F times that current at any gain, on top of the input
-offset times the gain.
+offset runs of ``signoff run signoff/cfoa.toml`` at tt and ss_hot, extracted leaves). R_F times
+that current adds about 13 mV of output offset sigma at any gain. The two causes of the output
+offset are correlated, so you should budget the measured totals below (30 mismatch samples,
+extracted leaves, ``make records``, ``doc/records.rst``).
+
+.. csv-table::
+   :header: Gain, Corner, Mean (mV), Sigma (mV), Sigma of G vos (mV), Sigma of R_F ib (mV)
+   :widths: 10 14 14 14 18 18
+
+   6 dB, tt, -23.9, 17.5, 6.2, 13.4
+   6 dB, ss_hot, -20.0, 18.7, 6.4, 14.5
+   20 dB, tt, -33.6, 39.4, 31.1, 13.3
+   20 dB, ss_hot, -28.0, 41.2, 31.8, 14.3
 
 Typical curves
 --------------
 
 .. image:: plot_response.png
 
-Closed-loop response at 6, 10, 14 and 20 dB (extracted leaves at tt, from ``make plots``).
+Closed-loop response at 6, 10, 14 and 20 dB (extracted leaves at tt, from ``make plots``). The
+dashed lines are the model fitted at tt.
 
 .. image:: plot_zx.png
 
-Output impedance Z_X of the input follower against frequency (extracted leaves at tt, from
-``make plots``).
+Impedance at INM, R_S + Z_X, against frequency (extracted leaves at tt and ss_hot_lowrc, from
+``make plots``). The dashed lines are the model's R_S + R_X + sL (1 - s tau_X) up to 100 MHz.
+Below 1 MHz the follower's inductance is smaller than the model's, which is fitted from 1 MHz to
+50 MHz, where the loop's bandwidth lies.
 
 .. image:: plot_step.png
 
@@ -133,7 +146,9 @@ Step response of the closed loop (extracted leaves at tt, from ``make plots``).
 
 .. image:: plot_noise.png
 
-Input-referred noise spectrum (extracted leaves at tt, from ``make plots``).
+Input-referred noise at 14 dB with the 1 kOhm source (extracted leaves at tt and ss_hot, from
+``make plots``). The dashed lines are the model. Above about 50 MHz, where the closed loop has
+rolled off, the model overstates the noise.
 
 Behavioural model
 -----------------
@@ -276,8 +291,9 @@ holds the result at every corner from 6 to 20 dB.
 
 The IP is specified for gains of 6 to 20 dB. Below 6 dB the loop peaks more, by up to 2.7 dB at
 1 dB gain and by up to 1.6 dB at 3 dB gain (ss_hot_lowrc, extracted leaves,
-``signoff sim signoff/cfoa.toml closed_loop --corner ss_hot_lowrc --at gain_db=1,3``). Neither
-0 dB nor 26 dB has been simulated.
+``signoff sim signoff/cfoa.toml closed_loop --corner ss_hot_lowrc --at gain_db=1,3``). At 0 dB,
+with R_G left out, it peaks by up to 3.2 dB, and at 26 dB the bandwidth falls to 9.3 MHz at
+ss_hot (``make records``, ``doc/records.rst``, extracted leaves).
 
 Layout
 ------

@@ -219,7 +219,7 @@ analysis" after a converged operating point (tt, ngspice-45). The deck now saves
 200 MHz was pulled by the followers' extra phase above 100 MHz and put the low-frequency gain
 at 1.027, and a single resistive Z_X missed the rise of Re(Z_X) with frequency (7 Ohm at
 1 MHz, 1 kOhm at 100 MHz at X, tt). The fits now take the gain at 10 kHz to 100 kHz, solve the
-poles over 1 MHz to 50 MHz with each point weighted by 1/|s|, and hold Z_X as
+poles over 1 MHz to 50 MHz with each point weighted by the inverse of its frequency, and hold Z_X as
 R_X + sL (1 - s tau_X). Combining the simulated block responses themselves, with no fit, gave
 2.3% at tt (scratch script), so the structure of the model was never the error.
 
