@@ -231,6 +231,12 @@ follower's input. The model against the transistors at 14 dB, the same run:
    "Transimpedance (kOhm)", 691, 747, 673, 674, 669
    "Inverting-input resistance (Ohm)", 515, 574, 588, 450, 581
 
+Over gain the model's bandwidth stays within 3.7% of the extracted leaves' from 10 to 26 dB at
+every corner (``doc/model_records.rst``, ``make records``). It reads low where the closed loop
+is faster than its 50 MHz fitting band: -5.8% at 8 dB and -10.0% at 6 dB at ss_hot_lowrc
+(58.6 MHz), and -13% to -22% at 0 dB. Its peaking is within 0.13 dB of the transistors' at
+every gain and corner.
+
 The copies' current noise is the largest source. At tt it is about 8.8 pA/rtHz at 1 MHz, which
 refers to about 20 nV/rtHz at INP through (R_F + G Z_INM)/G, against about 17 nV/rtHz from the
 follower itself.
