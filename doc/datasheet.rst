@@ -375,9 +375,9 @@ original instead reaches its input range with QFG input devices biased at 0.5 V 
 while here the quasi-floating devices are the idle PMOS of each class-AB pair. Every other
 transistor is a low-threshold 1.8 V device (``nfet_01v8_lvt``, ``pfet_01v8_lvt``), to keep the
 stacked gate-source and drain-source voltages inside 1.14 V. The PMOS stack of each class-AB
-copy and its cascode, for example, shares the top 0.35 V of the Z swing. These devices are not
-native because the mirrors use L = 1 um, beyond the native models, to copy within a few percent
-at unequal V_DS.
+copy and its cascode, for example, shares the top 0.35 V of the Z swing. The kit has no native PMOS,
+and its native NMOS is a 3.3 V thick-oxide device whose models stop short of the L = 1 um that
+the mirrors use, so the native device is kept for the input pairs and the nulling devices.
 
 **Compensation.** The original compensates with two resistors and three capacitors (R_C1, R_C2
 and C_C1 to C_C3, Section III.A). coqfoa uses four elements:

@@ -85,8 +85,8 @@ current that they pass into Z, Z_0 in parallel with C_Z, the output follower and
 network. It gives the closed-loop response, gain error, transimpedance, inverting-input
 resistance and input-referred noise. The `model` bench (`benches/model.py`) fits it at the run's
 corner to block runs of the extracted leaves (`benches/model_blocks.sp`) and compares it with
-the whole amplifier at 14 dB in the same run. `doc/datasheet.rst` lists its equations, the
-fitted parameters and its agreement with the transistors at every corner.
+the whole amplifier at 14 dB in the same run. `doc/datasheet.rst` is the user guide of the IP, with the model's equations, its fitted
+parameters and its agreement with the transistors at every corner.
 
 Every unmet row and every part not built yet is listed in `signoff/pending`, which CI prints.
 The design failures met so far, with their causes and fixes, are in `doc/design_notes.rst`,
@@ -141,8 +141,8 @@ Other targets:
 | `make blocks` | runs the block benches that no row reads: Z_X, Z_0, each follower's own loop, and the headroom of every device over the input range (on the schematic) |
 | `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and R, C ranges that the locked corners do not hold (`benches/crossings.toml`), outside CI |
 | `make tables` | regenerates the gm/ID tables in `sizing/tables` from the project's own ngspice sweeps |
-| `make plots` | runs the record benches of `benches/records.toml` and draws the typical curves into `doc/plot_*.png` (needs matplotlib), outside CI |
-| `make records` | runs bandwidth and peaking at 0 to 26 dB at every corner, the noise spectrum and the mismatch split of the output offset, and writes `doc/records.rst`, outside CI |
+| `make plots` | fits the model, runs the record benches of `benches/records.toml` and draws the typical curves with the model dashed into `doc/plot_*.png` (needs matplotlib), outside CI |
+| `make records` | runs bandwidth and peaking at 0 to 26 dB at every corner, the noise spectrum and the mismatch split of the output offset into `doc/records.rst`, then fits the model at every corner and writes its records and its comparison with those runs into `doc/model_records.rst`, outside CI |
 | `make layout-png` | redraws `doc/layout.png` (needs KLayout) |
 
 On a clean clone, `.ci/run` took 66 s on an 8-core machine (about 40 s of it in the mismatch
