@@ -136,20 +136,15 @@ def test_missing_block_output_fails(tmp_path):
         bench.complex_columns(tmp_path, "model_source.txt", "follower")
 
 
-def test_garbled_block_output_fails(tmp_path):
-    print("reading a truncated block run")
+@pytest.mark.parametrize("last_row, columns, message", [
+    (" 2e4 1.0 garbage", ("follower",), "cannot parse"),
+    (" 2e4 1.0 0.0", ("follower", "copied"), "no column")])
+def test_garbled_block_output_fails(tmp_path, last_row, columns, message):
+    print("reading a block run that is cut short or lacks a column")
     (tmp_path / "model_source.txt").write_text(
-        " frequency real(follower) imag(follower)\n 1e4 1.0 0.0\n 2e4 1.0 garbage\n")
-    with pytest.raises(bench.BenchError, match="cannot parse"):
-        bench.complex_columns(tmp_path, "model_source.txt", "follower")
-
-
-def test_missing_column_fails(tmp_path):
-    print("reading a block run without the copy current")
-    (tmp_path / "model_source.txt").write_text(
-        " frequency real(follower) imag(follower)\n 1e4 1.0 0.0\n 2e4 1.0 0.0\n")
-    with pytest.raises(bench.BenchError, match="no column"):
-        bench.complex_columns(tmp_path, "model_source.txt", "follower", "copied")
+        f" frequency real(follower) imag(follower)\n 1e4 1.0 0.0\n{last_row}\n")
+    with pytest.raises(bench.BenchError, match=message):
+        bench.complex_columns(tmp_path, "model_source.txt", *columns)
 
 
 def test_missing_printed_figure_fails():
