@@ -20,34 +20,62 @@ LAYER = {
     "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
     "hvi": (75, 20), "lvtn": (125, 44), "lvid": (81, 60),
 }
-LABEL = {"met2": (69, 5), "met3": (70, 5)}
+TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
-# MOS array geometry
+# Cut size and spacing
+CUT = {"licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via1": (0.15, 0.17), "via2": (0.2, 0.2), "via3": (0.2, 0.2)}
+
+# Fingers
 # The kit's models bin by finger width, and a narrow finger carries a different current density
 # (a 2 um PMOS finger 36% more than a 32 um device), so fingers stay at least 6 um wide where W allows.
 FINGER_MAX = 13.5
 FINGER_MIN = 6.0
-CONTACT_REGION = 0.33
-ISLAND_GAP = 0.4
-BAR_GAP = 0.36
-BAR_HEIGHT = 0.35
-TAP_GAP = 1.1
-TAP_HEIGHT = 0.41
-DIFF_TOP = -1.0
-RISER = 0.26
+SD = 0.33
+STRIP = 0.26
+ENDCAP = 0.13
+PAD = 0.535
+CHANNEL = 0.95
+GATE_BUS = 0.5
+BUS_SPACE = 0.3
+BUS_MIN = 0.45
+BUS_MAX = 2.5
+ISLAND_GAP = 0.6
+ROW_GAP = 0.6
 
-# Resistor geometry, after the kit's own res_high_po cells
+# Rings and stacks
+TAP = 0.41
+RING_GAP = 0.5
+HVI_GAP = 0.8
+GUARD_GAP = 0.45
+STACK_GAP = 0.8
+WELL_EDGE = 0.18
+
+# Passives, after the kit's own res_high_po cells
 HEAD = 2.08
 SLOT = 2.0
 RES_SPACE = 0.48
-SEGMENT_MAX = 20.0
+MIM_GAP = 1.6
+PAD_ROOM = 3.6
 
-# Channel and spacing
-TRACK_WIDTH = 0.3
+# Floorplan
+RAIL = 3.5
+SPINE = 0.4
+RAIL_SPINE = 1.2
+SPINE_SPACE = 0.4
+TRACK = 0.5
 TRACK_PITCH = 1.0
-TRACK_START = 1.0
-DEVICE_GAP = 2.0
-QUIET = {"VDD", "VSS", "IBIAS", "VTN", "VBP", "VCP", "VCPO", "VCN", "VQP"}
+BAND_START = 0.9
+JUMPER = 0.5
+SUPPLIES = ("VDD", "VSS")
+
+# Top-level tracks on met4, outward from the rail
+# Bias lines and the signals between the leaves are kept apart by a supply track.
+BANDS = {
+    "bottom": ["IBIAS", "VCN", "VSS", "GN", "X", "Z", "INP"],
+    "top": ["VBP", "VCP", "VQP", "VCPO", "VDD", "GP"],
+}
+EDGE_PINS = ["INP", "IBIAS"]
+TOP_ORDER = ["xbias", "xxfol", "xcfol", "xofol"]
 
 
 def snap(value):
@@ -57,20 +85,16 @@ def snap(value):
 # Read the netlists
 
 def read_params(text):
-    params = {}
-    for name, value in re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", text, re.M | re.I):
-        params[name] = float(value)
-    return params
+    return {name: float(value) for name, value in re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", text, re.M | re.I)}
 
 
 def value_of(word, params):
-    word = word.strip("{}")
-    return float(eval(word, {"__builtins__": {}}, params))
+    return float(eval(word.strip("{}"), {"__builtins__": {}}, params))
 
 
-def read_subckt(path, params=None):
+def read_subckt(path):
     text = path.read_text()
-    params = dict(params or {}, **read_params(text))
+    params = read_params(text)
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
@@ -96,98 +120,135 @@ def read_subckt(path, params=None):
     return circuit
 
 
-# Cell with a routing channel
+# Drawing
 
-class Drawing:
-    def __init__(self, name, ports):
+class Canvas:
+    def __init__(self, name):
         self.cell = gdstk.Cell(name)
-        self.pins = []
-        self.x = 0.0
-        self.vss = next(port for port in ports if port.upper() == "VSS")
-        self.vdd = next(port for port in ports if port.upper() == "VDD")
 
     def rect(self, layer, x0, y0, x1, y1):
         number, datatype = LAYER[layer]
-        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=number, datatype=datatype))
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
 
-    def square(self, layer, x, y, size):
-        # Snap the corner and keep the size, so that a cut centred off the grid keeps its width
-        x0, y0 = snap(x - size / 2 + 1e-4), snap(y - size / 2 + 1e-4)
-        self.rect(layer, x0, y0, x0 + size, y0 + size)
-
-    def pin(self, net, x, y, layer="met1"):
-        self.pins.append((net, snap(x), snap(y), layer))
+    def cuts(self, layer, x0, y0, x1, y1, margin_x=0.0, margin_y=None, pitch=None):
+        """Fill a region with cuts, kept margin_x and margin_y inside its edges."""
+        size, space = CUT[layer]
+        step = pitch or size + space
+        margin_y = margin_x if margin_y is None else margin_y
+        centres = []
+        for low, high, margin in ((x0, x1, margin_x), (y0, y1, margin_y)):
+            room = high - low - 2 * margin
+            assert room >= size - 1e-6, f"no room for {layer} in {high - low:.3f} um"
+            count = int((room - size) / step + 1e-6) + 1
+            first = snap((low + high) / 2 - (count - 1) * step / 2)
+            centres.append([first + index * step for index in range(count)])
+        for x in centres[0]:
+            for y in centres[1]:
+                self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def label(self, layer, text, x, y):
-        number, texttype = LABEL[layer]
+        number, texttype = TEXT[layer]
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=texttype))
 
-    def route(self, stubs=(), right=(), start=TRACK_START):
-        """Draw one met2 track per net above the devices and run every pin to its own track."""
-        nets = list(dict.fromkeys([net for net, *_ in self.pins] + list(stubs)))
+    def stack(self, x, y, low, high, size=0.6):
+        """Pads and cuts from one metal up to another at one point."""
+        order = ["met1", "met2", "met3", "met4"]
+        cuts = {"met1": "via1", "met2": "via2", "met3": "via3"}
+        for layer in order[order.index(low):order.index(high) + 1]:
+            self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        for layer in order[order.index(low):order.index(high)]:
+            self.cuts(cuts[layer], x - size / 2, y - size / 2, x + size / 2, y + size / 2, 0.1)
 
-        # Interleave signal tracks with supply and bias tracks
-        quiet = [net for net in nets if net.upper() in QUIET]
-        signal = [net for net in nets if net.upper() not in QUIET]
-        order = []
-        while quiet or signal:
-            for group in (signal, quiet):
-                if group:
-                    order.append(group.pop(0))
-        track = {net: start + index * TRACK_PITCH for index, net in enumerate(order)}
-        top = start + len(order) * TRACK_PITCH + 0.5
 
-        # Place each port stub beside its pins, towards the block it feeds
-        taken = [x for _, x, _, layer in self.pins if layer == "met4"]
-        for net in stubs:
-            xs = [x for name, x, _, _ in self.pins if name == net]
-            step = 0.9 if net in right else -0.9
-            x = (max(xs) if net in right else min(xs)) + step
-            while any(abs(x - other) < 0.9 for other in taken):
-                x += step
-            taken.append(x)
-            self.pins.append((net, snap(x), snap(top), "met3"))
-            self.label("met3", net, x, top - 0.2)
+class Block:
+    """Drawn at its own origin, then copied into a leaf."""
 
-        for net in nets:
-            xs = [x for name, x, _, _ in self.pins if name == net]
-            y = track[net]
-            self.rect("met2", min(xs) - 0.4, y - TRACK_WIDTH / 2, max(xs) + 0.4, y + TRACK_WIDTH / 2)
-        for net, x, y, layer in self.pins:
-            ty = track[net]
-            if layer == "met1":
-                self.rect("met1", x - RISER / 2, min(y, ty - 0.16), x + RISER / 2, max(y, ty + 0.16))
-                self.square("via1", x, ty, 0.15)
-            elif layer == "met3":
-                self.rect("met3", x - 0.2, min(y, ty - 0.2), x + 0.2, max(y, ty + 0.2))
-                self.square("via2", x, ty, 0.2)
-            elif layer == "met4":
-                self.rect("met4", x - 0.3, min(y, ty - 0.3), x + 0.3, max(y, ty + 0.3))
-                self.square("via3", x, ty, 0.2)
-                self.square("met3", x, ty, 0.6)
-                self.square("via2", x, ty, 0.2)
-        self.top = top
-        return track
+    def __init__(self, name):
+        self.canvas = Canvas(name)
+        self.buses = []
+        self.pads = []
+        self.ring = None
+        self.well = None
+
+    def box(self, turn=0):
+        (x0, y0), (x1, y1) = self.canvas.cell.bounding_box()
+        return {0: (x0, y0, x1, y1), -1: (y0, -x1, y1, -x0), 1: (-y1, x0, -y0, x1)}[turn]
+
+    def place(self, canvas, dx, dy, turn=0):
+        """Copy at an offset, turned a quarter clockwise (-1) or anticlockwise (1) first."""
+        for polygon in self.canvas.cell.polygons:
+            copy = polygon.copy()
+            if turn:
+                copy.rotate(turn * math.pi / 2)
+            canvas.cell.add(copy.translate(dx, dy))
+
+        def move(x, y):
+            x, y = {0: (x, y), -1: (y, -x), 1: (-y, x)}[turn]
+            return snap(x + dx), snap(y + dy)
+        buses = [(net, snap(x0 + dx), snap(y0 + dy), snap(x1 + dx), snap(y1 + dy), rail)
+                 for net, x0, y0, x1, y1, rail in self.buses]
+        pads = [(net, *move(x, y)) for net, x, y in self.pads]
+        return buses, pads
 
 
 # MOS arrays
 
-def finger_count(width, least=1):
-    """Fewest fingers no wider than FINGER_MAX, preferring a count that splits W exactly on the grid."""
-    count = max(least, math.ceil(width / FINGER_MAX - 1e-9))
-    for trial in range(count, count + 4):
-        if abs(width / trial / GRID - round(width / trial / GRID)) < 1e-6:
-            count = trial
-            break
-    assert width / count >= min(width, FINGER_MIN) - 1e-9 or count == least, f"fingers of {width / count:g} um"
-    return count
+def on_grid(value):
+    return abs(value / GRID - round(value / GRID)) < 1e-6
 
 
-def orient(fingers, rail):
-    """Turn the fingers for the fewest diffusion breaks, with any break beside a dummy rather than between devices.
+def finger_count(width, steps):
+    """Fewest fingers in a multiple of the first step that works, no wider than FINGER_MAX and on the grid."""
+    least = max(1, math.ceil(width / FINGER_MAX - 1e-9))
+    for step in steps:
+        count = math.ceil(least / step) * step
+        while width / count >= min(width, FINGER_MIN) - 1e-9:
+            if on_grid(width / count):
+                return count
+            count += step
+    return least
 
-    Among equal layouts, a drain keeps off an island's end, where its strip is not shared and its junction is
-    twice as large: on Z that costs a fifth of the closed-loop bandwidth."""
+
+def arrange(names, counts, style, rows):
+    """Order of the fingers in each row."""
+    if len(names) == 1:
+        assert counts[0] % rows == 0, f"{names[0]}: {counts[0]} fingers in {rows} rows"
+        return [[names[0]] * (counts[0] // rows) for _ in range(rows)]
+    if style == "list":
+        assert rows == 1
+        return [[name for name, count in zip(names, counts) for _ in range(count)]]
+    assert len(names) == 2 and counts[0] == counts[1], f"{names}: twins must have equal fingers"
+    first, second = names
+    count = counts[0]
+    result = []
+    if style == "centroid":
+        # Units of two fingers share their drain, in ABBA order, mirrored on every other row
+        unit = 2 if count % (2 * rows) == 0 else 1
+        per = count // unit // rows
+        for row in range(rows):
+            a, b = (first, second) if row % 2 == 0 else (second, first)
+            order = []
+            for index in range(per):
+                order += [a, b] if index % 2 == 0 else [b, a]
+            result.append([name for name in order for _ in range(unit)])
+        return result
+
+    # Twins with no strip in common: one island of each in a row, crossed between rows
+    units = count // 2 // rows
+    for row in range(rows):
+        a, b = (first, second) if row % 2 == 0 else (second, first)
+        if rows == 1:
+            order = [a] * (units // 2) + [b] * units + [a] * (units - units // 2)
+        else:
+            order = [a] * units + [b] * units
+        result.append([name for name in order for _ in range(2)])
+    return result
+
+
+def orient(fingers):
+    """Turn the fingers for the fewest diffusion breaks, keeping drains off the island ends."""
     choices = [[(source, drain), (drain, source)] for _, source, drain in fingers]
 
     def exposed(index, strip):
@@ -197,15 +258,13 @@ def orient(fingers, rail):
     cost = [exposed(0, left) for left, _ in choices[0]]
     back = []
     for index in range(1, len(fingers)):
-        penalty = 0.99 if rail in (fingers[index - 1][0], fingers[index][0]) else 1.0
         step, links = [], []
         for left, _ in choices[index]:
             options = []
             for turn in (0, 1):
                 right = choices[index - 1][turn][1]
-                options.append(cost[turn] + (0.0 if right == left else
-                                             penalty + exposed(index - 1, right) + exposed(index, left)))
-            best = min((0, 1), key=lambda turn: options[turn])
+                options.append(cost[turn] + (0.0 if right == left else 1.0 + exposed(index - 1, right) + exposed(index, left)))
+            best = min((0, 1), key=options.__getitem__)
             step.append(options[best])
             links.append(best)
         cost = step
@@ -227,391 +286,757 @@ def orient(fingers, rail):
     return islands
 
 
-def draw_mos(drawing, devices, pattern, dummies=True):
-    """Draw the devices as one row of fingers in the given order, with a dummy at each end."""
-    first = devices[pattern[0]]
-    model = first["model"]
-    channel = first["values"]["l"]
-    nmos = "nfet" in model
-    rail = drawing.vss if nmos else drawing.vdd
-    finger = None
-    fingers = []
-    for name in pattern:
-        device = devices[name]
-        drain, gate, source, bulk = device["nodes"]
-        assert bulk == rail and device["model"] == model and device["values"]["l"] == channel, name
-        size = snap(device["values"]["w"] / device["fingers"])
-        assert finger in (None, size), name
-        finger = size
-        fingers.append((gate, source, drain))
-    if dummies:
-        fingers = [(rail, rail, rail)] + fingers + [(rail, rail, rail)]
-    native = "nvt" in model
-    islands = orient(fingers, rail)
-
-    top, bottom = DIFF_TOP, DIFF_TOP - finger
-    x0 = drawing.x
-    tap_x = x0 + RISER / 2
-    x = x0 + RISER + 0.5
-
-    # Place strips and fingers
-    strips, gates = [], []
-    for island in islands:
-        left = x
-        for index, net in enumerate(island["strips"]):
-            strips.append({"net": net, "x": x + CONTACT_REGION / 2, "gates": []})
-            x += CONTACT_REGION
-            if index < len(island["gates"]):
-                gates.append({"net": island["gates"][index], "x0": x, "x1": x + channel})
-                strips[-1]["gates"].append(len(gates) - 1)
-                x += channel
-            if index > 0:
-                strips[-1]["gates"].append(len(gates) - 1 if index == len(island["gates"]) else len(gates) - 2)
-        drawing.rect("diff", left, bottom, x, top)
-        x += ISLAND_GAP
-    x -= ISLAND_GAP
-    diff_left, diff_right = x0 + RISER + 0.5, x
-
-    # Put a second gate net on the bottom side
-    real = [net for net in dict.fromkeys(gate[0] for gate in fingers) if net != rail or not dummies]
-    assert len(real) <= 2, f"{pattern}: more than two gate nets"
-    for gate in gates:
-        gate["side"] = "bottom" if len(real) == 2 and gate["net"] == real[1] else "top"
-    for gate in gates:
-        if gate["side"] == "top":
-            drawing.rect("poly", gate["x0"], bottom - 0.13, gate["x1"], top + BAR_GAP + BAR_HEIGHT)
-        else:
-            drawing.rect("poly", gate["x0"], bottom - BAR_GAP - BAR_HEIGHT, gate["x1"], top + 0.13)
-
-    # Draw gate bars, tied to a strip of their own net where one is next to them
-    for side in ("top", "bottom"):
-        runs = []
-        for index, gate in enumerate(gates):
-            if gate["side"] != side:
-                continue
-            if runs and runs[-1]["net"] == gate["net"]:
-                runs[-1]["gates"].append(index)
-            else:
-                runs.append({"net": gate["net"], "gates": [index]})
-        if not runs:
-            continue
-        edge, sign = (top, 1) if side == "top" else (bottom, -1)
-        middle = edge + sign * (BAR_GAP + BAR_HEIGHT / 2)
-        drawing.rect("npc", diff_left, middle - 0.185, diff_right, middle + 0.185)
-        for run in runs:
-            members = [gates[index] for index in run["gates"]]
-            drawing.rect("poly", members[0]["x0"], middle - BAR_HEIGHT / 2, members[-1]["x1"], middle + BAR_HEIGHT / 2)
-            centers = [(gate["x0"] + gate["x1"]) / 2 for gate in members]
-            for center in centers:
-                drawing.square("licon", center, middle, 0.17)
-            li_left, li_right = centers[0] - 0.165, centers[-1] + 0.165
-            tied = False
-            for strip in strips:
-                if strip["net"] != run["net"] or not set(strip["gates"]) & set(run["gates"]):
-                    continue
-                if any(gates[index]["side"] == side and index not in run["gates"] for index in strip["gates"]):
-                    continue
-                li_left = min(li_left, strip["x"] - 0.085)
-                li_right = max(li_right, strip["x"] + 0.085)
-                strip.setdefault("tie", []).append(middle)
-                tied = True
-            drawing.rect("li", li_left, middle - 0.125, li_right, middle + 0.125)
-            if not tied:
-                center = centers[len(centers) // 2]
-                drawing.square("mcon", center, middle, 0.17)
-                drawing.pin(run["net"], center, middle - 0.145)
-
-    # Draw source and drain contacts
-    rows = max(1, int((finger - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
-    first_licon = (top + bottom) / 2 - (rows - 1) * 0.34 / 2
-    li_low, li_high = first_licon - 0.085 - 0.08, first_licon + (rows - 1) * 0.34 + 0.085 + 0.08
-    vias = max(1, int((li_high - li_low - 0.17) / 0.36 + 1e-6) + 1)
-    first_mcon = (li_low + li_high) / 2 - (vias - 1) * 0.36 / 2
-    for strip in strips:
-        for row in range(rows):
-            drawing.square("licon", strip["x"], first_licon + row * 0.34, 0.17)
-        low = min([li_low] + strip.get("tie", []))
-        high = max([li_high] + strip.get("tie", []))
-        drawing.rect("li", strip["x"] - 0.085, low, strip["x"] + 0.085, high)
-        for via in range(vias):
-            drawing.square("mcon", strip["x"], first_mcon + via * 0.36, 0.17)
-        drawing.pin(strip["net"], strip["x"], first_mcon - 0.085 - 0.06)
-
-    # Draw implants and threshold marks
-    poly_left, poly_right = gates[0]["x0"], gates[-1]["x1"]
-    drawing.rect("nsdm" if nmos else "psdm", diff_left - 0.125, bottom - 0.125, diff_right + 0.125, top + 0.125)
-    if "lvt" in model or native:
-        drawing.rect("lvtn", poly_left - 0.18, bottom - 0.18, poly_right + 0.18, top + 0.18)
-    if native:
-        drawing.rect("hvi", diff_left - 0.185, bottom - 0.9, diff_right + 0.185, top + 0.9)
-        for gate in gates:
-            drawing.rect("lvid", gate["x0"] - 0.1, bottom - 0.1, gate["x1"] + 0.1, top + 0.1)
-
-    # Draw the substrate or well tap
-    # A native array's tap sits further down, so that it stays a thin-oxide tap outside the HVI mark.
-    gap = TAP_GAP + (0.6 if native else 0.0)
-    tap_top = bottom - gap
-    tap_bottom = tap_top - TAP_HEIGHT
-    tap_right = diff_right
-    drawing.rect("tap", x0, tap_bottom, tap_right, tap_top)
-    drawing.rect("psdm" if nmos else "nsdm", x0 - 0.125, tap_bottom - 0.125, tap_right + 0.125, tap_top + 0.125)
-    count = int((tap_right - x0 - 0.24 - 0.17) / 0.34 + 1e-6) + 1
-    start = (x0 + tap_right) / 2 - (count - 1) * 0.34 / 2
-    for index in range(count):
-        drawing.square("licon", start + index * 0.34, (tap_top + tap_bottom) / 2, 0.17)
-    drawing.rect("li", x0, tap_bottom, tap_right, tap_top)
-    drawing.square("mcon", tap_x, (tap_top + tap_bottom) / 2, 0.17)
-    drawing.pin(rail, tap_x, (tap_top + tap_bottom) / 2 - 0.145)
-    right = tap_right + 0.3
-    if not nmos:
-        drawing.rect("nwell", x0 - 0.4, tap_bottom - 0.4, right + 0.4, top + 0.9)
-        right += 0.4
-    drawing.x = right + DEVICE_GAP
-    return gates
-
-
-def mos_group(drawing, circuit, names, least=1):
-    """Draw equal devices as one array, alternating ABBA so that every device has the same centroid."""
+def mos_array(name, circuit, spec, rails):
+    """Rows of fingers in one tap ring, every island ended by a dummy on each side."""
     devices = circuit["devices"]
-    count = max(finger_count(devices[name]["values"]["w"], least) for name in names)
-    for name in names:
-        devices[name]["fingers"] = count
-    print(f"  {', '.join(names)}: {count} x {devices[names[0]]['values']['w'] / count:g} um fingers")
-    pattern = []
-    for index in range(count):
-        pattern += names if index % 2 == 0 else names[::-1]
-    draw_mos(drawing, devices, pattern, len(names) > 1)
+    model = devices[spec["groups"][0][0]]["model"]
+    nmos = "nfet" in model
+    native = "nvt" in model
+    rail = rails[0] if nmos else rails[1]
+    rows = spec.get("rows", 1)
+    style = spec.get("style", "centroid")
+
+    # Split each group into fingers and rows
+    row_groups = [[] for _ in range(rows)]
+    for names in spec["groups"]:
+        group = [devices[device] for device in names]
+        length = group[0]["values"]["l"]
+        for device in group:
+            assert device["model"] == model and device["values"]["l"] == length, f"{device['name']} differs from its group"
+            assert device["nodes"][3] == rail, f"{device['name']}: bulk is not {rail}"
+        widths = [device["values"]["w"] for device in group]
+        if len(group) == 1:
+            steps = [2 * rows, rows]
+        else:
+            twins = len({device["nodes"][2] for device in group}) == 1
+            steps = [4 * rows, 2 * rows, rows] if twins else [2 * rows, rows]
+        if style == "list" and len(group) > 1:
+            finger = min(widths)
+            counts = [round(width / finger) for width in widths]
+            assert all(abs(count * finger - width) < 1e-6 for count, width in zip(counts, widths)), f"{names}: unequal fingers"
+        else:
+            counts = [finger_count(widths[0], steps)] * len(group)
+            finger = snap(widths[0] / counts[0])
+        for device, count in zip(group, counts):
+            device["fingers"] = count
+        group_style = style if len(group) == 2 else "list"
+        print(f"  {', '.join(names)}: {counts[0]} x {finger:g} um fingers, l = {length:g} um")
+        for row, order in zip(row_groups, arrange(names, counts, group_style, rows)):
+            fingers = []
+            for device_name in order:
+                drain, gate, source, _ = devices[device_name]["nodes"]
+                fingers.append((gate, source, drain))
+            # LVS drops a dummy only when its gate and both strips share one net, so each dummy
+            # is shorted to the island end it continues: the rail, or a net such as tail, where a
+            # native device with its gate on the rail would conduct.
+            islands = orient(fingers)
+            for island in islands:
+                first, last = island["strips"][0], island["strips"][-1]
+                island["strips"] = [first] + island["strips"] + [last]
+                island["gates"] = [first] + island["gates"] + [last]
+            row.append({"islands": islands, "length": length, "width": finger})
+
+    block = Block(name)
+    canvas = block.canvas
+    order = spec.get("order", [])
+    y = 0.0
+    gate_list = []
+    diff_box = [math.inf, math.inf, -math.inf, -math.inf]
+    content = [math.inf, math.inf, -math.inf, -math.inf]
+    row_buses = []
+    for groups in row_groups:
+        tall = max(group["width"] for group in groups)
+        strips, gates = [], []
+        x = 0.0
+        for group in groups:
+            bottom_edge = tall - group["width"]
+            for island in group["islands"]:
+                left = x
+                for index, net in enumerate(island["strips"]):
+                    strips.append({"net": net, "x": x + SD / 2, "low": bottom_edge})
+                    x += SD
+                    if index < len(island["gates"]):
+                        gates.append({"net": island["gates"][index], "x0": x, "x1": x + group["length"], "low": bottom_edge})
+                        x += group["length"]
+                group["islands_box"] = (left, x)
+                canvas.rect("diff", left, y + bottom_edge, x, y + tall)
+                x += ISLAND_GAP
+        right = x - ISLAND_GAP
+
+        # Bus heights over the diffusion, or below it where the fingers are short
+        sd_nets = list(dict.fromkeys(strip["net"] for strip in strips))
+        sd_nets.sort(key=lambda net: order.index(net) if net in order else len(order))
+        gate_nets = list(dict.fromkeys([rail] + [gate["net"] for gate in gates]))
+        count = len(sd_nets)
+        room = tall - 0.3
+        height = min(BUS_MAX, (room - (count - 1) * BUS_SPACE) / count)
+        if height < BUS_MIN:
+            height = BUS_MIN
+        region_top = y + tall - 0.15
+        bus_y = {}
+        for index, net in enumerate(sd_nets):
+            top = region_top - index * (height + BUS_SPACE)
+            bus_y[net] = (top - height, top)
+        region_bottom = min(low for low, _ in bus_y.values())
+
+        # Source and drain strips
+        for strip in strips:
+            cx = strip["x"]
+            low, high = y + strip["low"], y + tall
+            licons = int((high - low - 0.12 - 0.17) / 0.34 + 1e-6) + 1
+            first = snap((low + high) / 2 - (licons - 1) * 0.17)
+            for index in range(licons):
+                canvas.rect("licon", cx - 0.085, first + index * 0.34 - 0.085, cx + 0.085, first + index * 0.34 + 0.085)
+            li_low, li_high = first - 0.165, first + (licons - 1) * 0.34 + 0.165
+            canvas.rect("li", cx - 0.085, li_low, cx + 0.085, li_high)
+            mcons = int((li_high - li_low - 0.17) / 0.36 + 1e-6) + 1
+            first = snap((li_low + li_high) / 2 - (mcons - 1) * 0.18)
+            for index in range(mcons):
+                canvas.rect("mcon", cx - 0.085, first + index * 0.36 - 0.085, cx + 0.085, first + index * 0.36 + 0.085)
+            net_low, net_high = bus_y[strip["net"]]
+            metal_low = min(first - 0.145, net_low)
+            metal_high = max(first + (mcons - 1) * 0.36 + 0.145, net_high)
+            canvas.rect("met1", cx - STRIP / 2, metal_low, cx + STRIP / 2, metal_high)
+            canvas.cuts("via1", cx - STRIP / 2, net_low, cx + STRIP / 2, net_high, 0.055, 0.085)
+
+        # Gates, each contacted above the diffusion and strapped to its bus in the channel
+        for gate in gates:
+            gx = (gate["x0"] + gate["x1"]) / 2
+            canvas.rect("poly", gate["x0"], y + gate["low"] - ENDCAP, gate["x1"], y + tall + PAD + 0.175)
+            canvas.rect("licon", gx - 0.085, y + tall + PAD - 0.085, gx + 0.085, y + tall + PAD + 0.085)
+            canvas.rect("li", gx - 0.085, y + tall + PAD - 0.165, gx + 0.085, y + tall + PAD + 0.255)
+            canvas.rect("mcon", gx - 0.085, y + tall + PAD - 0.02, gx + 0.085, y + tall + PAD + 0.15)
+            bus_top = y + tall + CHANNEL + gate_nets.index(gate["net"]) * (GATE_BUS + BUS_SPACE) + GATE_BUS
+            canvas.rect("met1", gx - STRIP / 2, y + tall + PAD - 0.08, gx + STRIP / 2, bus_top)
+            canvas.cuts("via1", gx - STRIP / 2, bus_top - GATE_BUS, gx + STRIP / 2, bus_top, 0.055, 0.085)
+            gate_list.append(gate)
+        canvas.rect("npc", -0.1, y + tall + PAD - 0.185, right + 0.1, y + tall + PAD + 0.185)
+
+        # Buses, to be stretched to the spines and, for the rail, to the ring
+        for net in sd_nets:
+            xs = [strip["x"] for strip in strips if strip["net"] == net]
+            low, high = bus_y[net]
+            row_buses.append([net, min(xs) - STRIP / 2, low, max(xs) + STRIP / 2, high])
+        for index, net in enumerate(gate_nets):
+            xs = [(gate["x0"] + gate["x1"]) / 2 for gate in gates if gate["net"] == net] or [0.0]
+            low = y + tall + CHANNEL + index * (GATE_BUS + BUS_SPACE)
+            row_buses.append([net, min(xs) - STRIP / 2, low, max(xs) + STRIP / 2, low + GATE_BUS])
+
+        # Implants and marks of the row
+        canvas.rect("nsdm" if nmos else "psdm", -0.125, y - 0.125, right + 0.125, y + tall + 0.125)
+        if native:
+            for gate in gates:
+                canvas.rect("lvid", gate["x0"] - 0.1, y + gate["low"] - 0.1, gate["x1"] + 0.1, y + tall + 0.1)
+        channel_top = y + tall + CHANNEL + len(gate_nets) * (GATE_BUS + BUS_SPACE) - BUS_SPACE
+        diff_box = [min(diff_box[0], 0.0), min(diff_box[1], y), max(diff_box[2], right), max(diff_box[3], y + tall)]
+        content = [min(content[0], -0.125), min(content[1], region_bottom, y - ENDCAP - 0.125),
+                   max(content[2], right + 0.125), max(content[3], channel_top)]
+        y = channel_top + ROW_GAP + max(0.0, y - region_bottom) + ENDCAP
+
+    # Threshold marks over every row
+    if "lvt" in model or native:
+        canvas.rect("lvtn", diff_box[0] - 0.18, diff_box[1] - ENDCAP - 0.18, diff_box[2] + 0.18, diff_box[3] + 0.18)
+    gap = RING_GAP
+    if native:
+        hvi = (diff_box[0] - 0.185, diff_box[1] - 0.9, diff_box[2] + 0.185, diff_box[3] + 0.9)
+        canvas.rect("hvi", *hvi)
+        content = [min(content[0], hvi[0]), min(content[1], hvi[1]), max(content[2], hvi[2]), max(content[3], hvi[3])]
+        gap = HVI_GAP
+
+    # Tap ring, strapped in metal 1
+    inner = (content[0] - gap, content[1] - gap, content[2] + gap, content[3] + gap)
+    outer = draw_ring(canvas, inner, "psdm" if nmos else "nsdm")
+    block.ring = (rail, inner, outer)
+    if not nmos:
+        well = (outer[0] - WELL_EDGE, outer[1] - WELL_EDGE, outer[2] + WELL_EDGE, outer[3] + WELL_EDGE)
+        canvas.rect("nwell", *well)
+        block.well = well
+        if spec.get("guard"):
+            guard = (well[0] - GUARD_GAP, well[1] - GUARD_GAP, well[2] + GUARD_GAP, well[3] + GUARD_GAP)
+            block.guard = (rails[0], guard, draw_ring(canvas, guard, "psdm"))
+
+    # Tie the rail's buses to the ring sides
+    for net, x0, y0, x1, y1 in row_buses:
+        if net == rail:
+            x0, x1 = outer[0], outer[2]
+            for side in (outer[0], inner[2]):
+                canvas.cuts("via1", side, y0, side + TAP, y1, 0.085, 0.085)
+        canvas.rect("met2", x0, y0, x1, y1)
+        block.buses.append((net, x0, y0, x1, y1, net == rail))
+    return block
+
+
+def draw_ring(canvas, inner, implant):
+    x0, y0, x1, y1 = inner
+    outer = (x0 - TAP, y0 - TAP, x1 + TAP, y1 + TAP)
+    sides = [(outer[0], outer[1], outer[2], y0), (outer[0], y1, outer[2], outer[3]),
+             (outer[0], y0, x0, y1), (x1, y0, outer[2], y1)]
+    for side in sides:
+        canvas.rect("tap", *side)
+        canvas.rect("li", *side)
+        canvas.rect("met1", *side)
+        canvas.rect(implant, side[0] - 0.125, side[1] - 0.125, side[2] + 0.125, side[3] + 0.125)
+
+    # A contact every micron along each strip
+    for sx0, sy0, sx1, sy1 in sides[:2]:
+        canvas.cuts("licon", sx0 + 0.12, sy0, sx1 - 0.12, sy1, 0.0, 0.12, 1.0)
+        canvas.cuts("mcon", sx0 + 0.12, sy0, sx1 - 0.12, sy1, 0.0, 0.12, 1.0)
+    for sx0, sy0, sx1, sy1 in sides[2:]:
+        canvas.cuts("licon", sx0, sy0 + 0.5, sx1, sy1 - 0.5, 0.12, 0.0, 1.0)
+        canvas.cuts("mcon", sx0, sy0 + 0.5, sx1, sy1 - 0.5, 0.12, 0.0, 1.0)
+    return outer
 
 
 # Resistors
 
-def draw_resistor(drawing, device, serpentine=False):
-    first, second, bulk = device["nodes"]
-    assert bulk == drawing.vss, device["name"]
+def resistor(name, device, dummies=True, raise_first=1.2):
+    """Vertical segments joined in turn at the top and bottom, both ends at the top."""
+    first, second, _ = device["nodes"]
     width, length = device["values"]["w"], device["values"]["l"]
-    count = math.ceil(length / SEGMENT_MAX - 1e-9) if serpentine else 1
+    count = device.get("segments", 1)
     segment = snap(length / count)
     print(f"  {device['name']}: {count} segments of {segment:g} um at w = {width:g} um")
+    block = Block(name)
+    canvas = block.canvas
     pitch = width + RES_SPACE
     slots = max(1, round((width - 0.16) / 0.71))
-    head_top = -0.5
-    body_top = head_top - HEAD
-    body_bottom = body_top - segment
-    head_bottom = body_bottom - HEAD
-    extra = 1 if serpentine else 0
-    x0 = drawing.x + (0.6 if count == 1 else 0.0)
-    lefts = [x0 + index * pitch for index in range(count + 2 * extra)]
+    head_bottom, body_bottom = 0.0, HEAD
+    body_top = body_bottom + segment
+    head_top = body_top + HEAD
+    extra = 1 if dummies else 0
+    lefts = [index * pitch for index in range(count + 2 * extra)]
 
-    def terminal(left, end):
-        low, high = (body_top - 0.055, head_top - 0.03) if end == "top" else (head_bottom + 0.03, body_bottom + 0.055)
-        columns = max(1, int((width - 0.1 - 0.17) / 0.36 + 1e-6) + 1)
-        rows = int((high - low - 0.06 - 0.17) / 0.36 + 1e-6) + 1
-        for column in range(columns):
-            for row in range(rows):
-                drawing.square("mcon", left + width / 2 + (column - (columns - 1) / 2) * 0.36,
-                               (low + high) / 2 + (row - (rows - 1) / 2) * 0.36, 0.17)
-        drawing.rect("met1", left + 0.05, low, left + width - 0.05, high)
-        return low
+    def head(left, end):
+        low, high = (body_top - 0.08, head_top) if end == "top" else (head_bottom, body_bottom + 0.08)
+        canvas.rect("li", left, low, left + width, high)
+        return low, high
+
+    def terminal(left, end, net, rise=0.0):
+        low, high = head(left, end)
+        centre = left + width / 2
+        middle = (low + high) / 2 if end == "bottom" else high - 0.5
+        canvas.cuts("mcon", left, low + 0.1, left + width, high - 0.1, max(0.0, (width - 0.17) / 2), 0.0)
+        canvas.rect("met1", centre - 0.3, low + 0.1, centre + 0.3, high - 0.1)
+        if net is not None:
+            spot = high + 0.3 + rise if end == "top" else low - 0.3 - rise
+            canvas.rect("met1", centre - 0.3, middle, centre + 0.3, spot + (0.3 if end == "top" else -0.3))
+            canvas.stack(centre, spot, "met1", "met4")
+            block.pads.append((net, centre, spot))
+        return centre, low, high
 
     for index, left in enumerate(lefts):
-        center = left + width / 2
-        drawing.rect("poly", left, head_bottom, left + width, head_top)
-        drawing.rect("polyres", left, body_bottom, left + width, body_top)
+        canvas.rect("poly", left, head_bottom, left + width, head_top)
+        canvas.rect("polyres", left, body_bottom, left + width, body_top)
+        centre = left + width / 2
         for slot in range(slots):
             offset = (slot - (slots - 1) / 2) * 0.71
-            drawing.rect("licon", center + offset - 0.095, body_top, center + offset + 0.095, body_top + SLOT)
-            drawing.rect("licon", center + offset - 0.095, body_bottom - SLOT, center + offset + 0.095, body_bottom)
-        drawing.rect("li", left, body_top - 0.08, left + width, head_top)
-        drawing.rect("li", left, head_bottom, left + width, body_bottom + 0.08)
+            canvas.rect("licon", centre + offset - 0.095, body_top, centre + offset + 0.095, body_top + SLOT)
+            canvas.rect("licon", centre + offset - 0.095, body_bottom - SLOT, centre + offset + 0.095, body_bottom)
+        head(left, "top")
+        head(left, "bottom")
         position = index - extra
-        if position < 0 or position >= count:
-            low = terminal(left, "bottom")
-            terminal(left, "top")
-            drawing.pin(drawing.vss, center, low)
-            continue
 
-        # Join segments in series, top and bottom in turn
-        if position + 1 < count:
-            if position % 2 == 0:
-                drawing.rect("li", left, body_top - 0.08, left + pitch + width, head_top)
-            else:
-                drawing.rect("li", left, head_bottom, left + pitch + width, body_bottom + 0.08)
-        if position == 0 and count == 1:
-            # A lone segment has its other end on top, so this riser runs up beside the body
-            low = terminal(left, "bottom")
-            drawing.rect("met1", left - 0.6 - RISER / 2, low, left + width - 0.05, low + 0.3)
-            drawing.pin(first, left - 0.6, low)
-        elif position == 0:
-            drawing.pin(first, center, terminal(left, "bottom"))
+        # Join the segments, bottom and top in turn
+        if 0 <= position < count - 1:
+            end = "bottom" if position % 2 == 0 else "top"
+            low, high = (head_bottom, body_bottom + 0.08) if end == "bottom" else (body_top - 0.08, head_top)
+            canvas.rect("li", left, low, left + pitch + width, high)
+        if position == 0:
+            terminal(left, "top", first, raise_first)
         if position == count - 1:
-            end = "bottom" if count % 2 == 0 else "top"
-            drawing.pin(second, center, terminal(left, end))
+            terminal(left, "top" if count % 2 == 0 else "bottom", second)
+
+    # Dummy segments, shorted to the end beside them
+    if dummies:
+        for left, neighbour in ((lefts[0], lefts[1]), (lefts[-1], lefts[-2])):
+            _, _, top_high = terminal(left, "top", None)
+            _, bottom_low, _ = terminal(left, "bottom", None)
+            outside = left - 0.35 if left < neighbour else left + width + 0.35
+            canvas.rect("li", min(left, neighbour), body_top - 0.08, max(left, neighbour) + width, head_top)
+            canvas.rect("met1", min(outside, left + width / 2) - 0.3, bottom_low + 0.1, max(outside, left + width / 2) + 0.3, bottom_low + 0.7)
+            canvas.rect("met1", outside - 0.3, bottom_low + 0.1, outside + 0.3, top_high - 0.1)
+            canvas.rect("met1", min(outside, left + width / 2) - 0.3, top_high - 0.7, max(outside, left + width / 2) + 0.3, top_high - 0.1)
 
     right = lefts[-1] + width
-    x0 = lefts[0]
-    margin = max(0.2, (1.27 - (right - x0)) / 2)
-    drawing.rect("rpm", x0 - margin, head_bottom - 0.2, right + margin, head_top + 0.2)
-    drawing.rect("psdm", x0 - 0.11, head_bottom - 0.11, right + 0.11, head_top + 0.11)
-    drawing.rect("npc", x0 - 0.095, head_bottom - 0.095, right + 0.095, head_top + 0.095)
-    drawing.x = right + margin + DEVICE_GAP
+    margin = max(0.2, (1.27 - right) / 2)
+    canvas.rect("rpm", -margin, head_bottom - 0.2, right + margin, head_top + 0.2)
+    canvas.rect("psdm", -0.11, head_bottom - 0.11, right + 0.11, head_top + 0.11)
+    canvas.rect("npc", -0.095, head_bottom - 0.095, right + 0.095, head_top + 0.095)
+    return block
 
 
 # MIM capacitors
 
-def draw_mim(drawing, device):
+def mim(name, device, left=False):
+    """Top plate brought out on met4, bottom plate through a met3 tab at the lower corner, both on one side."""
     upper, lower = device["nodes"]
     width, length = device["values"]["w"], device["values"]["l"]
     print(f"  {device['name']}: {width:g} x {length:g} um MIM")
-    x0 = drawing.x + 0.2
-    top = -3.0
-    bottom = top - length
+    block = Block(name)
+    canvas = block.canvas
+    canvas.rect("capm", 0, 0, width, length)
+    canvas.rect("met3", -0.2, -0.2, width + 0.2, length + 0.2)
+    canvas.rect("met4", 0.195, 0.195, width - 0.195, length - 0.195)
+    canvas.cuts("via3", 0.3, 0.3, width - 0.3, length - 0.3, 0.0, 0.0, 1.0)
 
-    # Draw the plates and the top plate's via field
-    drawing.rect("capm", x0, bottom, x0 + width, top)
-    drawing.rect("met3", x0 - 0.2, bottom - 0.2, x0 + width + 0.2, top + 1.6)
-    drawing.rect("met4", x0 + 0.195, bottom + 0.195, x0 + width - 0.195, top - 0.195)
-    columns = int((width - 0.6 - 0.2) / 1.0 + 1e-6) + 1
-    rows = int((length - 0.6 - 0.2) / 1.0 + 1e-6) + 1
-    for column in range(columns):
-        for row in range(rows):
-            drawing.square("via3", x0 + width / 2 + (column - (columns - 1) / 2) * 1.0,
-                           bottom + length / 2 + (row - (rows - 1) / 2) * 1.0, 0.2)
-
-    # Bring both plates up on met4, the bottom one through a via on its extension above the capm
-    drawing.pin(upper, x0 + 0.8, top - 0.5, "met4")
-    plate = x0 + width - 0.8
-    drawing.square("via3", plate, top + 1.0, 0.2)
-    drawing.pin(lower, plate, top + 0.7, "met4")
-    drawing.x = x0 + width + 0.2 + DEVICE_GAP
+    # Bottom plate tab beyond the capm edge
+    tab = -1.0 if left else width + 1.0
+    canvas.rect("met3", -1.6 if left else width, 0.2, 0.0 if left else width + 1.6, 1.4)
+    canvas.stack(tab, 0.8, "met3", "met4")
+    block.pads.append((lower, tab, 0.8))
+    block.pads.append((upper, 1.0 if left else width - 1.0, length - 1.2))
+    return block
 
 
-# Leaf cells
+# Leaves
 
-def draw_leaf(name, plan):
-    circuit = read_subckt(CELLS / f"{name}.sp")
-    print(f"{name}: {len(circuit['devices'])} devices")
-    drawing = Drawing(name, circuit["ports"])
-    devices = circuit["devices"]
-    drawn = set()
-    for step in plan:
-        kind, names, options = step[0], step[1], step[2] if len(step) > 2 else {}
-        if kind == "mos":
-            mos_group(drawing, circuit, names, **options)
-        elif kind == "res":
-            draw_resistor(drawing, devices[names[0]], **options)
-        elif kind == "mim":
-            draw_mim(drawing, devices[names[0]])
-        drawn.update(names)
-    missing = set(devices) - drawn
-    assert not missing, f"{name}: no place for {sorted(missing)}"
-    drawing.route(stubs=circuit["ports"], right=circuit["ports"] if FACING_RIGHT[name] is None else FACING_RIGHT[name])
-    report_size(drawing.cell)
-    return drawing, circuit
+class Leaf:
+    def __init__(self, name, circuit, plan, top_nets):
+        self.name = name
+        self.circuit = circuit
+        self.plan = plan
+        self.top_nets = top_nets
+        self.vss = next(port for port in circuit["ports"] if port.upper() == "VSS")
+        self.vdd = next(port for port in circuit["ports"] if port.upper() == "VDD")
+        self.placed = set()
+
+        # Build every block once to learn the sizes
+        self.columns = []
+        for index, column in enumerate(plan["columns"]):
+            built = {"bottom": [], "top": [], "middle": []}
+            for side in ("bottom", "top"):
+                for number, spec in enumerate(column.get(side, [])):
+                    block = mos_array(f"{name}_{index}{side}{number}", circuit, spec, (self.vss, self.vdd))
+                    built[side].append((spec, block))
+                    for names in spec["groups"]:
+                        self.placed.update(names)
+            for item in column.get("middle", []):
+                built["middle"].append(self.passive(item))
+            self.columns.append(built)
+        missing = sorted(set(circuit["devices"]) - self.placed)
+        if missing:
+            sys.exit(f"error: {name}: no place in the plan for {', '.join(missing)}")
+
+    def passive(self, item):
+        devices = self.circuit["devices"]
+        kind, names = item[0], item[1]
+        self.placed.update(names)
+        if kind == "mim":
+            left = self.plan["columns"][len(self.columns)].get("middle_side") == "right"
+            return kind, [mim(f"{self.name}_{device}", devices[device], left) for device in names], item
+        device = devices[names[0]]
+        device["segments"] = item[2]
+        return kind, [resistor(f"{self.name}_{names[0]}", device)], item
+
+    def passive_size(self, built):
+        """Width and height of the middle items, MIMs stacked over a resistor."""
+        width, height = 0.0, 0.0
+        for kind, blocks, _ in built:
+            if kind == "mim":
+                boxes = [block.box() for block in blocks]
+                width = max([width] + [x1 - x0 for x0, _, x1, _ in boxes])
+                height = max(height, sum(y1 - y0 for _, y0, _, y1 in boxes) + MIM_GAP * (len(boxes) - 1)
+                             + (PAD_ROOM if any(kind == "res" for kind, _, _ in built) else 0.0))
+            else:
+                x0, y0, x1, y1 = blocks[0].box()
+                width = max(width, x1 - x0)
+                height = max(height, y1 - y0)
+        return width, height
+
+    def stack_height(self, blocks):
+        return sum(block.box()[3] - block.box()[1] for _, block in blocks) + STACK_GAP * max(0, len(blocks) - 1)
+
+    def natural_height(self):
+        height = 0.0
+        for column, built in zip(self.plan["columns"], self.columns):
+            middle = 0.0 if column.get("middle_over") else self.passive_size(built["middle"])[1]
+            height = max(height, 2 * RAIL + 2 * STACK_GAP + self.stack_height(built["bottom"])
+                         + self.stack_height(built["top"]) + middle + 2 * STACK_GAP)
+        return height
+
+    def draw(self, height):
+        canvas = Canvas(self.name)
+        self.canvas = canvas
+        self.height = height
+        columns = self.plan["columns"]
+        spines = {}
+        links = {}
+        connections = {}
+        self.ports = []
+
+        def connect(column, net, low, high):
+            connections.setdefault((column, net), []).append((low, high))
+
+        # Column widths
+        x = 0.0
+        frames = []
+        for column, built in zip(columns, self.columns):
+            widths = [block.box()[2] - block.box()[0] for side in ("bottom", "top") for _, block in built[side]]
+            middle_width = self.passive_size(built["middle"])[0]
+            slots = column["spines"]
+            position = 0.8
+            placed = {}
+            for slot in slots:
+                if slot == "|":
+                    position = max(position, middle_width + 1.8)
+                    continue
+                nets = slot if isinstance(slot, tuple) else (slot,)
+                wide = RAIL_SPINE if any(net in SUPPLIES for net in nets) else SPINE
+                placed[nets] = (position + wide / 2, wide)
+                position += wide + SPINE_SPACE
+            width = max(widths + [position + 0.4, middle_width + 1.0])
+            frames.append((x, width, placed))
+            x += width
+        self.width = x
+
+        # Rails, met1 and met2 with a via array
+        for y0 in (0.0, height - RAIL):
+            canvas.rect("met1", 0, y0, self.width, y0 + RAIL)
+            canvas.rect("met2", 0, y0, self.width, y0 + RAIL)
+            canvas.cuts("via1", 0, y0, self.width, y0 + RAIL, 0.2, 0.2, 0.6)
+        canvas.label("met1", self.vss, self.width / 2, RAIL / 2)
+        canvas.label("met1", self.vdd, self.width / 2, height - RAIL / 2)
+
+        # Spine positions in each column
+        for index, (x0, width, placed) in enumerate(frames):
+            for nets, (position, wide) in placed.items():
+                for net in nets:
+                    spines.setdefault(index, {})[net] = (x0 + position, wide)
+
+        buses = []
+        pads = []
+        rings = []
+        wells = []
+        middle_boxes = []
+        for index, (column, built, (x0, width, _)) in enumerate(zip(columns, self.columns, frames)):
+
+            # NMOS stack upward from VSS, PMOS stack downward from VDD
+            for side in ("bottom", "top"):
+                y = RAIL + STACK_GAP if side == "bottom" else height - RAIL - STACK_GAP
+                for spec, block in built[side]:
+                    bx0, by0, bx1, by1 = block.box()
+                    dx = snap(x0 + (width - (bx1 - bx0)) / 2 - bx0)
+                    dy = snap(y - by0) if side == "bottom" else snap(y - by1)
+                    placed_buses, _ = block.place(canvas, dx, dy)
+                    buses += [(index,) + bus for bus in placed_buses]
+                    net, inner, outer = block.ring
+                    rings.append((index, net, tuple(v + d for v, d in zip(outer, (dx, dy, dx, dy)))))
+                    if getattr(block, "guard", None):
+                        net, _, outer = block.guard
+                        rings.append((index, net, tuple(v + d for v, d in zip(outer, (dx, dy, dx, dy)))))
+                    if block.well and not getattr(block, "guard", None):
+                        wells.append((index, tuple(v + d for v, d in zip(block.well, (dx, dy, dx, dy)))))
+                    y += (by1 - by0 + STACK_GAP) * (1 if side == "bottom" else -1)
+                if side == "bottom":
+                    bottom_top = y
+                else:
+                    top_bottom = y
+
+            # Middle items: MIMs stacked downward, a resistor under them with its ends above
+            kinds = built["middle"]
+            if kinds:
+                size_w, size_h = self.passive_size(kinds)
+                y_top = (bottom_top + top_bottom) / 2 + size_h / 2
+                if column.get("middle_over") == "bottom":
+                    y_top = bottom_top
+                mx = x0 + 0.8 if column.get("middle_side") != "right" else x0 + width - 0.8 - size_w
+                for kind, blocks, item in kinds:
+                    if kind == "res":
+                        bx0, by0, bx1, by1 = blocks[0].box()
+                        _, placed_pads = blocks[0].place(canvas, snap(mx - bx0), snap(y_top - by1))
+                        pads += [(index,) + pad for pad in placed_pads]
+                y = y_top - PAD_ROOM if any(kind == "res" for kind, _, _ in kinds) else y_top
+                for kind, blocks, item in kinds:
+                    if kind != "mim":
+                        continue
+                    for block in blocks:
+                        bx0, by0, bx1, by1 = block.box()
+                        dx, dy = snap(mx - bx0), snap(y - by1)
+                        _, placed_pads = block.place(canvas, dx, dy)
+                        pads += [(index,) + pad for pad in placed_pads]
+                        middle_boxes.append((index, bx0 + dx, by0 + dy, bx1 + dx, by1 + dy))
+                        y = by0 + dy - MIM_GAP
+
+        # Join the wells of neighbouring PMOS arrays
+        for (index, a), (other, b) in zip(wells, wells[1:]):
+            if index == other:
+                low, high = sorted([a, b], key=lambda well: well[1])
+                canvas.rect("nwell", min(a[0], b[0]), low[3] - 0.01, max(a[2], b[2]), high[1] + 0.01)
+
+        # Stretch each bus to its spine
+        for index, net, x0, y0, x1, y1, rail in buses:
+            spine = spines.get(index, {}).get(net)
+            if spine is None:
+                continue
+            position, wide = spine
+            canvas.rect("met2", min(x0, position - wide / 2), y0, max(x1, position + wide / 2), y1)
+            canvas.cuts("via2", position - wide / 2, y0, position + wide / 2, y1, 0.065, 0.085)
+            connect(index, net, y0, y1)
+
+        # Rails and guard rings on their spines
+        for index, placed in spines.items():
+            for net, (position, wide) in placed.items():
+                if net == self.vss:
+                    canvas.cuts("via2", position - wide / 2, 0.2, position + wide / 2, RAIL - 0.2, 0.065, 0.085)
+                    connect(index, net, 0.0, RAIL)
+                if net == self.vdd:
+                    canvas.cuts("via2", position - wide / 2, height - RAIL + 0.2, position + wide / 2, height - 0.2, 0.065, 0.085)
+                    connect(index, net, height - RAIL, height)
+        for index, net, (rx0, ry0, rx1, ry1) in rings:
+            spine = spines.get(index, {}).get(net)
+            if spine is None or not rx0 < spine[0] < rx1:
+                continue
+            position, wide = spine
+            for side in (ry0, ry1 - TAP):
+                canvas.rect("met2", position - wide / 2, side, position + wide / 2, side + TAP)
+                canvas.cuts("via1", position - wide / 2, side, position + wide / 2, side + TAP, 0.085, 0.085)
+                canvas.cuts("via2", position - wide / 2, side, position + wide / 2, side + TAP, 0.065, 0.085)
+            connect(index, net, ry0, ry1)
+
+        # Passive ends on met4 jumpers to their spines
+        jumper_ys = []
+        for index, net, px, py in pads:
+            spine = spines.get(index, {}).get(net)
+            assert spine is not None, f"{self.name}: {net} has no spine beside its passive"
+            position, wide = spine
+            canvas.rect("met4", min(px - JUMPER / 2, position - wide / 2 - 0.1), py - JUMPER / 2,
+                        max(px + JUMPER / 2, position + wide / 2 + 0.1), py + JUMPER / 2)
+            canvas.cuts("via3", position - wide / 2, py - JUMPER / 2, position + wide / 2, py + JUMPER / 2, 0.06, 0.065)
+            connect(index, net, py - JUMPER / 2, py + JUMPER / 2)
+            jumper_ys.append(py)
+
+        # Join the spines of one net in different columns
+        shared = {}
+        for index, placed in spines.items():
+            for net in placed:
+                if net not in (self.vss, self.vdd):
+                    shared.setdefault(net, []).append(index)
+        bands = [(track_y(nets[-1], height), track_y(nets[0], height)) for nets in BANDS.values()]
+        for net, indexes in shared.items():
+            if len(indexes) < 2:
+                continue
+
+            # Put the link inside the reach that the net already has in its first column
+            spans = connections.get((indexes[0], net), [])
+            link_y = max(span[1] for span in spans) - JUMPER / 2
+            while any(abs(link_y - other) < 1.2 for other in jumper_ys) or \
+                    any(min(band) - 1.0 < link_y < max(band) + 1.0 for band in bands):
+                link_y -= 0.5
+            assert link_y > min(span[0] for span in spans) - 6.0, f"{self.name}: no room for the link of {net}"
+            xs = [spines[index][net][0] for index in indexes]
+            canvas.rect("met4", min(xs) - 0.3, link_y - JUMPER / 2, max(xs) + 0.3, link_y + JUMPER / 2)
+            for index in indexes:
+                position, wide = spines[index][net]
+                canvas.cuts("via3", position - wide / 2, link_y - JUMPER / 2, position + wide / 2, link_y + JUMPER / 2, 0.06, 0.065)
+                connect(index, net, link_y - JUMPER / 2, link_y + JUMPER / 2)
+            jumper_ys.append(link_y)
+
+        # Ports: each reaches its band track, or leaves at the bottom
+        for port in self.circuit["ports"]:
+            top = self.top_nets[port]
+            track = track_y(top, height)
+            for index, placed in spines.items():
+                if port not in placed:
+                    continue
+                position, _ = placed[port]
+                if port in self.plan.get("exits", []):
+                    connect(index, port, 0.0, 0.0)
+                    self.ports.append((top, position, 0.0))
+                if track is not None:
+                    connect(index, port, track - TRACK / 2, track + TRACK / 2)
+                    self.ports.append((top, position, track))
+                label_y = track if track is not None else 0.3
+                if port not in (self.vss, self.vdd):
+                    canvas.label("met3", port, position, label_y)
+
+        # Draw the spines over their reach
+        reach = {}
+        for (index, net), spans in connections.items():
+            if net in spines.get(index, {}):
+                reach[(index, net)] = (min(span[0] for span in spans), max(span[1] for span in spans))
+        for (index, net), (low, high) in reach.items():
+            for (other_index, other), (other_low, other_high) in reach.items():
+                if other_index == index and other != net and spines[index][net][0] == spines[index][other][0]:
+                    assert high < other_low - 0.4 or low > other_high + 0.4, f"{self.name}: {net} and {other} overlap on one spine"
+        for (index, net), spans in connections.items():
+            if net not in spines.get(index, {}):
+                continue
+            position, wide = spines[index][net]
+            low = min(span[0] for span in spans)
+            high = max(span[1] for span in spans)
+            for _, bx0, by0, bx1, by1 in [box for box in middle_boxes if box[0] == index]:
+                assert not (bx0 - 0.4 < position < bx1 + 0.4 and low < by1 and high > by0), \
+                    f"{self.name}: the {net} spine crosses a MIM"
+            canvas.rect("met3", position - wide / 2, low, position + wide / 2, high)
+
+        # Every net on more than one bus needs a spine
+        count = {}
+        for index, net, *_ in buses:
+            count[(index, net)] = count.get((index, net), 0) + 1
+        for (index, net), number in count.items():
+            if number > 1 or net in self.circuit["ports"]:
+                assert net in spines.get(index, {}) or net in (self.vss, self.vdd) and number == 1, \
+                    f"{self.name}: {net} needs a spine in column {index}"
+        print(f"  {self.name}: {self.width:.2f} x {height:.2f} um")
+        return canvas
 
 
-def report_size(cell):
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"  {cell.name}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+def track_y(net, height):
+    for band, nets in BANDS.items():
+        if net in nets:
+            offset = RAIL + BAND_START + nets.index(net) * TRACK_PITCH
+            return offset if band == "bottom" else height - offset
+    return None
 
 
-# Both followers start with the same folded-cascode input stage
-FOLDED_PAIR = [
-    ("mos", ["xmtail"]),
-    ("mos", ["xm1", "xm2"], {"least": 2}),
-    ("mos", ["xms1", "xms2"]),
-    ("mos", ["xmc1", "xmc2"]),
-    ("mos", ["xmm1", "xmm2"], {"least": 2}),
+# Floorplan of each leaf
+# Columns left to right; bottom arrays stack up from VSS and top arrays down from VDD.
+# A spine slot holds nets whose reaches do not overlap; "|" moves the next slots past the middle items.
+
+FOLLOWER_PMOS = [
+    {"groups": [["xms1", "xms2"]], "order": ["fold_p", "VDD", "fold_m"]},
+    {"groups": [["xmc1", "xmc2"]], "style": "halves", "order": ["GN", "GNO", "fold_p", "fold_m", "mirror"]},
+]
+FOLLOWER_NMOS = [
+    {"groups": [["xm1", "xm2"], ["xmnull"]], "order": ["fold_p", "tail", "fold_m", "comp", "GN", "GNO"]},
+    {"groups": [["xmtail"], ["xmm1", "xmm2"]], "style": "list"},
 ]
 
 PLANS = {
-    "cfoa_bias": [
-        ("mos", ["xmsink1", "xmsink2", "xmref", "xmsink4", "xmsink3"]),
-        ("mos", ["xmncas"]),
-        ("mos", ["xmpdiode", "xmsrc1"]),
-        ("mos", ["xmpcas"]),
-        ("mos", ["xmpcaso"]),
-        ("mos", ["xmqdiode"]),
-    ],
-    "cfoa_xfol": FOLDED_PAIR + [
-        ("mos", ["xmnull"]),
-        ("mim", ["xcc"]),
-        ("mim", ["xcqfg"]),
-        ("res", ["xrqfg"], {"serpentine": True}),
-    ],
-    "cfoa_cfol": [
-        ("mos", ["xmn", "xmnc"]),
-        ("mos", ["xmnx", "xmncc"]),
-        ("mos", ["xmpx"]),
-        ("mos", ["xmpcc"]),
-        ("mos", ["xmp", "xmpc"]),
-        ("mim", ["xcz"]),
-    ],
-    "cfoa_ofol": FOLDED_PAIR + [
-        ("mos", ["xmn"]),
-        ("mos", ["xmnull"]),
-        ("mim", ["xcc"]),
-        ("mim", ["xcqfg"]),
-        ("mos", ["xmp"]),
-        ("res", ["xrqfg"], {"serpentine": True}),
-    ],
+    "cfoa_bias": {"columns": [{
+        "bottom": [
+            {"groups": [["xmsink1", "xmsink2"], ["xmref"]], "style": "list"},
+            {"groups": [["xmsink4", "xmsink3"], ["xmncas"]], "style": "list"},
+        ],
+        "top": [
+            {"groups": [["xmpdiode", "xmsrc1"]], "style": "list"},
+            {"groups": [["xmpcas"], ["xmpcaso"]]},
+            {"groups": [["xmqdiode"]]},
+        ],
+        "spines": [("VSS", "VDD"), "IBIAS", "VCN", "VBP", "VCP", "VCPO", "VQP"],
+    }]},
+    "cfoa_xfol": {"columns": [{
+        "bottom": FOLLOWER_NMOS,
+        "top": FOLLOWER_PMOS,
+        "middle": [("res", ["xrqfg"], 26), ("mim", ["xcqfg", "xcc"])],
+        "spines": ["VSS", ("INP", "VBP"), ("VTN", "VCP"), ("tail", "VQP"), "|",
+                   ("X", "GP"), "GN", "comp", "fold_p", "fold_m", "mirror", "VDD"],
+    }]},
+    "cfoa_cfol": {"columns": [{
+        "bottom": [
+            {"groups": [["xmn", "xmnc"]], "order": ["drain_nx", "VSS", "drain_n"]},
+            {"groups": [["xmnx", "xmncc"]], "style": "halves", "order": ["X", "drain_nx", "drain_n", "Z"]},
+        ],
+        "top": [
+            {"groups": [["xmp", "xmpc"]], "order": ["drain_px", "VDD", "drain_p"], "guard": True},
+            {"groups": [["xmpx"]]},
+            {"groups": [["xmpcc"]], "rows": 2},
+        ],
+        "middle": [("mim", ["xcz"])],
+        "middle_side": "right",
+        "middle_over": "bottom",
+        "spines": ["VSS", ("VCN", "VCPO"), ("GN", "GP"), ("drain_nx", "drain_px"), ("drain_n", "drain_p"),
+                   "X", "VDD", "Z"],
+    }], "exits": ["X"]},
+    "cfoa_ofol": {
+        "columns": [
+            {
+                "bottom": FOLLOWER_NMOS,
+                "top": FOLLOWER_PMOS,
+                "middle": [("res", ["xrqfg"], 26), ("mim", ["xcqfg", "xcc"])],
+                "spines": ["VSS", ("Z", "VBP"), ("VTN", "VCP"), ("tail", "VQP"), "|",
+                           ("OUT", "GPO"), "GNO", "comp", "fold_p", "fold_m", "mirror", "VDD"],
+            },
+            {
+                "bottom": [{"groups": [["xmn"]]}],
+                "top": [{"groups": [["xmp"]], "guard": True}],
+                "spines": ["VSS", "GNO", "OUT", "GPO", "VDD"],
+            },
+        ],
+        "exits": ["OUT"],
+    },
 }
 
 
-# Ports whose stubs go on the right of their pins, towards the blocks that they feed (None for all)
-FACING_RIGHT = {"cfoa_bias": None, "cfoa_xfol": ["GP", "GN", "X"], "cfoa_cfol": ["Z"], "cfoa_ofol": []}
-TOP_ORDER = ["xbias", "xxfol", "xrs", "xrf", "xcfol", "xofol"]
+def draw_top(leaves, top_circuit):
+    """Place the leaves side by side, join their ports on met4 tracks, and draw R_S and R_F under VSS."""
+    canvas = Canvas("cfoa")
+    height = max(leaf.height for leaf in leaves.values())
+    x = 0.0
+    points = {}
+    for instance in TOP_ORDER:
+        device = top_circuit["devices"][instance]
+        leaf = leaves[device["model"]]
+        canvas.cell.add(gdstk.Reference(leaf.canvas.cell, (x, 0)))
+        for net, position, y in leaf.ports:
+            points.setdefault(net, []).append((snap(x + position), y))
+        print(f"  {instance} ({device['model']}) at x = {x:g} um")
+        x += leaf.width
+    width = x
 
+    # Tracks and their vias
+    for net, spots in points.items():
+        ys = sorted({y for _, y in spots if y > 0})
+        for y in ys:
+            xs = [spot_x for spot_x, spot_y in spots if spot_y == y]
+            left = 0.0 if net in EDGE_PINS else min(xs) - 0.7
+            canvas.rect("met4", left, y - TRACK / 2, max(xs) + 0.7, y + TRACK / 2)
+            wide = RAIL_SPINE if net in SUPPLIES else SPINE
+            for spot_x in xs:
+                canvas.cuts("via3", spot_x - wide / 2, y - TRACK / 2, spot_x + wide / 2, y + TRACK / 2, 0.06, 0.065)
+            if net in EDGE_PINS:
+                canvas.label("met4", net, 0.3, y)
 
-# Top cell
-
-def draw_top(leaves):
-    circuit = read_subckt(CELLS / "cfoa.sp")
-    print(f"cfoa: {len(circuit['devices'])} instances")
-    drawing = Drawing("cfoa", circuit["ports"])
-
-    # Place leaves and resistors in a row along the signal path
-    for name in TOP_ORDER:
-        device = circuit["devices"][name]
-        if "res_high_po" in device["model"]:
-            draw_resistor(drawing, device)
-            drawing.x += 1.0
-            continue
-        child, child_circuit = leaves[device["model"]]
-        (left, _), (right, _) = child.cell.bounding_box()
-        origin = snap(drawing.x - left)
-        drawing.cell.add(gdstk.Reference(child.cell, (origin, 0)))
-        mapping = dict(zip(child_circuit["ports"], device["nodes"]))
-        for net, x, y, layer in child.pins:
-            if layer == "met3" and abs(y - child.top) < 1e-6:
-                drawing.pin(mapping[net], origin + x, child.top, "met3")
-        print(f"  {name} ({device['model']}) at x = {origin:g} um")
-        drawing.x = origin + right + 3.0
-    assert set(TOP_ORDER) == set(circuit["devices"]), "the top cell has unplaced instances"
-
-    # Route above the tallest leaf and label the ports
-    track = drawing.route(start=max(child.top for child, _ in leaves.values()) + 1.0)
-    for port in circuit["ports"]:
-        xs = [x for net, x, _, _ in drawing.pins if net == port]
-        drawing.label("met2", port, min(xs), track[port])
-    report_size(drawing.cell)
-    return drawing
+    # R_S from X, then R_F on to OUT, in a strip under the VSS rail
+    devices = top_circuit["devices"]
+    exits = {net: spot_x for net, spots in points.items() for spot_x, spot_y in spots if spot_y == 0.0}
+    series = resistor("cfoa_rs", devices["xrs"], dummies=False, raise_first=0.0)
+    feedback = resistor("cfoa_rf", devices["xrf"], dummies=False, raise_first=0.0)
+    bx0, by0, bx1, by1 = series.box(1)
+    dx = snap(exits[devices["xrs"]["nodes"][0]] - 0.6 - bx0)
+    _, series_pads = series.place(canvas, dx, snap(-1.0 - by1), 1)
+    fx0, fy0, fx1, fy1 = feedback.box(-1)
+    _, feedback_pads = feedback.place(canvas, snap(bx1 + dx + 1.0 - fx0), snap(-1.0 - fy1), -1)
+    pads = series_pads + feedback_pads
+    for net in dict.fromkeys(net for net, _, _ in pads):
+        spots = [(pad_x, pad_y) for name, pad_x, pad_y in pads if name == net]
+        xs = [pad_x for pad_x, _ in spots] + ([exits[net]] if net in exits else [])
+        y = spots[0][1]
+        canvas.rect("met3", min(xs) - 0.3, y - 0.3, max(xs) + 0.3, y + 0.3)
+        if net in exits:
+            canvas.rect("met3", exits[net] - SPINE / 2, y, exits[net] + SPINE / 2, 0.0)
+        canvas.label("met3", net, spots[-1][0], y)
+    canvas.label("met1", "VSS", width / 2, RAIL / 2)
+    canvas.label("met1", "VDD", width / 2, height - RAIL / 2)
+    (x0, y0), (x1, y1) = canvas.cell.bounding_box()
+    print(f"  cfoa: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    return canvas
 
 
 def main():
     OUTPUT.mkdir(parents=True, exist_ok=True)
-
-    # Draw and write the leaves
+    top_circuit = read_subckt(CELLS / "cfoa.sp")
     leaves = {}
     for name in LEAVES:
-        drawing, circuit = draw_leaf(name, PLANS[name])
+        if name not in PLANS:
+            continue
+        circuit = read_subckt(CELLS / f"{name}.sp")
+        instance = next(device for device in top_circuit["devices"].values() if device["model"] == name)
+        top_nets = dict(zip(circuit["ports"], instance["nodes"]))
+        print(f"{name}: {len(circuit['devices'])} devices")
+        leaves[name] = Leaf(name, circuit, PLANS[name], top_nets)
+
+    # One height for every leaf, so that the rails line up
+    height = snap(max(leaf.natural_height() for leaf in leaves.values()))
+    for name, leaf in leaves.items():
         library = gdstk.Library(name)
-        library.add(drawing.cell)
+        library.add(leaf.draw(height).cell)
         library.write_gds(OUTPUT / f"{name}.gds")
         print(f"  wrote {OUTPUT / name}.gds")
-        leaves[name] = (drawing, circuit)
 
     # Write the top with its leaves
-    top = draw_top(leaves)
+    print(f"cfoa: {len(top_circuit['devices'])} instances")
+    top = draw_top(leaves, top_circuit)
     library = gdstk.Library("cfoa")
     library.add(top.cell, *top.cell.dependencies(True))
     library.write_gds(OUTPUT / "cfoa.gds")
