@@ -17,9 +17,9 @@ xmpcas VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 ad=0.464 as=0.464 p
 
 * PMOS cascode gate of the class-AB pair and its copies
 * wider than the one above, so that Z keeps its cascodes saturated up to VDD - 0.35 V
-* a higher VCPO also squeezes V_SD of the class-AB PMOS and raises Z_X, so this width trades THD at ss_hot against INM peaking
+* a higher VCPO squeezes V_SD of the class-AB PMOS, so this width trades THD against supply rejection at ff
 xmsink4 VCPO IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpcaso VCPO VCPO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.2 l=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xmpcaso VCPO VCPO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
 
 * NMOS cascode gate
 * sets drain_n near 0.2 V, the V_DSAT of the copies plus 0.1 V
@@ -27,8 +27,8 @@ xmsrc1 VCN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16
 xmncas VCN VCN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=2 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
 * QFG bias of the idle PMOS devices
-* current density of the class-AB PMOS devices, which are 9 and 10 times this diode
+* near the current density of the class-AB PMOS devices, 10 and 11 times this diode's W/L
 xmsink3 VQP IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmqdiode VQP VQP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqdiode VQP VQP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 .ends cfoa_bias

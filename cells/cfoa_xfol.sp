@@ -27,15 +27,13 @@ xmm2 GN mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12
 xcqfg GN GP sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xrqfg VQP GP VSS sky130_fd_pr__res_high_po w=0.35 l=800
 
-* Miller compensation of the follower's own loop, 0.72 pF with a nulling device
-* without it the INM pole, set by the gain network, sits near the loop's crossover and V(INM) peaks by 20 dB at light load
-* 0.72 pF because the loop's second pole, gm_out over the X and GN capacitance, sets its stable bandwidth
-* its current is copied into Z with the signal, so a larger one feeds V(INM) forward to OUT and peaks the 6 dB response
-xcc X comp sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+* Miller compensation of the follower's own loop, about 1 pF
+* sized for the gate area of the class-AB pair and its copies on GN
+* its current is copied into Z, so a larger one peaks the 6 dB closed-loop response
+xcc X comp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* nulling device, a native device in triode with its gate on VDD, 1.4 kOhm at tt (1.0 to 1.9 kOhm over the corners)
-* Its conductance follows the class-AB pair's gm over process and temperature and ignores the R corner.
-* A poly resistor long enough for ss_hot_lowrc put 1/(R C_GN) into the loop at high R, and the follower alone peaked 5 dB.
-xmnull comp VDD GN VSS sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* nulling device, native in triode with its gate on VDD, about 1.9 kOhm at tt
+* its conductance follows the class-AB pair's gm over process and temperature and ignores the R corner
+xmnull comp VDD GN VSS sky130_fd_pr__nfet_03v3_nvt w=4.5 l=0.9 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 .ends cfoa_xfol
