@@ -169,6 +169,60 @@ high and low R, C corners narrowed.
 70 to 90 mV and raises the slew rate by 4 V/us, while the input pair keeps 146 mV at the top
 of the range.
 
+Twin copies
+-----------
+
+**Bias current and supply rejection lost to a non-twin cascode.** The Z-side PMOS cascode was
+440/2 um against 240/1 um at X, so drain_p sat 13.8 mV above drain_px, the 0.5 um copies
+carried 2.1 uA more than the pair at X (``ib_ua`` 2.15 uA at tt, 2.73 uA at ff_cold_highrc, 20 dB),
+and the gain from VDD to OUT was -11.8 dB at 1 MHz (tt) and -8.3 dB at ff_cold_highrc. The copy
+error is the inverting input's bias current, and the follower loop corrects every error
+current at X only because the copies carry it into Z as well. Figures in this section are from
+the schematic, ``signoff sim signoff/cfoa.toml BENCH --corner CORNERS --schematic``, with the
+``supply`` bench (VDD to OUT, INP and VREF at AC ground) and THD at the crossing ff, 1.14 V,
+70 C (``--at vdd=1.14 --at temp=70`` at ff_cold_highrc). Attempts:
+
+- The X-side cascode made the twin of Z's (440/2 um), pair and copies at l = 0.5 um. The bias
+  current fell to 0.001 uA and supply rejection to -41.2 dB (ff_cold_highrc) to -50.7 dB,
+  but THD at the crossing was -46.4 dBc (-50.8 dBc at ss_hot). With the offset gone, the
+  output swing is centred at mid-supply, and Z_0 at Z = 0.8 V fell to 83 kOhm there
+  (``z0``), with the copy at V_SD = 0.161 V against V_DSAT = 0.166 V.
+- The same with pair and copies at l = 1 um and W doubled. THD was -57.1 dBc (ss_hot) and
+  -54.3 dBc at the crossing, and Z_0 at 0.8 V rose to 294 kOhm, but the gain from VDD was
+  -33.2 to -35.5 dB at every corner and the input follower, now driving four times the gate
+  area on GN, peaked V(INM) by 8.1 dB at 6 dB, ss_hot_lowrc.
+- A wider VCPO diode (5 and 6 um against 4.2 um) on the first attempt raised drain_p and the
+  Z cascode's headroom: -49.7 dBc at the crossing with 6 um, but supply rejection fell to
+  -40.2 dB at ff_cold_highrc and V(INM) peaked 1.02 dB. A narrower diode (3 and 3.6 um) made
+  THD worse (-42.7 and -44.8 dBc at the crossing).
+- A 0.5 pF MIM from GP to VDD (GP follows the supply above the QFG corner) made supply
+  rejection worse, -28.6 to -33.5 dB, and a decoupling MIM from VCPO to VDD changed nothing.
+
+Splitting the supply input by block showed that the gain from VDD is a residue of large
+terms: the PMOS pair's V_SG ripple above the QFG corner makes GN move about 0.3 V per volt of
+ripple, and the input follower's finite gain at 1 MHz leaves part of that at X. Longer PMOS
+copies make the residue worse and longer NMOS copies turn its sign, so the two lengths are set
+together. A sweep of both lengths with VCPO at 5 um gave the best compromise at P l = 0.6 um,
+N l = 0.8 um (W scaled to keep W/L): supply rejection at most -43.5 dB, THD -54.8 and
+-51.1 dBc. The larger gates on GN then peaked V(INM) by 4.0 dB at 6 dB, ss_hot_lowrc.
+
+**Input follower recompensated for the larger gates.** Attempts, with the 6 dB closed-loop
+peaking and V(INM) peaking at ss_hot_lowrc:
+
+- More Miller capacitance (22 and 25 um square against 19 um) flattened V(INM) but raised the
+  closed-loop peaking to 2.9 to 4.3 dB, because the Miller current is copied into Z.
+- A narrower nulling device (3 and 4 um against 6 um) lowered the closed-loop peaking to 2.0
+  and 2.8 dB, with V(INM) still at 4.1 to 4.8 dB.
+- More class-AB current (QFG bias diode 8 and 7 um against 10 um) flattened both (0.50 and
+  0.39 dB closed loop), but THD at the crossing fell to -48.4 and -46.8 dBc.
+
+The circuit now has the QFG bias diode at 9 um (about 55 uA in the pair), VCPO at 5.5 um, a
+22 um square Miller capacitor with a 4.5 um nulling device, and C_Z at 18.5 um square. On the
+schematic the closed-loop peaking is 0.73 dB and V(INM) 0.45 dB (6 dB, ss_hot_lowrc), the
+14 dB bandwidth at least 17.4 MHz (ss_hot), supply rejection at most -43.6 dB
+(ff_cold_highrc), the bias current under 0.003 uA, THD -54.1 dBc at ss_hot and -50.7 dBc at
+the crossing.
+
 Measurement
 -----------
 
