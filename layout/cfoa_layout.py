@@ -26,10 +26,12 @@ TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 CUT = {"licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via1": (0.15, 0.17), "via2": (0.2, 0.2), "via3": (0.2, 0.2)}
 
 # Fingers
-# The kit's models bin by finger width, and a narrow finger carries a different current density
-# (a 2 um PMOS finger 36% more than a 32 um device), so fingers stay at least 6 um wide where W allows.
-FINGER_MAX = 13.5
+# The kit's models bin by width, and a finger in another bin than its device carries a different
+# current density (narrow fingers once moved the fold nodes from 0.92 V to 0.55 V), so every finger
+# stays in the bin of its device's W.
 FINGER_MIN = 6.0
+BINS = {"nfet_01v8_lvt": [1, 3, 5, 7], "pfet_01v8_lvt": [0.55, 1, 3, 5, 7], "nfet_03v3_nvt": [0.7, 1, 4]}
+FINGER_MAX = 13.5
 SD = 0.33
 STRIP = 0.26
 ENDCAP = 0.13
@@ -40,6 +42,7 @@ BUS_SPACE = 0.3
 BUS_MIN = 0.45
 BUS_MAX = 2.5
 ISLAND_GAP = 0.6
+SPLIT_GAP = 1.3
 ROW_GAP = 0.6
 
 # Rings and stacks
@@ -60,8 +63,8 @@ PAD_ROOM = 3.6
 # Floorplan
 RAIL = 3.5
 SPINE = 0.4
-RAIL_SPINE = 1.2
-SPINE_SPACE = 0.4
+RAIL_SPINE = 1.0
+SPINE_SPACE = 0.3
 TRACK = 0.5
 TRACK_PITCH = 1.0
 BAND_START = 0.9
@@ -199,15 +202,21 @@ def on_grid(value):
     return abs(value / GRID - round(value / GRID)) < 1e-6
 
 
-def finger_count(width, steps):
-    """Fewest fingers in a multiple of the first step that works, no wider than FINGER_MAX and on the grid."""
-    least = max(1, math.ceil(width / FINGER_MAX - 1e-9))
+def width_bin(model, width):
+    edges = BINS[model.replace("sky130_fd_pr__", "")]
+    return sum(width >= edge - 1e-9 for edge in edges)
+
+
+def finger_count(model, width, steps, widest):
+    """Fewest fingers in a multiple of the first step that works, in the device's bin and on the grid."""
+    least = max(1, math.ceil(width / widest - 1e-9))
     for step in steps:
         count = math.ceil(least / step) * step
-        while width / count >= min(width, FINGER_MIN) - 1e-9:
+        while width_bin(model, width / count) == width_bin(model, width) and width / count >= min(width, FINGER_MIN) - 1e-9:
             if on_grid(width / count):
                 return count
             count += step
+    assert width_bin(model, width / least) == width_bin(model, width), f"no finger of {width:g} um stays in its bin"
     return least
 
 
@@ -289,7 +298,8 @@ def orient(fingers):
 def mos_array(name, circuit, spec, rails):
     """Rows of fingers in one tap ring, every island ended by a dummy on each side."""
     devices = circuit["devices"]
-    model = devices[spec["groups"][0][0]]["model"]
+    first = spec["groups"][0]
+    model = devices[(first["devices"] if isinstance(first, dict) else first)[0]]["model"]
     nmos = "nfet" in model
     native = "nvt" in model
     rail = rails[0] if nmos else rails[1]
@@ -298,7 +308,8 @@ def mos_array(name, circuit, spec, rails):
 
     # Split each group into fingers and rows
     row_groups = [[] for _ in range(rows)]
-    for names in spec["groups"]:
+    for entry in spec["groups"]:
+        names, group_style = (entry["devices"], entry["style"]) if isinstance(entry, dict) else (entry, style)
         group = [devices[device] for device in names]
         length = group[0]["values"]["l"]
         for device in group:
@@ -310,22 +321,22 @@ def mos_array(name, circuit, spec, rails):
         else:
             twins = len({device["nodes"][2] for device in group}) == 1
             steps = [4 * rows, 2 * rows, rows] if twins else [2 * rows, rows]
-        if style == "list" and len(group) > 1:
+        if group_style == "list" and len(group) > 1:
             finger = min(widths)
             counts = [round(width / finger) for width in widths]
             assert all(abs(count * finger - width) < 1e-6 for count, width in zip(counts, widths)), f"{names}: unequal fingers"
         else:
-            counts = [finger_count(widths[0], steps)] * len(group)
+            counts = [finger_count(model, widths[0], steps, spec.get("finger", FINGER_MAX))] * len(group)
             finger = snap(widths[0] / counts[0])
         for device, count in zip(group, counts):
             device["fingers"] = count
-        group_style = style if len(group) == 2 else "list"
         print(f"  {', '.join(names)}: {counts[0]} x {finger:g} um fingers, l = {length:g} um")
-        for row, order in zip(row_groups, arrange(names, counts, group_style, rows)):
+        for row, order in zip(row_groups, arrange(names, counts, group_style if len(group) == 2 else "list", rows)):
             fingers = []
             for device_name in order:
                 drain, gate, source, _ = devices[device_name]["nodes"]
                 fingers.append((gate, source, drain))
+
             # LVS drops a dummy only when its gate and both strips share one net, so each dummy
             # is shorted to the island end it continues: the rail, or a net such as tail, where a
             # native device with its gate on the rail would conduct.
@@ -333,7 +344,7 @@ def mos_array(name, circuit, spec, rails):
             for island in islands:
                 first, last = island["strips"][0], island["strips"][-1]
                 island["strips"] = [first] + island["strips"] + [last]
-                island["gates"] = [first] + island["gates"] + [last]
+                island["gates"] = [(first, -1)] + [(gate, 0) for gate in island["gates"]] + [(last, 1)]
             row.append({"islands": islands, "length": length, "width": finger})
 
     block = Block(name)
@@ -344,9 +355,12 @@ def mos_array(name, circuit, spec, rails):
     diff_box = [math.inf, math.inf, -math.inf, -math.inf]
     content = [math.inf, math.inf, -math.inf, -math.inf]
     row_buses = []
+    bars = []
+    columns = []
+    split = spec.get("split", False)
     for groups in row_groups:
         tall = max(group["width"] for group in groups)
-        strips, gates = [], []
+        strips, gates, islands = [], [], []
         x = 0.0
         for group in groups:
             bottom_edge = tall - group["width"]
@@ -356,17 +370,23 @@ def mos_array(name, circuit, spec, rails):
                     strips.append({"net": net, "x": x + SD / 2, "low": bottom_edge})
                     x += SD
                     if index < len(island["gates"]):
-                        gates.append({"net": island["gates"][index], "x0": x, "x1": x + group["length"], "low": bottom_edge})
+                        net, dummy = island["gates"][index]
+                        gates.append({"net": net, "dummy": dummy, "x0": x, "x1": x + group["length"], "low": bottom_edge})
                         x += group["length"]
-                group["islands_box"] = (left, x)
+                islands.append((left, x))
                 canvas.rect("diff", left, y + bottom_edge, x, y + tall)
-                x += ISLAND_GAP
-        right = x - ISLAND_GAP
+                if split:
+                    canvas.rect("nsdm" if nmos else "psdm", left - 0.125, y - 0.125, x + 0.125, y + tall + 0.125)
+                    columns.append(x + SPLIT_GAP / 2)
+                x += SPLIT_GAP if split else ISLAND_GAP
+        right = x - (SPLIT_GAP if split else ISLAND_GAP)
+        if split:
+            columns.pop()
 
         # Bus heights over the diffusion, or below it where the fingers are short
         sd_nets = list(dict.fromkeys(strip["net"] for strip in strips))
         sd_nets.sort(key=lambda net: order.index(net) if net in order else len(order))
-        gate_nets = list(dict.fromkeys([rail] + [gate["net"] for gate in gates]))
+        gate_nets = list(dict.fromkeys(([] if rail in sd_nets else [rail]) + [gate["net"] for gate in gates if not gate["dummy"]]))
         count = len(sd_nets)
         room = tall - 0.3
         height = min(BUS_MAX, (room - (count - 1) * BUS_SPACE) / count)
@@ -406,11 +426,18 @@ def mos_array(name, circuit, spec, rails):
             canvas.rect("licon", gx - 0.085, y + tall + PAD - 0.085, gx + 0.085, y + tall + PAD + 0.085)
             canvas.rect("li", gx - 0.085, y + tall + PAD - 0.165, gx + 0.085, y + tall + PAD + 0.255)
             canvas.rect("mcon", gx - 0.085, y + tall + PAD - 0.02, gx + 0.085, y + tall + PAD + 0.15)
+            if gate["dummy"]:
+                # A dummy's gate joins the outer strip of its own net beside it
+                outer = gx + gate["dummy"] * ((gate["x1"] - gate["x0"]) / 2 + SD / 2)
+                canvas.rect("met1", min(gx, outer) - STRIP / 2, y + tall + PAD - 0.08, max(gx, outer) + STRIP / 2, y + tall + PAD + 0.21)
+                canvas.rect("met1", outer - STRIP / 2, y + tall - 1.0, outer + STRIP / 2, y + tall + PAD + 0.21)
+                continue
             bus_top = y + tall + CHANNEL + gate_nets.index(gate["net"]) * (GATE_BUS + BUS_SPACE) + GATE_BUS
             canvas.rect("met1", gx - STRIP / 2, y + tall + PAD - 0.08, gx + STRIP / 2, bus_top)
             canvas.cuts("via1", gx - STRIP / 2, bus_top - GATE_BUS, gx + STRIP / 2, bus_top, 0.055, 0.085)
             gate_list.append(gate)
-        canvas.rect("npc", -0.1, y + tall + PAD - 0.185, right + 0.1, y + tall + PAD + 0.185)
+        for left, end in (islands if split else [(0.0, right)]):
+            canvas.rect("npc", left - 0.1, y + tall + PAD - 0.185, end + 0.1, y + tall + PAD + 0.185)
 
         # Buses, to be stretched to the spines and, for the rail, to the ring
         for net in sd_nets:
@@ -423,7 +450,8 @@ def mos_array(name, circuit, spec, rails):
             row_buses.append([net, min(xs) - STRIP / 2, low, max(xs) + STRIP / 2, low + GATE_BUS])
 
         # Implants and marks of the row
-        canvas.rect("nsdm" if nmos else "psdm", -0.125, y - 0.125, right + 0.125, y + tall + 0.125)
+        if not split:
+            canvas.rect("nsdm" if nmos else "psdm", -0.125, y - 0.125, right + 0.125, y + tall + 0.125)
         if native:
             for gate in gates:
                 canvas.rect("lvid", gate["x0"] - 0.1, y + gate["low"] - 0.1, gate["x1"] + 0.1, y + tall + 0.1)
@@ -432,6 +460,9 @@ def mos_array(name, circuit, spec, rails):
         content = [min(content[0], -0.125), min(content[1], region_bottom, y - ENDCAP - 0.125),
                    max(content[2], right + 0.125), max(content[3], channel_top)]
         y = channel_top + ROW_GAP + max(0.0, y - region_bottom) + ENDCAP
+        if len(row_groups) > 1:
+            bars.append(channel_top + RING_GAP)
+            y += 2 * RING_GAP + TAP - ROW_GAP
 
     # Threshold marks over every row
     if "lvt" in model or native:
@@ -445,7 +476,7 @@ def mos_array(name, circuit, spec, rails):
 
     # Tap ring, strapped in metal 1
     inner = (content[0] - gap, content[1] - gap, content[2] + gap, content[3] + gap)
-    outer = draw_ring(canvas, inner, "psdm" if nmos else "nsdm")
+    outer = draw_ring(canvas, inner, "psdm" if nmos else "nsdm", bars[:-1], sorted(set(snap(x) for x in columns)))
     block.ring = (rail, inner, outer)
     if not nmos:
         well = (outer[0] - WELL_EDGE, outer[1] - WELL_EDGE, outer[2] + WELL_EDGE, outer[3] + WELL_EDGE)
@@ -466,11 +497,18 @@ def mos_array(name, circuit, spec, rails):
     return block
 
 
-def draw_ring(canvas, inner, implant):
+def draw_ring(canvas, inner, implant, bars=(), columns=()):
+    """Tap ring with bars between rows and columns between islands; the last two sides run upward."""
     x0, y0, x1, y1 = inner
     outer = (x0 - TAP, y0 - TAP, x1 + TAP, y1 + TAP)
-    sides = [(outer[0], outer[1], outer[2], y0), (outer[0], y1, outer[2], outer[3]),
-             (outer[0], y0, x0, y1), (x1, y0, outer[2], y1)]
+    sides = [(outer[0], outer[1], outer[2], y0), (outer[0], y1, outer[2], outer[3])]
+    sides += [(x0, bar, x1, bar + TAP) for bar in bars]
+    for column in columns:
+        low = y0
+        for bar in bars + [y1]:
+            sides.append((column - TAP / 2, low, column + TAP / 2, bar))
+            low = bar + TAP
+    sides += [(outer[0], y0, x0, y1), (x1, y0, outer[2], y1)]
     for side in sides:
         canvas.rect("tap", *side)
         canvas.rect("li", *side)
@@ -478,10 +516,12 @@ def draw_ring(canvas, inner, implant):
         canvas.rect(implant, side[0] - 0.125, side[1] - 0.125, side[2] + 0.125, side[3] + 0.125)
 
     # A contact every micron along each strip
-    for sx0, sy0, sx1, sy1 in sides[:2]:
+    for sx0, sy0, sx1, sy1 in sides:
+        if sx1 - sx0 < sy1 - sy0:
+            continue
         canvas.cuts("licon", sx0 + 0.12, sy0, sx1 - 0.12, sy1, 0.0, 0.12, 1.0)
         canvas.cuts("mcon", sx0 + 0.12, sy0, sx1 - 0.12, sy1, 0.0, 0.12, 1.0)
-    for sx0, sy0, sx1, sy1 in sides[2:]:
+    for sx0, sy0, sx1, sy1 in [side for side in sides if side[2] - side[0] < side[3] - side[1]]:
         canvas.cuts("licon", sx0, sy0 + 0.5, sx1, sy1 - 0.5, 0.12, 0.0, 1.0)
         canvas.cuts("mcon", sx0, sy0 + 0.5, sx1, sy1 - 0.5, 0.12, 0.0, 1.0)
     return outer
@@ -608,50 +648,64 @@ class Leaf:
                 for number, spec in enumerate(column.get(side, [])):
                     block = mos_array(f"{name}_{index}{side}{number}", circuit, spec, (self.vss, self.vdd))
                     built[side].append((spec, block))
-                    for names in spec["groups"]:
-                        self.placed.update(names)
-            for item in column.get("middle", []):
-                built["middle"].append(self.passive(item))
+                    for entry in spec["groups"]:
+                        self.placed.update(entry["devices"] if isinstance(entry, dict) else entry)
+            middle = column.get("middle", {})
+            left = middle.get("side", "left") == "right"
+            devices = circuit["devices"]
+            built["mims"] = [mim(f"{name}_{device}", devices[device], left) for device in middle.get("mims", [])]
+            built["resistor"] = None
+            if "resistor" in middle:
+                device, segments = middle["resistor"]
+                devices[device]["segments"] = segments
+                built["resistor"] = resistor(f"{name}_{device}", devices[device])
+                self.placed.add(device)
+            self.placed.update(middle.get("mims", []))
             self.columns.append(built)
         missing = sorted(set(circuit["devices"]) - self.placed)
         if missing:
             sys.exit(f"error: {name}: no place in the plan for {', '.join(missing)}")
 
-    def passive(self, item):
-        devices = self.circuit["devices"]
-        kind, names = item[0], item[1]
-        self.placed.update(names)
-        if kind == "mim":
-            left = self.plan["columns"][len(self.columns)].get("middle_side") == "right"
-            return kind, [mim(f"{self.name}_{device}", devices[device], left) for device in names], item
-        device = devices[names[0]]
-        device["segments"] = item[2]
-        return kind, [resistor(f"{self.name}_{names[0]}", device)], item
+    def middle_width(self, built):
+        blocks = built["mims"] + ([built["resistor"]] if built["resistor"] else [])
+        return max([0.0] + [block.box()[2] - block.box()[0] for block in blocks])
 
-    def passive_size(self, built):
-        """Width and height of the middle items, MIMs stacked over a resistor."""
-        width, height = 0.0, 0.0
-        for kind, blocks, _ in built:
-            if kind == "mim":
-                boxes = [block.box() for block in blocks]
-                width = max([width] + [x1 - x0 for x0, _, x1, _ in boxes])
-                height = max(height, sum(y1 - y0 for _, y0, _, y1 in boxes) + MIM_GAP * (len(boxes) - 1)
-                             + (PAD_ROOM if any(kind == "res" for kind, _, _ in built) else 0.0))
-            else:
-                x0, y0, x1, y1 = blocks[0].box()
-                width = max(width, x1 - x0)
-                height = max(height, y1 - y0)
-        return width, height
-
-    def stack_height(self, blocks):
+    def extent(self, blocks):
         return sum(block.box()[3] - block.box()[1] for _, block in blocks) + STACK_GAP * max(0, len(blocks) - 1)
+
+    def middle(self, column, built, bottom_top, height):
+        """Places of the MIMs and the resistor, and the lowest bottom that the top stack may have."""
+        middle = column.get("middle", {})
+        over = middle.get("over", "bottom")
+        places = []
+        mim_top = bottom_top
+        if over == "bottom":
+            y = track_y(BANDS["bottom"][-1], height) + TRACK / 2 + 0.6
+            for block in built["mims"]:
+                x0, y0, x1, y1 = block.box()
+                places.append((block, y - y0))
+                y += y1 - y0 + MIM_GAP
+                mim_top = y - MIM_GAP
+        else:
+            y = track_y(BANDS["top"][-1], height) - TRACK / 2 - 0.6
+            for block in built["mims"]:
+                x0, y0, x1, y1 = block.box()
+                places.append((block, y - y1))
+                y -= y1 - y0 + MIM_GAP
+        lowest = bottom_top + STACK_GAP
+        if built["resistor"]:
+            x0, y0, x1, y1 = built["resistor"].box()
+            top = max(mim_top + PAD_ROOM, bottom_top + STACK_GAP + y1 - y0)
+            places.append((built["resistor"], top - y1))
+            lowest = top + STACK_GAP
+        return places, lowest
 
     def natural_height(self):
         height = 0.0
         for column, built in zip(self.plan["columns"], self.columns):
-            middle = 0.0 if column.get("middle_over") else self.passive_size(built["middle"])[1]
-            height = max(height, 2 * RAIL + 2 * STACK_GAP + self.stack_height(built["bottom"])
-                         + self.stack_height(built["top"]) + middle + 2 * STACK_GAP)
+            bottom_top = RAIL + STACK_GAP + self.extent(built["bottom"])
+            _, lowest = self.middle(column, built, bottom_top, 200.0)
+            height = max(height, lowest + self.extent(built["top"]) + STACK_GAP + RAIL)
         return height
 
     def draw(self, height):
@@ -672,13 +726,13 @@ class Leaf:
         frames = []
         for column, built in zip(columns, self.columns):
             widths = [block.box()[2] - block.box()[0] for side in ("bottom", "top") for _, block in built[side]]
-            middle_width = self.passive_size(built["middle"])[0]
+            middle_width = self.middle_width(built)
             slots = column["spines"]
             position = 0.8
             placed = {}
             for slot in slots:
                 if slot == "|":
-                    position = max(position, middle_width + 1.8)
+                    position = max(position, middle_width + 1.4)
                     continue
                 nets = slot if isinstance(slot, tuple) else (slot,)
                 wide = RAIL_SPINE if any(net in SUPPLIES for net in nets) else SPINE
@@ -728,34 +782,20 @@ class Leaf:
                         wells.append((index, tuple(v + d for v, d in zip(block.well, (dx, dy, dx, dy)))))
                     y += (by1 - by0 + STACK_GAP) * (1 if side == "bottom" else -1)
                 if side == "bottom":
-                    bottom_top = y
-                else:
-                    top_bottom = y
+                    bottom_top = y - STACK_GAP
 
-            # Middle items: MIMs stacked downward, a resistor under them with its ends above
-            kinds = built["middle"]
-            if kinds:
-                size_w, size_h = self.passive_size(kinds)
-                y_top = (bottom_top + top_bottom) / 2 + size_h / 2
-                if column.get("middle_over") == "bottom":
-                    y_top = bottom_top
-                mx = x0 + 0.8 if column.get("middle_side") != "right" else x0 + width - 0.8 - size_w
-                for kind, blocks, item in kinds:
-                    if kind == "res":
-                        bx0, by0, bx1, by1 = blocks[0].box()
-                        _, placed_pads = blocks[0].place(canvas, snap(mx - bx0), snap(y_top - by1))
-                        pads += [(index,) + pad for pad in placed_pads]
-                y = y_top - PAD_ROOM if any(kind == "res" for kind, _, _ in kinds) else y_top
-                for kind, blocks, item in kinds:
-                    if kind != "mim":
-                        continue
-                    for block in blocks:
-                        bx0, by0, bx1, by1 = block.box()
-                        dx, dy = snap(mx - bx0), snap(y - by1)
-                        _, placed_pads = block.place(canvas, dx, dy)
-                        pads += [(index,) + pad for pad in placed_pads]
-                        middle_boxes.append((index, bx0 + dx, by0 + dy, bx1 + dx, by1 + dy))
-                        y = by0 + dy - MIM_GAP
+            # MIMs over a stack, the resistor between the stacks with its ends above the MIMs
+            places, _ = self.middle(column, built, bottom_top, height)
+            right_side = column.get("middle", {}).get("side", "left") == "right"
+            for block, dy in places:
+                bx0, by0, bx1, by1 = block.box()
+                mx = x0 + width - 0.8 - (bx1 - bx0) if right_side else x0 + 0.8
+                dx = snap(mx - bx0)
+                dy = snap(dy)
+                _, placed_pads = block.place(canvas, dx, dy)
+                pads += [(index,) + pad for pad in placed_pads]
+                if block in built["mims"]:
+                    middle_boxes.append((index, bx0 + dx, by0 + dy, bx1 + dx, by1 + dy))
 
         # Join the wells of neighbouring PMOS arrays
         for (index, a), (other, b) in zip(wells, wells[1:]):
@@ -784,7 +824,7 @@ class Leaf:
                     connect(index, net, height - RAIL, height)
         for index, net, (rx0, ry0, rx1, ry1) in rings:
             spine = spines.get(index, {}).get(net)
-            if spine is None or not rx0 < spine[0] < rx1:
+            if spine is None or not (rx0 < spine[0] - spine[1] / 2 and spine[0] + spine[1] / 2 < rx1):
                 continue
             position, wide = spine
             for side in (ry0, ry1 - TAP):
@@ -893,68 +933,63 @@ def track_y(net, height):
 # Columns left to right; bottom arrays stack up from VSS and top arrays down from VDD.
 # A spine slot holds nets whose reaches do not overlap; "|" moves the next slots past the middle items.
 
-FOLLOWER_PMOS = [
-    {"groups": [["xms1", "xms2"]], "order": ["fold_p", "VDD", "fold_m"]},
-    {"groups": [["xmc1", "xmc2"]], "style": "halves", "order": ["GN", "GNO", "fold_p", "fold_m", "mirror"]},
-]
-FOLLOWER_NMOS = [
-    {"groups": [["xm1", "xm2"], ["xmnull"]], "order": ["fold_p", "tail", "fold_m", "comp", "GN", "GNO"]},
-    {"groups": [["xmtail"], ["xmm1", "xmm2"]], "style": "list"},
-]
-
 PLANS = {
     "cfoa_bias": {"columns": [{
         "bottom": [
-            {"groups": [["xmsink1", "xmsink2"], ["xmref"]], "style": "list"},
-            {"groups": [["xmsink4", "xmsink3"], ["xmncas"]], "style": "list"},
+            {"groups": [["xmsink1", "xmsink2"]], "style": "list"},
+            {"groups": [["xmref", "xmsink4"]], "style": "list"},
+            {"groups": [["xmsink3"]]},
+            {"groups": [["xmncas"]]},
         ],
         "top": [
             {"groups": [["xmpdiode", "xmsrc1"]], "style": "list"},
-            {"groups": [["xmpcas"], ["xmpcaso"]]},
+            {"groups": [["xmpcas"]]},
+            {"groups": [["xmpcaso"]]},
             {"groups": [["xmqdiode"]]},
         ],
         "spines": [("VSS", "VDD"), "IBIAS", "VCN", "VBP", "VCP", "VCPO", "VQP"],
     }]},
     "cfoa_xfol": {"columns": [{
-        "bottom": FOLLOWER_NMOS,
-        "top": FOLLOWER_PMOS,
-        "middle": [("res", ["xrqfg"], 26), ("mim", ["xcqfg", "xcc"])],
-        "spines": ["VSS", ("INP", "VBP"), ("VTN", "VCP"), ("tail", "VQP"), "|",
-                   ("X", "GP"), "GN", "comp", "fold_p", "fold_m", "mirror", "VDD"],
+        "bottom": [
+            {"groups": [["xm1", "xm2"], ["xmnull"]], "order": ["fold_p", "tail", "fold_m", "comp", "GN"]},
+            {"groups": [["xmtail"], {"devices": ["xmm1", "xmm2"], "style": "list"}]},
+        ],
+        "top": [
+            {"groups": [["xms1", "xms2"]], "order": ["fold_p", "VDD", "fold_m"]},
+            {"groups": [["xmc1", "xmc2"]], "style": "halves", "order": ["GN", "fold_p", "fold_m", "mirror"]},
+        ],
+        "middle": {"resistor": ("xrqfg", 26), "mims": ["xcc", "xcqfg"]},
+        "spines": ["|", ("X", "GP"), "comp", "GN", "fold_p", "fold_m", "mirror", "VDD",
+                   ("tail", "VBP"), ("VTN", "VCP"), ("INP", "VQP"), "VSS"],
     }]},
     "cfoa_cfol": {"columns": [{
         "bottom": [
-            {"groups": [["xmn", "xmnc"]], "order": ["drain_nx", "VSS", "drain_n"]},
-            {"groups": [["xmnx", "xmncc"]], "style": "halves", "order": ["X", "drain_nx", "drain_n", "Z"]},
+            {"groups": [["xmn", "xmnc"], {"devices": ["xmnx", "xmncc"], "style": "halves"}],
+             "order": ["X", "drain_nx", "VSS", "drain_n", "Z"]},
         ],
         "top": [
             {"groups": [["xmp", "xmpc"]], "order": ["drain_px", "VDD", "drain_p"], "guard": True},
-            {"groups": [["xmpx"]]},
-            {"groups": [["xmpcc"]], "rows": 2},
+            {"groups": [["xmpx", "xmpcc"]], "style": "halves", "rows": 2, "finger": 27.5, "split": True,
+             "order": ["X", "drain_px", "drain_p", "Z"]},
         ],
-        "middle": [("mim", ["xcz"])],
-        "middle_side": "right",
-        "middle_over": "bottom",
+        "middle": {"mims": ["xcz"], "over": "top", "side": "right"},
         "spines": ["VSS", ("VCN", "VCPO"), ("GN", "GP"), ("drain_nx", "drain_px"), ("drain_n", "drain_p"),
                    "X", "VDD", "Z"],
     }], "exits": ["X"]},
-    "cfoa_ofol": {
-        "columns": [
-            {
-                "bottom": FOLLOWER_NMOS,
-                "top": FOLLOWER_PMOS,
-                "middle": [("res", ["xrqfg"], 26), ("mim", ["xcqfg", "xcc"])],
-                "spines": ["VSS", ("Z", "VBP"), ("VTN", "VCP"), ("tail", "VQP"), "|",
-                           ("OUT", "GPO"), "GNO", "comp", "fold_p", "fold_m", "mirror", "VDD"],
-            },
-            {
-                "bottom": [{"groups": [["xmn"]]}],
-                "top": [{"groups": [["xmp"]], "guard": True}],
-                "spines": ["VSS", "GNO", "OUT", "GPO", "VDD"],
-            },
+    "cfoa_ofol": {"columns": [{
+        "bottom": [
+            {"groups": [["xm1", "xm2"], ["xmnull"]], "order": ["fold_p", "tail", "fold_m", "comp", "GNO"]},
+            {"groups": [["xmtail"], {"devices": ["xmm1", "xmm2"], "style": "list"}, ["xmn"]]},
         ],
-        "exits": ["OUT"],
-    },
+        "top": [
+            {"groups": [["xms1", "xms2"]], "order": ["fold_p", "VDD", "fold_m"]},
+            {"groups": [{"devices": ["xmc1", "xmc2"], "style": "halves"}, ["xmp"]], "guard": True,
+             "order": ["GNO", "fold_p", "fold_m", "mirror", "VDD", "OUT"]},
+        ],
+        "middle": {"resistor": ("xrqfg", 26), "mims": ["xcc", "xcqfg"]},
+        "spines": ["|", "OUT", ("comp", "GPO"), "GNO", "fold_p", "fold_m", "mirror", "VDD",
+                   ("tail", "VBP"), ("VTN", "VCP"), ("Z", "VQP"), "VSS"],
+    }], "exits": ["OUT"]},
 }
 
 
