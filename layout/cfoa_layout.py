@@ -28,7 +28,7 @@ CUT = {"licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via1": (0.15, 0.17), "via2"
 # Fingers
 # The kit's models bin by width, and a finger in another bin than its device carries a different
 # current density (narrow fingers once moved the fold nodes from 0.92 V to 0.55 V), so every finger
-# stays in the bin of its device's W.
+# stays in the bin of its device's W, and a device under 6 um keeps one finger.
 FINGER_MIN = 6.0
 BINS = {"nfet_01v8_lvt": [1, 3, 5, 7], "pfet_01v8_lvt": [0.55, 1, 3, 5, 7], "nfet_03v3_nvt": [0.7, 1, 4]}
 FINGER_MAX = 13.5
@@ -210,9 +210,11 @@ def width_bin(model, width):
 def finger_count(model, width, steps, widest):
     """Fewest fingers in a multiple of the first step that works, in the device's bin and on the grid."""
     least = max(1, math.ceil(width / widest - 1e-9))
+    if width < FINGER_MIN:
+        return 1
     for step in steps:
         count = math.ceil(least / step) * step
-        while width_bin(model, width / count) == width_bin(model, width) and width / count >= min(width, FINGER_MIN) - 1e-9:
+        while width_bin(model, width / count) == width_bin(model, width):
             if on_grid(width / count):
                 return count
             count += step
@@ -244,15 +246,17 @@ def arrange(names, counts, style, rows):
             result.append([name for name in order for _ in range(unit)])
         return result
 
-    # Twins with no strip in common: one island of each in a row, crossed between rows
+    # Twins with no strip in common: one island of each in a row, crossed between rows,
+    # or ABBA with the middle of the row left to the other groups ("|")
     units = count // 2 // rows
     for row in range(rows):
         a, b = (first, second) if row % 2 == 0 else (second, first)
-        if rows == 1:
-            order = [a] * (units // 2) + [b] * units + [a] * (units - units // 2)
+        if style == "around":
+            half = units // 2
+            order = [a] * half + [b] * half + ["|"] + [b] * (units - half) + [a] * (units - half)
         else:
             order = [a] * units + [b] * units
-        result.append([name for name in order for _ in range(2)])
+        result.append([name for name in order for _ in range(1 if name == "|" else 2)])
     return result
 
 
@@ -332,20 +336,24 @@ def mos_array(name, circuit, spec, rails):
             device["fingers"] = count
         print(f"  {', '.join(names)}: {counts[0]} x {finger:g} um fingers, l = {length:g} um")
         for row, order in zip(row_groups, arrange(names, counts, group_style if len(group) == 2 else "list", rows)):
-            fingers = []
+            parts = [[]]
             for device_name in order:
+                if device_name == "|":
+                    parts.append([])
+                    continue
                 drain, gate, source, _ = devices[device_name]["nodes"]
-                fingers.append((gate, source, drain))
+                parts[-1].append((gate, source, drain))
 
             # LVS drops a dummy only when its gate and both strips share one net, so each dummy
             # is shorted to the island end it continues: the rail, or a net such as tail, where a
             # native device with its gate on the rail would conduct.
-            islands = orient(fingers)
-            for island in islands:
+            parts = [orient(fingers) if fingers else [] for fingers in parts]
+            for island in sum(parts, []):
                 first, last = island["strips"][0], island["strips"][-1]
                 island["strips"] = [first] + island["strips"] + [last]
                 island["gates"] = [(first, -1)] + [(gate, 0) for gate in island["gates"]] + [(last, 1)]
-            row.append({"islands": islands, "length": length, "width": finger})
+            row.append({"islands": parts[0], "wrap": parts[1] if len(parts) > 1 else [],
+                        "length": length, "width": finger})
 
     block = Block(name)
     canvas = block.canvas
@@ -362,9 +370,11 @@ def mos_array(name, circuit, spec, rails):
         tall = max(group["width"] for group in groups)
         strips, gates, islands = [], [], []
         x = 0.0
-        for group in groups:
+        segments = [(group, group["islands"]) for group in groups]
+        segments += [(group, group["wrap"]) for group in reversed(groups) if group["wrap"]]
+        for group, group_islands in segments:
             bottom_edge = tall - group["width"]
-            for island in group["islands"]:
+            for island in group_islands:
                 left = x
                 for index, net in enumerate(island["strips"]):
                     strips.append({"net": net, "x": x + SD / 2, "low": bottom_edge})
@@ -951,20 +961,20 @@ PLANS = {
     }]},
     "cfoa_xfol": {"columns": [{
         "bottom": [
-            {"groups": [["xm1", "xm2"], ["xmnull"]], "order": ["fold_p", "tail", "fold_m", "comp", "GN"]},
+            {"groups": [["xm1", "xm2"], ["xmnull"]], "order": ["comp", "fold_p", "tail", "fold_m", "GN"]},
             {"groups": [["xmtail"], {"devices": ["xmm1", "xmm2"], "style": "list"}]},
         ],
         "top": [
-            {"groups": [["xms1", "xms2"]], "order": ["fold_p", "VDD", "fold_m"]},
+            {"groups": [["xms1", "xms2"]], "order": ["fold_m", "VDD", "fold_p"]},
             {"groups": [["xmc1", "xmc2"]], "style": "halves", "order": ["GN", "fold_p", "fold_m", "mirror"]},
         ],
         "middle": {"resistor": ("xrqfg", 26), "mims": ["xcc", "xcqfg"]},
-        "spines": ["|", ("X", "GP"), "comp", "GN", "fold_p", "fold_m", "mirror", "VDD",
-                   ("tail", "VBP"), ("VTN", "VCP"), ("INP", "VQP"), "VSS"],
+        "spines": ["|", ("X", "GP"), "comp", "GN", "fold_p", "VDD", "fold_m", "mirror", "VSS",
+                   ("INP", "VQP"), ("tail", "VBP"), ("VTN", "VCP")],
     }]},
     "cfoa_cfol": {"columns": [{
         "bottom": [
-            {"groups": [["xmn", "xmnc"], {"devices": ["xmnx", "xmncc"], "style": "halves"}],
+            {"groups": [{"devices": ["xmnx", "xmncc"], "style": "around"}, ["xmn", "xmnc"]],
              "order": ["X", "drain_nx", "VSS", "drain_n", "Z"]},
         ],
         "top": [
@@ -973,22 +983,22 @@ PLANS = {
              "order": ["X", "drain_px", "drain_p", "Z"]},
         ],
         "middle": {"mims": ["xcz"], "over": "top", "side": "right"},
-        "spines": ["VSS", ("VCN", "VCPO"), ("GN", "GP"), ("drain_nx", "drain_px"), ("drain_n", "drain_p"),
+        "spines": [("VCN", "VCPO"), "VSS", ("GN", "GP"), ("drain_nx", "drain_px"), ("drain_n", "drain_p"),
                    "X", "VDD", "Z"],
     }], "exits": ["X"]},
     "cfoa_ofol": {"columns": [{
         "bottom": [
-            {"groups": [["xm1", "xm2"], ["xmnull"]], "order": ["fold_p", "tail", "fold_m", "comp", "GNO"]},
+            {"groups": [["xm1", "xm2"], ["xmnull"]], "order": ["comp", "fold_p", "tail", "fold_m", "GNO"]},
             {"groups": [["xmtail"], {"devices": ["xmm1", "xmm2"], "style": "list"}, ["xmn"]]},
         ],
         "top": [
-            {"groups": [["xms1", "xms2"]], "order": ["fold_p", "VDD", "fold_m"]},
+            {"groups": [["xms1", "xms2"]], "order": ["fold_m", "VDD", "fold_p"]},
             {"groups": [{"devices": ["xmc1", "xmc2"], "style": "halves"}, ["xmp"]], "guard": True,
              "order": ["GNO", "fold_p", "fold_m", "mirror", "VDD", "OUT"]},
         ],
         "middle": {"resistor": ("xrqfg", 26), "mims": ["xcc", "xcqfg"]},
-        "spines": ["|", "OUT", ("comp", "GPO"), "GNO", "fold_p", "fold_m", "mirror", "VDD",
-                   ("tail", "VBP"), ("VTN", "VCP"), ("Z", "VQP"), "VSS"],
+        "spines": ["|", "OUT", ("comp", "GPO"), "GNO", "fold_p", "VDD", "fold_m", "mirror", ("Z", "VQP"), "VSS",
+                   ("tail", "VBP"), ("VTN", "VCP")],
     }], "exits": ["OUT"]},
 }
 

@@ -1,0 +1,19 @@
+* CFOA supply drop across the drawn core's wiring
+.param gain_db = 14
+.param gain_set = {gain_db}
+.include cells/cfoa.sp
+.include benches/feedback.inc
+
+* Quiescent point with a mid-supply input, as in the power bench
+vdd VDD 0 {vdd}
+ibias VDD IBIAS 10u
+vsrc SRC 0 dc {vdd/2}
+rsrc SRC INP 1k
+xdut INP INM OUT IBIAS VDD 0 cfoa
+
+.control
+set filetype=ascii
+op
+write supply_drop.raw
+.endc
+.end
