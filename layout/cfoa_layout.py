@@ -41,6 +41,8 @@ GATE_BUS = 0.5
 BUS_SPACE = 0.3
 BUS_MIN = 0.45
 BUS_MAX = 2.5
+BUS_SIGNAL = 1.0
+BIAS_NETS = {"IBIAS", "VTN", "VBP", "VCP", "VCPO", "VCN", "VQP"}
 ISLAND_GAP = 0.6
 SPLIT_GAP = 1.3
 ROW_GAP = 0.6
@@ -222,18 +224,45 @@ def finger_count(model, width, steps, widest):
     return least
 
 
-def arrange(names, counts, style, rows):
-    """Order of the fingers in each row."""
+def stack_counts(model, outer, inner, rows, widest):
+    """Fingers of a rail device and of its cascode, stacked on shared strips: 2u and 2u r."""
+    for lot in (2 * rows, rows):
+        for units in range(lot, 41, lot):
+            for ratio in (1, 2, 3):
+                sizes = [(outer, outer / (2 * units), FINGER_MAX), (inner, inner / (2 * units * ratio), widest)]
+                if all(size <= most and on_grid(size) and width_bin(model, size) == width_bin(model, width)
+                       for width, size, most in sizes):
+                    return 2 * units, 2 * units * ratio
+    sys.exit(f"error: no stack of fingers for {outer:g} and {inner:g} um")
+
+
+def arrange(names, counts, style, rows, split=False):
+    """Order of the fingers in each row; "/" breaks the island and "|" leaves the middle to other groups."""
     if len(names) == 1:
         assert counts[0] % rows == 0, f"{names[0]}: {counts[0]} fingers in {rows} rows"
         return [[names[0]] * (counts[0] // rows) for _ in range(rows)]
     if style == "list":
         assert rows == 1
         return [[name for name, count in zip(names, counts) for _ in range(count)]]
+    result = []
+    if style == "stack":
+        # Each unit runs rail, device, shared strip, cascodes, shared strip, device, rail
+        outer_a, outer_b, inner_a, inner_b = names
+        units = counts[0] // 2 // rows
+        ratio = counts[2] // counts[0]
+        for row in range(rows):
+            a, b = ((outer_a, inner_a), (outer_b, inner_b)) if row % 2 == 0 else ((outer_b, inner_b), (outer_a, inner_a))
+            order = []
+            for index in range(units):
+                for outer, inner in ([a, b] if index % 2 == 0 else [b, a]):
+                    order += [outer] + [inner] * (2 * ratio) + [outer]
+                if split and index == units // 2 - 1:
+                    order.append("/")
+            result.append(order)
+        return result
     assert len(names) == 2 and counts[0] == counts[1], f"{names}: twins must have equal fingers"
     first, second = names
     count = counts[0]
-    result = []
     if style == "centroid":
         # Units of two fingers share their drain, in ABBA order, mirrored on every other row
         unit = 2 if count % (2 * rows) == 0 else 1
@@ -247,7 +276,7 @@ def arrange(names, counts, style, rows):
         return result
 
     # Twins with no strip in common: one island of each in a row, crossed between rows,
-    # or ABBA with the middle of the row left to the other groups ("|")
+    # or ABBA around the other groups of the row
     units = count // 2 // rows
     for row in range(rows):
         a, b = (first, second) if row % 2 == 0 else (second, first)
@@ -262,11 +291,11 @@ def arrange(names, counts, style, rows):
 
 def orient(fingers):
     """Turn the fingers for the fewest diffusion breaks, keeping drains off the island ends."""
-    choices = [[(source, drain), (drain, source)] for _, source, drain in fingers]
+    choices = [[(finger["source"], finger["drain"]), (finger["drain"], finger["source"])] for finger in fingers]
 
     def exposed(index, strip):
-        _, source, drain = fingers[index]
-        return 0.01 if strip == drain and drain != source else 0.0
+        finger = fingers[index]
+        return 0.01 if strip == finger["drain"] and finger["drain"] != finger["source"] else 0.0
 
     cost = [exposed(0, left) for left, _ in choices[0]]
     back = []
@@ -289,13 +318,13 @@ def orient(fingers):
     turns.reverse()
 
     islands = []
-    for (gate, _, _), options, turn in zip(fingers, choices, turns):
+    for finger, options, turn in zip(fingers, choices, turns):
         left, right = options[turn]
         if islands and islands[-1]["strips"][-1] == left:
             islands[-1]["strips"].append(right)
-            islands[-1]["gates"].append(gate)
+            islands[-1]["fingers"].append(finger)
         else:
-            islands.append({"strips": [left, right], "gates": [gate]})
+            islands.append({"strips": [left, right], "fingers": [finger]})
     return islands
 
 
@@ -315,45 +344,54 @@ def mos_array(name, circuit, spec, rails):
     for entry in spec["groups"]:
         names, group_style = (entry["devices"], entry["style"]) if isinstance(entry, dict) else (entry, style)
         group = [devices[device] for device in names]
-        length = group[0]["values"]["l"]
         for device in group:
-            assert device["model"] == model and device["values"]["l"] == length, f"{device['name']} differs from its group"
+            assert device["model"] == model, f"{device['name']} differs from its group"
             assert device["nodes"][3] == rail, f"{device['name']}: bulk is not {rail}"
         widths = [device["values"]["w"] for device in group]
-        if len(group) == 1:
-            steps = [2 * rows, rows]
-        else:
-            twins = len({device["nodes"][2] for device in group}) == 1
-            steps = [4 * rows, 2 * rows, rows] if twins else [2 * rows, rows]
-        if group_style == "list" and len(group) > 1:
+        if group_style == "stack":
+            outer, inner = stack_counts(model, widths[0], widths[2], rows, spec.get("finger", FINGER_MAX))
+            counts = [outer, outer, inner, inner]
+            assert widths[0] == widths[1] and widths[2] == widths[3], f"{names}: twins must have equal W"
+        elif group_style == "list" and len(group) > 1:
             finger = min(widths)
             counts = [round(width / finger) for width in widths]
             assert all(abs(count * finger - width) < 1e-6 for count, width in zip(counts, widths)), f"{names}: unequal fingers"
         else:
+            if len(group) == 1:
+                steps = [2 * rows, rows]
+            else:
+                twins = len({device["nodes"][2] for device in group}) == 1
+                steps = [4 * rows, 2 * rows, rows] if twins else [2 * rows, rows]
             counts = [finger_count(model, widths[0], steps, spec.get("finger", FINGER_MAX))] * len(group)
-            finger = snap(widths[0] / counts[0])
         for device, count in zip(group, counts):
             device["fingers"] = count
-        print(f"  {', '.join(names)}: {counts[0]} x {finger:g} um fingers, l = {length:g} um")
-        for row, order in zip(row_groups, arrange(names, counts, group_style if len(group) == 2 else "list", rows)):
-            parts = [[]]
+            print(f"  {device['name']}: {count} x {snap(device['values']['w'] / count):g} um fingers, l = {device['values']['l']:g} um")
+        arranged = arrange(names, counts, group_style if len(group) >= 2 else "list", rows, spec.get("split", False))
+        for row, order in zip(row_groups, arranged):
+            parts = [[[]]]
             for device_name in order:
-                if device_name == "|":
-                    parts.append([])
+                if device_name in ("|", "/"):
+                    if device_name == "|":
+                        parts.append([[]])
+                    else:
+                        parts[-1].append([])
                     continue
-                drain, gate, source, _ = devices[device_name]["nodes"]
-                parts[-1].append((gate, source, drain))
+                device = devices[device_name]
+                drain, gate, source, _ = device["nodes"]
+                parts[-1][-1].append({"gate": gate, "source": source, "drain": drain, "length": device["values"]["l"],
+                                      "width": snap(device["values"]["w"] / device["fingers"])})
 
-            # LVS drops a dummy only when its gate and both strips share one net, so each dummy
-            # is shorted to the island end it continues: the rail, or a net such as tail, where a
-            # native device with its gate on the rail would conduct.
-            parts = [orient(fingers) if fingers else [] for fingers in parts]
+            # A dummy is shorted to the island end it continues, since LVS drops a dummy only when
+            # its gate and both strips share one net: on the rail it is tied off, and on a net
+            # such as tail a native device cannot conduct.
+            parts = [sum((orient(fingers) for fingers in part if fingers), []) for part in parts]
             for island in sum(parts, []):
-                first, last = island["strips"][0], island["strips"][-1]
-                island["strips"] = [first] + island["strips"] + [last]
-                island["gates"] = [(first, -1)] + [(gate, 0) for gate in island["gates"]] + [(last, 1)]
-            row.append({"islands": parts[0], "wrap": parts[1] if len(parts) > 1 else [],
-                        "length": length, "width": finger})
+                head, tail = island["strips"][0], island["strips"][-1]
+                island["strips"] = [head] + island["strips"] + [tail]
+                ends = (island["fingers"][0], island["fingers"][-1])
+                island["fingers"] = ([dict(ends[0], gate=head, source=head, drain=head, dummy=-1)] + island["fingers"]
+                                     + [dict(ends[1], gate=tail, source=tail, drain=tail, dummy=1)])
+            row.append({"islands": parts[0], "wrap": parts[1] if len(parts) > 1 else []})
 
     block = Block(name)
     canvas = block.canvas
@@ -367,24 +405,33 @@ def mos_array(name, circuit, spec, rails):
     columns = []
     split = spec.get("split", False)
     for groups in row_groups:
-        tall = max(group["width"] for group in groups)
+        segments = [group["islands"] for group in groups] + [group["wrap"] for group in reversed(groups) if group["wrap"]]
+        tall = max(finger["width"] for islands in segments for island in islands for finger in island["fingers"])
         strips, gates, islands = [], [], []
         x = 0.0
-        segments = [(group, group["islands"]) for group in groups]
-        segments += [(group, group["wrap"]) for group in reversed(groups) if group["wrap"]]
-        for group, group_islands in segments:
-            bottom_edge = tall - group["width"]
+        for group_islands in segments:
             for island in group_islands:
                 left = x
+                fingers = island["fingers"]
                 for index, net in enumerate(island["strips"]):
-                    strips.append({"net": net, "x": x + SD / 2, "low": bottom_edge})
+                    beside = [finger["width"] for finger in fingers[max(0, index - 1):index + 1]]
+                    low = tall - min(beside)
+                    strips.append({"net": net, "x": x + SD / 2, "low": low})
+                    canvas.rect("diff", x, y + low, x + SD, y + tall)
+
+                    # Where the fingers beside differ, the deeper part keeps clear of the shorter finger's poly
+                    if max(beside) > min(beside):
+                        shorter_left = beside[0] < beside[-1]
+                        canvas.rect("diff", x + (0.075 if shorter_left else 0.0), y + tall - max(beside),
+                                    x + SD - (0.0 if shorter_left else 0.075), y + low)
                     x += SD
-                    if index < len(island["gates"]):
-                        net, dummy = island["gates"][index]
-                        gates.append({"net": net, "dummy": dummy, "x0": x, "x1": x + group["length"], "low": bottom_edge})
-                        x += group["length"]
+                    if index < len(fingers):
+                        finger = fingers[index]
+                        gates.append({"net": finger["gate"], "dummy": finger.get("dummy", 0), "x0": x,
+                                      "x1": x + finger["length"], "low": tall - finger["width"]})
+                        canvas.rect("diff", x, y + tall - finger["width"], x + finger["length"], y + tall)
+                        x += finger["length"]
                 islands.append((left, x))
-                canvas.rect("diff", left, y + bottom_edge, x, y + tall)
                 if split:
                     canvas.rect("nsdm" if nmos else "psdm", left - 0.125, y - 0.125, x + 0.125, y + tall + 0.125)
                     columns.append(x + SPLIT_GAP / 2)
@@ -396,17 +443,28 @@ def mos_array(name, circuit, spec, rails):
         # Bus heights over the diffusion, or below it where the fingers are short
         sd_nets = list(dict.fromkeys(strip["net"] for strip in strips))
         sd_nets.sort(key=lambda net: order.index(net) if net in order else len(order))
-        gate_nets = list(dict.fromkeys(([] if rail in sd_nets else [rail]) + [gate["net"] for gate in gates if not gate["dummy"]]))
+        gate_nets = list(dict.fromkeys(gate["net"] for gate in gates if not gate["dummy"]))
+
+        # A supply bus parts signal gates from bias gates in the channel
+        bias = [net for net in gate_nets if net in BIAS_NETS]
+        signal = [net for net in gate_nets if net not in BIAS_NETS and net != rail]
+        gate_nets = signal + [rail] + bias if bias and signal else ([] if rail in sd_nets else [rail]) + gate_nets
+        gate_nets = list(dict.fromkeys(gate_nets))
+
+        # Buses spread over the fingers, the rail's wide and the signals' narrow, or below short fingers
         count = len(sd_nets)
         room = tall - 0.3
-        height = min(BUS_MAX, (room - (count - 1) * BUS_SPACE) / count)
-        if height < BUS_MIN:
-            height = BUS_MIN
+        slot = room / count
         region_top = y + tall - 0.15
         bus_y = {}
         for index, net in enumerate(sd_nets):
-            top = region_top - index * (height + BUS_SPACE)
-            bus_y[net] = (top - height, top)
+            if slot >= BUS_MIN + BUS_SPACE:
+                height = min(slot - BUS_SPACE, BUS_MAX if net == rail else BUS_SIGNAL)
+                centre = region_top - (index + 0.5) * slot
+                bus_y[net] = (centre - height / 2, centre + height / 2)
+            else:
+                top = region_top - index * (BUS_MIN + BUS_SPACE)
+                bus_y[net] = (top - BUS_MIN, top)
         region_bottom = min(low for low, _ in bus_y.values())
 
         # Source and drain strips
@@ -744,6 +802,9 @@ class Leaf:
                 if slot == "|":
                     position = max(position, middle_width + 1.4)
                     continue
+                if slot is None:
+                    position += SPINE + SPINE_SPACE
+                    continue
                 nets = slot if isinstance(slot, tuple) else (slot,)
                 wide = RAIL_SPINE if any(net in SUPPLIES for net in nets) else SPINE
                 placed[nets] = (position + wide / 2, wide)
@@ -965,26 +1026,25 @@ PLANS = {
             {"groups": [["xmtail"], {"devices": ["xmm1", "xmm2"], "style": "list"}]},
         ],
         "top": [
-            {"groups": [["xms1", "xms2"]], "order": ["fold_m", "VDD", "fold_p"]},
-            {"groups": [["xmc1", "xmc2"]], "style": "halves", "order": ["GN", "fold_p", "fold_m", "mirror"]},
+            {"groups": [{"devices": ["xms1", "xms2", "xmc1", "xmc2"], "style": "stack"}],
+             "order": ["GN", "fold_p", "VDD", "fold_m", "mirror"]},
         ],
         "middle": {"resistor": ("xrqfg", 26), "mims": ["xcc", "xcqfg"]},
-        "spines": ["|", ("X", "GP"), "comp", "GN", "fold_p", "VDD", "fold_m", "mirror", "VSS",
+        "spines": ["|", ("X", "GP"), "comp", "GN", None, "fold_p", "VDD", "fold_m", None, "mirror", "VSS",
                    ("INP", "VQP"), ("tail", "VBP"), ("VTN", "VCP")],
     }]},
     "cfoa_cfol": {"columns": [{
         "bottom": [
-            {"groups": [{"devices": ["xmnx", "xmncc"], "style": "around"}, ["xmn", "xmnc"]],
-             "order": ["X", "drain_nx", "VSS", "drain_n", "Z"]},
+            {"groups": [{"devices": ["xmn", "xmnc", "xmnx", "xmncc"], "style": "stack"}],
+             "order": ["Z", "drain_n", "VSS", "drain_nx", "X"]},
         ],
         "top": [
-            {"groups": [["xmp", "xmpc"]], "order": ["drain_px", "VDD", "drain_p"], "guard": True},
-            {"groups": [["xmpx", "xmpcc"]], "style": "halves", "rows": 2, "finger": 27.5, "split": True,
-             "order": ["X", "drain_px", "drain_p", "Z"]},
+            {"groups": [{"devices": ["xmp", "xmpc", "xmpx", "xmpcc"], "style": "stack"}], "rows": 2, "finger": 27.5,
+             "split": True, "guard": True, "order": ["Z", "drain_p", "VDD", "drain_px", "X"]},
         ],
         "middle": {"mims": ["xcz"], "over": "top", "side": "right"},
-        "spines": [("VCN", "VCPO"), "VSS", ("GN", "GP"), ("drain_nx", "drain_px"), ("drain_n", "drain_p"),
-                   "X", "VDD", "Z"],
+        "spines": [("VCN", "VCPO"), "VSS", ("GN", "GP"), ("drain_nx", "drain_px"), None, "X", None,
+                   ("drain_n", "drain_p"), "Z", "VDD"],
     }], "exits": ["X"]},
     "cfoa_ofol": {"columns": [{
         "bottom": [
@@ -992,12 +1052,11 @@ PLANS = {
             {"groups": [["xmtail"], {"devices": ["xmm1", "xmm2"], "style": "list"}, ["xmn"]]},
         ],
         "top": [
-            {"groups": [["xms1", "xms2"]], "order": ["fold_m", "VDD", "fold_p"]},
-            {"groups": [{"devices": ["xmc1", "xmc2"], "style": "halves"}, ["xmp"]], "guard": True,
-             "order": ["GNO", "fold_p", "fold_m", "mirror", "VDD", "OUT"]},
+            {"groups": [{"devices": ["xms1", "xms2", "xmc1", "xmc2"], "style": "stack"}, ["xmp"]], "guard": True,
+             "order": ["GNO", "fold_p", "VDD", "fold_m", "mirror", "OUT"]},
         ],
         "middle": {"resistor": ("xrqfg", 26), "mims": ["xcc", "xcqfg"]},
-        "spines": ["|", "OUT", ("comp", "GPO"), "GNO", "fold_p", "VDD", "fold_m", "mirror", ("Z", "VQP"), "VSS",
+        "spines": ["|", "OUT", ("comp", "GPO"), "GNO", None, "fold_p", "VDD", "fold_m", None, "mirror", ("Z", "VQP"), "VSS",
                    ("tail", "VBP"), ("VTN", "VCP")],
     }], "exits": ["OUT"]},
 }

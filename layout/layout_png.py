@@ -10,6 +10,6 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.zoom_fit()
 
-# Write a wide, small PNG, since the core is a long strip
-view.save_image(png, 1600, 260)
+# Write a small square PNG of the near-square core
+view.save_image(png, 900, 860)
 print(f"layout_png: wrote {png}")
