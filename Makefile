@@ -26,7 +26,7 @@ tools:
 	@$(PYTHON) -c "import gdstk" 2>/dev/null || { echo "error: $(PYTHON) has no gdstk (pip install gdstk==1.0.3)"; exit 1; }
 
 # Simulate every bench at one corner
-sim: tools
+sim: tools layout
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
@@ -52,7 +52,7 @@ tables: tools
 
 # Block benches that no row uses
 # headroom probes device parameters, which only the schematic keeps
-blocks: tools
+blocks: tools layout
 	@for bench in $(BLOCK_BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
@@ -62,7 +62,7 @@ blocks: tools
 
 # Shortest bench of each block at the crossings outside the locked corners, not run in CI
 # A missed row is a finding here, so every run goes ahead and the target fails at the end.
-crossings: tools
+crossings: tools layout
 	@status=0; \
 	for corner in $(CROSSING_CORNERS); do \
 	  for bench in $(CROSSING_BENCHES); do \

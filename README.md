@@ -130,8 +130,12 @@ everything:
 
 | Command | What it does |
 |---|---|
-| `make` | simulates every bench at the typical corner and prints its figures (`CORNER=ss_hot make` for another corner) |
+| `make` | draws the layout, then simulates every bench at the typical corner and prints its figures (`CORNER=ss_hot make` for another corner) |
 | `make test` | the CI test: unit tests of the project's measurement scripts, the layout from source, `signoff run` whole on `signoff/cfoa.toml` and `signoff/cfoa_core.toml`, then the pending list |
+
+`.ci/run` installs the Python packages into a virtual environment in `build/venv` and puts its
+`bin` first on PATH, because a distribution's own Python refuses packages from pip. After one
+run you can use the same environment by putting `build/venv/bin` first on your PATH.
 
 Other targets:
 
