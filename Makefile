@@ -26,11 +26,15 @@ tools:
 	@$(PYTHON) -c "import gdstk" 2>/dev/null || { echo "error: $(PYTHON) has no gdstk (pip install gdstk==1.0.3)"; exit 1; }
 
 # Simulate every bench at one corner
+# Every bench runs, so that all figures are printed, and the target fails at the end if a row was missed or a run failed.
 sim: tools layout
-	@for bench in $(BENCHES); do \
+	@status=0; \
+	for bench in $(BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
-	done
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || status=1; \
+	done; \
+	test $$status -eq 0 || echo "sim: some rows were missed or runs failed, see above"; \
+	exit $$status
 
 # Unit tests of the project's own measurements
 unit:
