@@ -26,11 +26,15 @@ tools:
 	@$(PYTHON) -c "import gdstk" 2>/dev/null || { echo "error: $(PYTHON) has no gdstk (pip install gdstk==1.0.3)"; exit 1; }
 
 # Simulate every bench at one corner
-sim: tools
-	@for bench in $(BENCHES); do \
+# Every bench runs, so that all figures are printed, and the target fails at the end if a row was missed or a run failed.
+sim: tools layout
+	@status=0; \
+	for bench in $(BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
-	done
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || status=1; \
+	done; \
+	test $$status -eq 0 || echo "sim: some rows were missed or runs failed, see above"; \
+	exit $$status
 
 # Unit tests of the project's own measurements
 unit:
@@ -52,7 +56,7 @@ tables: tools
 
 # Block benches that no row uses
 # headroom probes device parameters, which only the schematic keeps
-blocks: tools
+blocks: tools layout
 	@for bench in $(BLOCK_BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
@@ -62,7 +66,7 @@ blocks: tools
 
 # Shortest bench of each block at the crossings outside the locked corners, not run in CI
 # A missed row is a finding here, so every run goes ahead and the target fails at the end.
-crossings: tools
+crossings: tools layout
 	@status=0; \
 	for corner in $(CROSSING_CORNERS); do \
 	  for bench in $(CROSSING_BENCHES); do \
