@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/cfoa.toml
 CORE_CONFIG := signoff/cfoa_core.toml
-BENCHES := closed_loop function tracking offset thd slew power noise startup
+BENCHES := closed_loop function tracking offset thd slew power supply noise startup
 CORNER ?= tt
 BLOCK_BENCHES := zx z0 xfol_loop ofol_loop
 CROSSINGS := benches/crossings.toml
