@@ -105,12 +105,17 @@ def fit(folder, network, temp_c):
     rs = inm - inner
     copy_load = -copied_load
 
-    follower_gain, follower_hz, follower_q = fitting.fit_two_pole(frequency, follower, "input follower")
-    rx, lx, tau = fitting.fit_impedance(frequency, z_x, "Z_X")
+    follower_gain, follower_hz, follower_q, follower_pole = fitting.fit_pole_pair(
+        frequency, follower, "input follower")
+    rx, lx, tau, kappa = fitting.fit_impedance(frequency, z_x, "Z_X")
     rs_ohm = fitting.low_frequency(frequency, rs, "R_S")
-    copy_gain, load_miller = fitting.fit_copy_from_load(frequency, copy_load, z_x, "copy gain")
+    copy_gain, load_miller, load_lead = fitting.fit_copy_from_load(frequency, copy_load, z_x, "copy gain")
+
+    # Fit the copied Miller current against the fitted follower, which is what the model multiplies it by
+    fitted_follower = cfoa_model.pole_pair(follower_gain, follower_hz, follower_q, follower_pole,
+                                           2j * np.pi * frequency)
     dc, miller, miller_tau = fitting.fit_copy_from_source(
-        frequency, copied_source, follower, copy_gain, "copied Miller current")
+        frequency, copied_source, fitted_follower, copy_gain, "copied Miller current")
     z0, cz = fitting.fit_node(frequency, admittance, "Z node")
     output_gain, output_hz, output_q = fitting.fit_two_pole(frequency, output, "output follower")
 
@@ -122,9 +127,10 @@ def fit(folder, network, temp_c):
 
     return cfoa_model.Parameters(
         follower_gain=follower_gain, follower_hz=follower_hz, follower_q=follower_q,
-        rx_ohm=rx, lx_henry=lx, lx_tau_s=tau, rs_ohm=rs_ohm,
+        follower_pole_hz=follower_pole,
+        rx_ohm=rx, lx_henry=lx, lx_tau_s=tau, lx_kappa_s2=kappa, rs_ohm=rs_ohm,
         copy_gain=copy_gain, copy_dc_siemens=dc, copy_miller_farad=miller,
-        copy_miller_tau_s=miller_tau, load_miller_farad=load_miller,
+        copy_miller_tau_s=miller_tau, load_miller_farad=load_miller, load_lead_s=load_lead,
         z0_ohm=z0, cz_farad=cz,
         output_gain=output_gain, output_hz=output_hz, output_q=output_q,
         rf_ohm=network["rf_ohm"], temp_c=temp_c,
@@ -146,11 +152,14 @@ def report(parameters, rg_ohm, transistor):
         "rs_ohm": p.rs_ohm,
         "lx_uh": p.lx_henry * 1e6,
         "lx_tau_ns": p.lx_tau_s * 1e9,
+        "lx_kappa_ns2": p.lx_kappa_s2 * 1e18,
         "follower_mhz": p.follower_hz / 1e6,
         "follower_q": p.follower_q,
+        "follower_pole_mhz": p.follower_pole_hz / 1e6,
         "copy_gain": p.copy_gain,
         "copy_miller_pf": p.copy_miller_farad * 1e12,
         "load_miller_pf": p.load_miller_farad * 1e12,
+        "load_lead_ns": p.load_lead_s * 1e9,
         "z0_kohm": p.z0_ohm / 1e3,
         "cz_pf": p.cz_farad * 1e12,
         "output_mhz": p.output_hz / 1e6,

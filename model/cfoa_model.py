@@ -13,11 +13,13 @@ class Parameters:
     follower_gain: float
     follower_hz: float
     follower_q: float
+    follower_pole_hz: float
 
     # output impedance at X, and R_S between X and INM
     rx_ohm: float
     lx_henry: float
     lx_tau_s: float
+    lx_kappa_s2: float
     rs_ohm: float
 
     # copies into Z
@@ -26,6 +28,7 @@ class Parameters:
     copy_miller_farad: float
     copy_miller_tau_s: float
     load_miller_farad: float
+    load_lead_s: float
 
     # Z node and output follower in place
     z0_ohm: float
@@ -55,15 +58,22 @@ def two_pole(gain, pole_hz, q, s):
     return gain / (1 + s / (w * q) + (s / w) ** 2)
 
 
+def pole_pair(gain, pair_hz, q, pole_hz, s):
+    return two_pole(gain, pair_hz, q, s) / (1 + s / (2 * np.pi * pole_hz))
+
+
 def follower(p, s):
-    """V(X)/V(INP) with nothing drawn from INM."""
-    return two_pole(p.follower_gain, p.follower_hz, p.follower_q, s)
+    """V(X)/V(INP) with nothing drawn from INM, a real pole times a pair."""
+    return pole_pair(p.follower_gain, p.follower_hz, p.follower_q, p.follower_pole_hz, s)
 
 
 def z_x(p, s):
-    """Output impedance of the input follower at X: R_X + sL, with the rise of the real part
-    that the follower's own poles give near 100 MHz."""
-    return p.rx_ohm + s * p.lx_henry * (1 - s * p.lx_tau_s)
+    """Output impedance of the input follower at X, R_X + sL (1 - s tau_X + s^2 kappa_X).
+
+    tau_X gives the rise of the real part near 100 MHz, and kappa_X the fall of the inductance
+    toward the top of the band that the follower's real pole brings.
+    """
+    return p.rx_ohm + s * p.lx_henry * (1 - s * p.lx_tau_s + s ** 2 * p.lx_kappa_s2)
 
 
 def z_inm(p, s):
@@ -78,9 +88,13 @@ def copy_from_source(p, s):
 
 
 def copy_from_load(p, s):
-    """Current into Z per ampere drawn from INM. The pair also charges the Miller capacitor as
-    X moves by Z_X I, and the copies pass that current on."""
-    return p.copy_gain * (1 - s * p.load_miller_farad * z_x(p, s))
+    """Current into Z per ampere drawn from INM, k (1 + s tau_k - s C_k Z_X).
+
+    The pair also charges the Miller capacitor as X moves by Z_X I, and the copies pass that
+    current on. The gate swing on GN that sets the pair's current drives the Miller capacitor
+    as well, so the copies lead the drawn current by tau_k, about C_c/g_m of the pair.
+    """
+    return p.copy_gain * (1 + s * p.load_lead_s - s * p.load_miller_farad * z_x(p, s))
 
 
 def z_node(p, s):

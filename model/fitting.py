@@ -5,6 +5,7 @@ import numpy as np
 LOW_BAND = (1e4, 1e5)
 FIT_BAND = (1e6, 5e7)
 NOISE_BAND = (1e4, 1e7)
+FOLLOWER_Q = 1 / np.sqrt(2)
 
 
 class FitError(Exception):
@@ -75,39 +76,82 @@ def fit_two_pole(frequency, response, name, band=FIT_BAND, limit=0.1):
     return gain, w / (2 * np.pi), q
 
 
+def fit_pole_pair(frequency, response, name, band=FIT_BAND, limit=0.1, q=FOLLOWER_Q):
+    """gain / ((1 + s/w_p)(1 + s/(w q) + (s/w)^2)) with q held, the gain read at low frequency.
+
+    w_p and w are searched on a grid for the smallest RMS relative error. q is held because the
+    band cannot tell it apart from the split between w_p and w, and because the unloaded follower
+    rings above the band, where the gain network damps it in the loop and the model has no path
+    for that damping.
+    """
+    frequency, response = check(frequency, response, name)
+    gain = low_frequency(frequency, response, name)
+    chosen = select(frequency, band, name)
+    s = 2j * np.pi * frequency[chosen]
+
+    def error(pole_hz, pair_hz):
+        pole = 1 + s / (2 * np.pi * pole_hz[:, None, None])
+        w = 2 * np.pi * pair_hz[None, :, None]
+        model = gain / (pole * (1 + s / (w * q) + (s / w) ** 2))
+        return np.sqrt(np.mean(np.abs(model / response[chosen] - 1) ** 2, axis=-1))
+
+    # Search from a fifth of the band's top to 50 times it, then twice on a finer grid around the best
+    pole_logs = pair_logs = np.log10(band[1]) + np.linspace(np.log10(0.2), np.log10(50), 61)
+    step = pole_logs[1] - pole_logs[0]
+    for _ in range(3):
+        errors = error(10 ** pole_logs, 10 ** pair_logs)
+        i, j = np.unravel_index(errors.argmin(), errors.shape)
+        pole_logs = pole_logs[i] + np.linspace(-step, step, 9)
+        pair_logs = pair_logs[j] + np.linspace(-step, step, 9)
+        step /= 4
+    pole_hz, pair_hz = 10 ** pole_logs[4], 10 ** pair_logs[4]
+
+    everywhere = 2j * np.pi * frequency
+    w = 2 * np.pi * pair_hz
+    model = gain / ((1 + everywhere / (2 * np.pi * pole_hz)) * (1 + everywhere / (w * q) + (everywhere / w) ** 2))
+    check_residual(name, model, response, chosen, limit)
+    return gain, pair_hz, q, pole_hz
+
+
 def fit_impedance(frequency, impedance, name, band=FIT_BAND, limit=0.2):
-    """R + sL (1 - s tau), weighted by 1/|Z|."""
+    """R + sL (1 - s tau + s^2 kappa), weighted by 1/|Z|."""
     frequency, impedance = check(frequency, impedance, name)
     chosen = select(frequency, band, name)
     s = 2j * np.pi * frequency[chosen]
     weight = 1 / np.abs(impedance[chosen])
-    resistance, inductance, second = least_squares(
-        [weight * np.ones_like(s), weight * s * 1e-6, weight * s ** 2 * 1e-15],
+    resistance, inductance, second, third = least_squares(
+        [weight * np.ones_like(s), weight * s * 1e-6, weight * s ** 2 * 1e-15, weight * s ** 3 * 1e-24],
         weight * impedance[chosen])
     inductance *= 1e-6
     second *= 1e-15
+    third *= 1e-24
     if inductance <= 0:
         raise FitError(f"{name}: the output is not inductive (L = {inductance:.3g} H)")
     tau = -second / inductance
+    kappa = third / inductance
     everywhere = 2j * np.pi * frequency
-    model = resistance + everywhere * inductance * (1 - everywhere * tau)
+    model = resistance + everywhere * inductance * (1 - everywhere * tau + everywhere ** 2 * kappa)
     check_residual(name, model, impedance, chosen, limit)
-    return resistance, inductance, tau
+    return resistance, inductance, tau, kappa
 
 
 def fit_copy_from_load(frequency, copied, z_x, name, band=FIT_BAND, limit=0.1):
-    """k (1 - s C_k Z_X): the copy gain at low frequency and the Miller current it passes on."""
+    """k (1 + s tau_k - s C_k Z_X): the copy gain at low frequency, its lead and the Miller current it passes on."""
     frequency, copied = check(frequency, copied, name)
+    if np.shape(z_x) != copied.shape:
+        raise FitError(f"{name}: Z_X and the copied current differ in shape")
     gain = low_frequency(frequency, copied, name)
     if not 0.5 < gain < 1.5:
         raise FitError(f"{name}: copy gain {gain:.3g} is far from 1 (sign or drive wrong?)")
     chosen = select(frequency, band, name)
     s = 2j * np.pi * frequency[chosen]
-    (capacitance,) = least_squares([-s * z_x[chosen] * 1e-12], copied[chosen] / gain - 1)
+    capacitance, lead = least_squares([-s * z_x[chosen] * 1e-12, s * 1e-9], copied[chosen] / gain - 1)
     capacitance *= 1e-12
-    model = gain * (1 - 2j * np.pi * frequency * capacitance * z_x)
+    lead *= 1e-9
+    everywhere = 2j * np.pi * frequency
+    model = gain * (1 + everywhere * lead - everywhere * capacitance * z_x)
     check_residual(name, model, copied, chosen, limit)
-    return gain, capacitance
+    return gain, capacitance, lead
 
 
 def fit_copy_from_source(frequency, copied, follower, copy_gain, name, band=FIT_BAND, limit=0.15):

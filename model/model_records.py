@@ -93,7 +93,7 @@ def without_inductance(p):
 
 
 def without_miller(p):
-    return dataclasses.replace(p, copy_miller_farad=0.0, load_miller_farad=0.0)
+    return dataclasses.replace(p, copy_miller_farad=0.0, load_miller_farad=0.0, load_lead_s=0.0)
 
 
 def table(header, rows):
@@ -165,7 +165,7 @@ def write(fitted, command, output, transistors=None):
     text += ["Terms of the model", "------------------", "",
              "Bandwidth at 14 dB in MHz with each term of the model taken out in turn. Leaving out the",
              "follower's inductance drops the s^2 G L C_Z term, and leaving out the copied Miller current drops",
-             "both Miller terms of the copies.", ""]
+             "the Miller terms of the copies and their lead.", ""]
     header = ["Corner", "Model", "Without L", "Change", "Without Miller current", "Change"]
     rows = []
     for corner, (p, rg) in fitted.items():

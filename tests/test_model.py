@@ -26,10 +26,10 @@ def close(value, expected, tolerance=0.02):
 def ideal(**changes):
     """Followers far faster than the loop, unit copies, no Miller current and no noise."""
     values = dict(
-        follower_gain=1.0, follower_hz=math.inf, follower_q=0.7,
-        rx_ohm=0.0, lx_henry=0.0, lx_tau_s=0.0, rs_ohm=0.0,
+        follower_gain=1.0, follower_hz=math.inf, follower_q=0.7, follower_pole_hz=math.inf,
+        rx_ohm=0.0, lx_henry=0.0, lx_tau_s=0.0, lx_kappa_s2=0.0, rs_ohm=0.0,
         copy_gain=1.0, copy_dc_siemens=0.0, copy_miller_farad=0.0, copy_miller_tau_s=0.0,
-        load_miller_farad=0.0, z0_ohm=math.inf, cz_farad=1e-12,
+        load_miller_farad=0.0, load_lead_s=0.0, z0_ohm=math.inf, cz_farad=1e-12,
         output_gain=1.0, output_hz=math.inf, output_q=0.7,
         rf_ohm=9e3, temp_c=27.0,
         follower_noise_v=0.0, follower_noise_corner_hz=0.0, z_noise_a=0.0, z_noise_corner_hz=0.0,
@@ -56,6 +56,24 @@ def test_two_pole_unstable_fails():
         fitting.fit_two_pole(FREQUENCY, response, "test")
 
 
+@pytest.mark.parametrize("pair_hz, pole_hz", [(170e6, 60e6), (420e6, 45e6), (150e6, 100e6)])
+def test_pole_pair_known(pair_hz, pole_hz):
+    print("fitting the follower's pair and pole", pair_hz, pole_hz)
+    p = ideal(follower_gain=1.0001, follower_hz=pair_hz, follower_q=fitting.FOLLOWER_Q, follower_pole_hz=pole_hz)
+    gain, fitted_pair, q, fitted_pole = fitting.fit_pole_pair(FREQUENCY, cfoa_model.follower(p, S), "test")
+    assert close(gain, 1.0001, 1e-4)
+    assert close(fitted_pole, pole_hz, 0.03)
+    assert close(fitted_pair, pair_hz, 0.05)
+    assert q == fitting.FOLLOWER_Q
+
+
+def test_pole_in_right_half_plane_fails():
+    print("fitting a follower whose pole has the wrong sign")
+    response = cfoa_model.two_pole(1.0, 170e6, 0.67, S) / (1 - S / (2 * np.pi * 60e6))
+    with pytest.raises(fitting.FitError, match="misses"):
+        fitting.fit_pole_pair(FREQUENCY, response, "test")
+
+
 @pytest.mark.parametrize("resistance, inductance, tau", [(7.0, 2.6e-6, 1.0e-9), (300.0, 1.2e-6, 0.4e-9)])
 def test_impedance_known(resistance, inductance, tau):
     print("fitting Z_X of", resistance, inductance, tau)
@@ -64,6 +82,23 @@ def test_impedance_known(resistance, inductance, tau):
     assert abs(fitted[0] - resistance) < 0.02 * abs(impedance[FREQUENCY <= 5e7]).max()
     assert close(fitted[1], inductance)
     assert close(fitted[2], tau, 0.05)
+
+
+@pytest.mark.parametrize("kappa", [1.2e-18, -1.2e-18, 3.6e-18])
+def test_impedance_third_term_known(kappa):
+    print("fitting the s^3 term of Z_X", kappa)
+    p = ideal(rx_ohm=7.7, lx_henry=4.1e-6, lx_tau_s=1.1e-9, lx_kappa_s2=kappa)
+    resistance, inductance, tau, fitted = fitting.fit_impedance(FREQUENCY, cfoa_model.z_x(p, S), "test")
+    assert close(inductance, 4.1e-6)
+    assert close(tau, 1.1e-9, 0.05)
+    assert close(fitted, kappa, 0.05)
+
+
+def test_impedance_of_flipped_sign_fails():
+    print("fitting Z_X read with the wrong sign of the imaginary part")
+    p = ideal(rx_ohm=7.7, lx_henry=4.1e-6, lx_tau_s=1.1e-9, lx_kappa_s2=1.2e-18)
+    with pytest.raises(fitting.FitError, match="inductive"):
+        fitting.fit_impedance(FREQUENCY, np.conj(cfoa_model.z_x(p, S)), "test")
 
 
 def test_capacitive_output_fails():
@@ -77,9 +112,31 @@ def test_copy_from_load_known():
     print("fitting the copy gain and its Miller current")
     z_x = 7 + S * 2.6e-6 * (1 - S * 1e-9)
     copied = 0.985 * (1 - S * 0.65e-12 * z_x)
-    gain, capacitance = fitting.fit_copy_from_load(FREQUENCY, copied, z_x, "test")
+    gain, capacitance, lead = fitting.fit_copy_from_load(FREQUENCY, copied, z_x, "test")
     assert close(gain, 0.985, 1e-3)
     assert close(capacitance, 0.65e-12)
+    assert abs(lead) < 1e-12
+
+
+@pytest.mark.parametrize("lead", [0.65e-9, -0.65e-9, 1.3e-9])
+def test_copy_lead_known(lead):
+    print("fitting the lead of the copies", lead)
+    p = ideal(rx_ohm=7.7, lx_henry=4.1e-6, lx_tau_s=1.1e-9, lx_kappa_s2=1.2e-18,
+              copy_gain=0.9995, load_miller_farad=1.17e-12, load_lead_s=lead)
+    z_x = cfoa_model.z_x(p, S)
+    gain, capacitance, fitted = fitting.fit_copy_from_load(FREQUENCY, cfoa_model.copy_from_load(p, S), z_x, "test")
+    assert close(gain, 0.9995, 1e-3)
+    assert close(capacitance, 1.17e-12)
+    assert close(fitted, lead)
+
+
+def test_copy_on_other_frequencies_fails():
+    print("fitting a copy against Z_X from a run with other frequency points")
+    p = ideal(rx_ohm=7.7, lx_henry=4.1e-6, lx_tau_s=1.1e-9, copy_gain=0.9995, load_miller_farad=1.17e-12,
+              load_lead_s=0.65e-9)
+    z_x = cfoa_model.z_x(p, S[::2])
+    with pytest.raises(fitting.FitError, match="differ in shape"):
+        fitting.fit_copy_from_load(FREQUENCY, cfoa_model.copy_from_load(p, S), z_x, "test")
 
 
 def test_copy_of_wrong_sign_fails():
