@@ -262,6 +262,56 @@ C_Z is now 18 um square: the extracted core peaks by 0.55 dB there, and the 14 d
 17.5 MHz at ss_hot (18.5 MHz before). At 18.5 um the bandwidth fell to 16.5 MHz.
 
 
+**Closed-loop peaking of 1.01 dB with the core redrawn and wire resistance.** With the core
+redrawn as a near-square block on stacked arrays and extracted with wire resistance, the core
+peaked by 1.009 dB at 6 dB, ss_hot_lowrc, against 0.73 dB on the schematic, with C_Z at 18.5 um
+square (``signoff run signoff/cfoa_core.toml``). Z and X each carry about 156 fF of wiring, GP
+113 fF and GN 98 fF (``layout/net_caps.py``).
+Attempts, with the 6 dB peaking at ss_hot_lowrc and the 14 dB bandwidth at ss_hot, each from
+``signoff sim signoff/cfoa_core.toml closed_loop`` on the extracted core:
+
+- C_Z at 19 um square: 0.731 dB, 15.70 MHz.
+- R_S at l = 1.6 um, C_Z at 18.5 um: 0.89 dB, 15.48 MHz, a worse trade than C_Z.
+- C_Z at 18.75 um square: 0.865 dB, 16.15 MHz. Kept; with the track order of the next note the
+  whole run gives 0.863 dB and 16.15 MHz.
+
+**The copies' NMOS drain 8.7% heavier than its twin.** The first stacked cascode array of
+``cfoa_cfol`` ran its tracks Z, drain_n, VSS, drain_nx, X, so the strips of drain_nx crossed
+the VSS track to reach their spine and drain_nx carried 18.77 fF against 17.21 fF on drain_n
+(``layout/net_caps.py`` on the extracted core). The NMOS tracks now run X, drain_nx, VSS,
+drain_n, Z, mirrored about VSS as in the PMOS array: 18.32 fF against 17.67 fF (3.6%).
+Mirroring the PMOS tracks as well (X, drain_px, VDD, drain_p, Z) put drain_px and drain_p 9.4%
+apart, because the two PMOS drains then share spine slots of unequal length with the NMOS
+drains, and a second NMOS row (2.9%) made the core 111.7 um tall, 15,279 um2 against the
+15,000 um2 limit.
+
+**Supply rejection of -37.6 dB on the drawn core.** With the NMOS cascode array of
+``cfoa_cfol`` in two diffusion islands, VDD to OUT at 14 dB on the core extracted with wire
+resistance was -37.6 dB at 1 MHz, ff_cold_highrc (-40.5 dB at tt), against -43.5 dB on the
+schematic (``signoff sim signoff/cfoa_core.toml supply``). Scratch runs on copies of the
+extracted netlist: shorting the VSS wiring of the array gave back -45 dB, moving the VSS pin
+changed nothing, and tying the sources of the pair and the copies together gave -45.1 dB. Cause:
+in the ABBA order the source strip at each end of an island carries one finger's current and a
+shared strip two, so the class-AB ripple current (about 1 mA per volt of supply) raised the
+pair's sources (the island ends) by 2.47 mV/V and the copies' by 2.84 mV/V, and the difference
+reached OUT as a differential input. Fix: the array now breaks into an island after every ABBA
+block (``"split": "blocks"`` in ``layout/cfoa_layout.py``), so pair and copies see the same strips
+at both ends. Same run after it: -43.38 dB at ff_cold_highrc, -49.19 dB at tt; the core stays
+136.76 um x 97.09 um, and the whole core run then gives 0.868 dB of peaking at 6 dB and
+16.15 MHz at ss_hot.
+
+**The copies' NMOS drain 8.2% lighter than its twin after the split.** With an island for each
+block, drain_nx carried 20.73 fF against 19.09 fF on drain_n (``layout/net_caps.py`` on the
+extracted core): each bus ran only from the spines to its own last strip, so the bus of drain_nx,
+whose blocks stand at both ends of the row, crossed one more tap column and one more island than
+that of drain_n, and the two new tap columns added 1.47 fF to it and 0.59 fF to drain_n. Fix:
+every bus of an array now runs the whole row. Paired nets after it: 21.94 / 22.07 fF (0.6%),
+fold_p and fold_m 2.5% in the input follower and 2.0% in the output follower, drain_px and
+drain_p 2.5%. Z gains 10 fF (167.6 fF of wiring) and GN 9 fF; the whole core run gives 0.905 dB
+of peaking at 6 dB, ss_hot_lowrc, 16.06 MHz at ss_hot and -43.66 dB of supply rejection at
+ff_cold_highrc.
+
+
 Model
 -----
 

@@ -256,9 +256,12 @@ def arrange(names, counts, style, rows, split=False):
             for index in range(units):
                 for outer, inner in ([a, b] if index % 2 == 0 else [b, a]):
                     order += [outer] + [inner] * (2 * ratio) + [outer]
-                if split and index == units // 2 - 1:
+                    # An island for each block gives every rail strip the current of one finger
+                    if split == "blocks":
+                        order.append("/")
+                if split is True and index == units // 2 - 1:
                     order.append("/")
-            result.append(order)
+            result.append(order[:-1] if order[-1] == "/" else order)
         return result
     assert len(names) == 2 and counts[0] == counts[1], f"{names}: twins must have equal fingers"
     first, second = names
@@ -508,8 +511,9 @@ def mos_array(name, circuit, spec, rails):
             canvas.rect("npc", left - 0.1, y + tall + PAD - 0.185, end + 0.1, y + tall + PAD + 0.185)
 
         # Buses, to be stretched to the spines and, for the rail, to the ring
+        # Every bus runs the whole row, so twin nets cross the same strips and taps
+        xs = [strip["x"] for strip in strips]
         for net in sd_nets:
-            xs = [strip["x"] for strip in strips if strip["net"] == net]
             low, high = bus_y[net]
             row_buses.append([net, min(xs) - STRIP / 2, low, max(xs) + STRIP / 2, high])
         for index, net in enumerate(gate_nets):
@@ -1036,7 +1040,7 @@ PLANS = {
     "cfoa_cfol": {"columns": [{
         "bottom": [
             {"groups": [{"devices": ["xmn", "xmnc", "xmnx", "xmncc"], "style": "stack"}],
-             "order": ["Z", "drain_n", "VSS", "drain_nx", "X"]},
+             "split": "blocks", "order": ["X", "drain_nx", "VSS", "drain_n", "Z"]},
         ],
         "top": [
             {"groups": [{"devices": ["xmp", "xmpc", "xmpx", "xmpcc"], "style": "stack"}], "rows": 2, "finger": 27.5,

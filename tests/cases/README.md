@@ -27,3 +27,4 @@ deck's `.control` code is tested as it is. Mid-supply is V(VDD, VSS)/2.
 | `cfoa_power` | 490 uA from VDD settled, with a 0.5 us start-up tail and a 1 MHz ripple, OUT = 5 (INP - mid) + mid | power gain_db 13.979, power_mw 0.600 with the 10 uA of IBIAS |
 | `cfoa_supply_rising` | OUT = INP + 0.1 VDD through a 1 MHz high-pass | supply_100k_db -40.04, supply_1meg_db -23.01, supply_gain_db -23.01 |
 | `cfoa_supply_falling` | OUT = INP + 0.02 VDD through a 200 kHz low-pass | supply_100k_db -34.95, supply_1meg_db -48.13, supply_gain_db -34.95 |
+| `net_caps.spice` | a stand-in of an extraction with wire resistance: pieces named `net__piece`, a piece-to-piece capacitor inside one net, values in f, p and e-15 | `layout/net_caps.py` totals fold_p 15, fold_m 14, out 2, vss 27, bias 20 fF; fold_p and fold_m 6.9% apart |
