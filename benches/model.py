@@ -117,7 +117,7 @@ def fit(folder, network, temp_c):
     dc, miller, miller_tau = fitting.fit_copy_from_source(
         frequency, copied_source, fitted_follower, copy_gain, "copied Miller current")
     z0, cz = fitting.fit_node(frequency, admittance, "Z node")
-    output_gain, output_hz, output_q = fitting.fit_two_pole(frequency, output, "output follower")
+    output_gain, output_hz, output_q, output_pole = fitting.fit_pole_pair(frequency, output, "output follower")
 
     noise = {}
     for key, file in (("follower", "model_noise_follower.txt"), ("z", "model_noise_z.txt"),
@@ -132,7 +132,7 @@ def fit(folder, network, temp_c):
         copy_gain=copy_gain, copy_dc_siemens=dc, copy_miller_farad=miller,
         copy_miller_tau_s=miller_tau, load_miller_farad=load_miller, load_lead_s=load_lead,
         z0_ohm=z0, cz_farad=cz,
-        output_gain=output_gain, output_hz=output_hz, output_q=output_q,
+        output_gain=output_gain, output_hz=output_hz, output_q=output_q, output_pole_hz=output_pole,
         rf_ohm=network["rf_ohm"], temp_c=temp_c,
         follower_noise_v=noise["follower"][0], follower_noise_corner_hz=noise["follower"][1],
         z_noise_a=noise["z"][0], z_noise_corner_hz=noise["z"][1],
@@ -164,6 +164,7 @@ def report(parameters, rg_ohm, transistor):
         "cz_pf": p.cz_farad * 1e12,
         "output_mhz": p.output_hz / 1e6,
         "output_q": p.output_q,
+        "output_pole_mhz": p.output_pole_hz / 1e6,
         "rf_kohm": p.rf_ohm / 1e3,
         "rg_kohm": rg_ohm / 1e3,
         "transimpedance_kohm": cfoa_model.transimpedance_ohm(p) / 1e3,

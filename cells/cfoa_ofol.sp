@@ -38,9 +38,10 @@ xcc OUT comp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * A poly resistor rose to about 4.6 kOhm at ff_cold_highrc, where the output stage's gm is highest,
 * and the zero fell below the output pole. This device conducts mu C_ox (W/L) (VDD - V(GNO) - V_T),
 * which rises at ff, cold and high VDD as that gm does and ignores R and C, so the zero stays at or
-* above the output pole. It acts as 2.7 kOhm at tt, 3.7 kOhm at ss_hot and ss_hot_lowrc and 2 kOhm
-* at ff_cold_highrc. A 10% wider device raises the 6 dB closed-loop peaking at ss_hot_lowrc by
-* about 0.13 dB.
-xmnull comp VDD GNO VSS sky130_fd_pr__nfet_03v3_nvt w=3.2 l=0.9 ad=0.928 as=0.928 pd=6.98 ps=6.98
+* above the output pole. At 3.2 um it acted as 2.7 kOhm at tt, 3.7 kOhm at ss_hot and 2 kOhm at
+* ff_cold_highrc; 2.6 um gives the zero more lead in the CFOA loop, which lowers the 6 dB
+* closed-loop peaking at ss_hot_lowrc from 0.98 to 0.65 dB (extracted leaves) for 0.6 MHz of
+* bandwidth at ss_hot, while the follower's own peaking stays below 0.001 dB.
+xmnull comp VDD GNO VSS sky130_fd_pr__nfet_03v3_nvt w=2.6 l=0.9 ad=0.754 as=0.754 pd=5.78 ps=5.78
 
 .ends cfoa_ofol

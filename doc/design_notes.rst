@@ -311,6 +311,24 @@ drain_p 2.5%. Z gains 10 fF (167.6 fF of wiring) and GN 9 fF; the whole core run
 of peaking at 6 dB, ss_hot_lowrc, 16.06 MHz at ss_hot and -43.66 dB of supply rejection at
 ff_cold_highrc.
 
+**The model's fit of the output follower and its peaking above 1 dB.** On the extracted leaves
+of the redrawn core (``signoff run signoff/cfoa.toml``) the model bench stopped at ss_hot: the
+two-pole fit of the output follower missed the simulation by 10.1% at 45 MHz, where the
+follower, with Q 0.35, is a real pole near 50 MHz with more poles far above. The transistors
+peaked by 0.979 dB at 6 dB, ss_hot_lowrc. Attempts, with figures from ``signoff sim
+signoff/cfoa.toml closed_loop`` and ``model`` on the extracted leaves:
+
+- The output follower fitted as a real pole times a pair with Q held, as the input follower
+  is (``fitting.fit_pole_pair``): the fit holds at every corner, but the model peaks by
+  1.17 dB at 6 dB, ss_hot_lowrc (1.19 dB with the two-pole form), 0.19 dB above the
+  transistors. Kept. With an ideal output follower the model does not peak at all, so the
+  6 dB peaking at this corner is the output follower's phase inside the CFOA loop.
+- The output follower's nulling device narrowed from 3.2 to 2.9 um, for a zero with more lead:
+  0.80 dB of peaking. At 2.6 um: 0.65 dB, the model 0.78 dB, but 15.91 MHz at ss_hot.
+- 2.6 um with C_Z at 18.5 um square: 0.76 dB of peaking and 16.33 MHz at ss_hot on the leaves,
+  the model 0.91 dB; 0.70 dB and 15.91 MHz on the extracted core
+  (``signoff sim signoff/cfoa_core.toml closed_loop``). Kept.
+
 
 Model
 -----

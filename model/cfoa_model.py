@@ -36,6 +36,7 @@ class Parameters:
     output_gain: float
     output_hz: float
     output_q: float
+    output_pole_hz: float
 
     # gain network and temperature
     rf_ohm: float
@@ -103,7 +104,8 @@ def z_node(p, s):
 
 
 def output_follower(p, s):
-    return two_pole(p.output_gain, p.output_hz, p.output_q, s)
+    """V(OUT)/V(Z) in place, a real pole times a pair as in the input follower."""
+    return pole_pair(p.output_gain, p.output_hz, p.output_q, p.output_pole_hz, s)
 
 
 def gain_of(rf_ohm, rg_ohm):

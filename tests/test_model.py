@@ -30,7 +30,7 @@ def ideal(**changes):
         rx_ohm=0.0, lx_henry=0.0, lx_tau_s=0.0, lx_kappa_s2=0.0, rs_ohm=0.0,
         copy_gain=1.0, copy_dc_siemens=0.0, copy_miller_farad=0.0, copy_miller_tau_s=0.0,
         load_miller_farad=0.0, load_lead_s=0.0, z0_ohm=math.inf, cz_farad=1e-12,
-        output_gain=1.0, output_hz=math.inf, output_q=0.7,
+        output_gain=1.0, output_hz=math.inf, output_q=0.7, output_pole_hz=math.inf,
         rf_ohm=9e3, temp_c=27.0,
         follower_noise_v=0.0, follower_noise_corner_hz=0.0, z_noise_a=0.0, z_noise_corner_hz=0.0,
         output_noise_v=0.0, output_noise_corner_hz=0.0)
