@@ -25,8 +25,9 @@ xmncc Z VCN drain_n VSS sky130_fd_pr__nfet_01v8_lvt w=45 l=0.7 ad=13.05 as=13.05
 
 * transimpedance capacitor, about 0.7 pF
 * sets the closed-loop bandwidth with R_F, and with the xfol Miller capacitor the 6 dB peaking
-* 18.5 um with the output follower's 2.6 um nulling device keeps 6% of bandwidth above the limit
-* on the extracted core and the 6 dB peaking at 0.7 dB
-xcz Z VSS sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+* 18.6 um, with the output follower's 2.6 um nulling device and the 22.75 um xfol Miller
+* capacitor, keeps 4.5% of bandwidth above the limit on the extracted core (ss_hot) and the 6 dB
+* peaking at 0.74 dB (ss_hot_lowrc)
+xcz Z VSS sky130_fd_pr__cap_mim_m3_1 w=18.6 l=18.6
 
 .ends cfoa_cfol

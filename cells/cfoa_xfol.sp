@@ -30,7 +30,9 @@ xrqfg VQP GP VSS sky130_fd_pr__res_high_po w=0.35 l=800
 * Miller compensation of the follower's own loop, about 1 pF
 * sized for the gate area of the class-AB pair and its copies on GN
 * its current is copied into Z, so a larger one peaks the 6 dB closed-loop response
-xcc X comp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* 22.75 um rather than 22 um holds V(INM) to 0.73 dB at 6 dB at ss, 1.14 V, 0 C, low R and C
+* (1.26 dB at 22 um), with C_Z grown with it to keep the closed-loop peaking
+xcc X comp sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
 
 * nulling device, native in triode with its gate on VDD, about 1.9 kOhm at tt
 * its conductance follows the class-AB pair's gm over process and temperature and ignores the R corner

@@ -82,7 +82,8 @@ Electrical characteristics
 
 Each value is the worst over the five corners, or at the corner or crossing that the row names.
 "Extracted core" is the extracted netlist of the whole drawn core. "Extracted leaves" is each
-drawn block extracted on its own, under the schematic top with R_F and R_S. The gain error row
+drawn block extracted on its own, under the schematic top with R_F and R_S. Both extractions
+include wire resistance, and the figures are from the two runs named, on this revision. The gain error row
 and the model's peaking row are the project's own, and they hold the specification's limits on
 gain and peaking. Every other limit is the specification's.
 
@@ -90,29 +91,37 @@ gain and peaking. Every other limit is the specification's.
    :header: Figure, Limit, Worst value, Corner, Source, Run
    :widths: 26 12 12 16 10 24
 
-   "Closed-loop bandwidth, 14 dB", at least 15 MHz, 17.5 MHz, ss_hot, extracted core, ``signoff run signoff/cfoa_core.toml``
-   "Peaking, 6 to 20 dB", at most 1 dB, 0.55 dB, "ss_hot_lowrc, 6 dB", extracted core, ``signoff run signoff/cfoa_core.toml``
-   "Input follower peaking in place, V(INM)/V(INP)", at most 1 dB, 0.38 dB, "ss_hot_lowrc, 6 dB", extracted core, ``signoff run signoff/cfoa_core.toml``
+   "Closed-loop bandwidth, 14 dB", at least 15 MHz, 15.7 MHz, ss_hot, extracted core, ``signoff run signoff/cfoa_core.toml``
+   "Peaking, 6 to 20 dB", at most 1 dB, 0.74 dB, "ss_hot_lowrc, 6 dB", extracted core, ``signoff run signoff/cfoa_core.toml``
+   "Input follower peaking in place, V(INM)/V(INP)", at most 1 dB, 0.32 dB, "ss_hot_lowrc, 6 dB", extracted core, ``signoff run signoff/cfoa_core.toml``
    "Output follower peaking in place, V(OUT)/V(Z)", at most 1 dB, 0.0001 dB, "ss_hot, 20 dB", extracted core, ``signoff run signoff/cfoa_core.toml``
-   "Gain, 80 mVpp at 100 kHz, 14 dB", 13.5 to 14.5 dB, 13.86 dB, ss_hot, extracted core, ``signoff run signoff/cfoa_core.toml``
-   "Slew rate, 0.37 V to 0.77 V step, 14 dB", at least 20 V/us, 22.8 V/us, ss_hot, extracted core, ``signoff run signoff/cfoa_core.toml``
-   "Power, mid-supply input, with the feedback network", at most 0.72 mW, 0.51 mW, tt, extracted core, ``signoff run signoff/cfoa_core.toml``
-   "QFG settling, 20 us after power-up", at most 5 mV, 0.021 mV, ff_cold_highrc, extracted core, ``signoff run signoff/cfoa_core.toml``
-   "Gain, 80 mVpp at 100 kHz, 14 dB", 13.5 to 14.5 dB, 13.89 dB, tt, extracted leaves, ``signoff run signoff/cfoa.toml``
-   "Gain error, 6 to 20 dB", within 0.5 dB, -0.17 dB, "ff_cold_highrc, 20 dB", extracted leaves, ``signoff run signoff/cfoa.toml``
-   "Tracking error of INM, 0.35 V to VDD - 0.35 V, nominal devices", at most 20 mV, 1.8 mV, ff_cold_highrc, extracted leaves, ``signoff run signoff/cfoa.toml``
-   "Input offset sigma, 30 mismatch samples, untrimmed", at most 5 mV, 3.2 mV, ss_hot, extracted leaves, ``signoff run signoff/cfoa.toml``
-   "THD, 400 mVpp at 1 MHz, 14 dB", at most -50 dBc, -54.0 dBc, ss_hot, extracted leaves, ``signoff run signoff/cfoa.toml``
-   "THD at the fast, hot, low-supply crossing", at most -50 dBc, -51.0 dBc, "ff, 1.14 V, 70 C, high R and C", extracted leaves, ``signoff run signoff/cfoa.toml``
-   "Input-referred noise at 1 MHz, 14 dB (stretch)", at most 25 nV/rtHz, "32.2 nV/rtHz, unmet", ss_hot, extracted leaves, ``signoff run signoff/cfoa.toml``
-   "Model against transistors, closed-loop bandwidth at 14 dB", at most 10%, 3.2%, ss_cold, model and extracted leaves, ``signoff run signoff/cfoa.toml``
-   "Peaking of the model, 6 to 20 dB", at most 1 dB, 0.64 dB, "ss_hot_lowrc, 6 dB", model, ``signoff run signoff/cfoa.toml``
+   "Gain, 80 mVpp at 100 kHz, 14 dB", 13.5 to 14.5 dB, 13.89 dB, ss_hot, extracted core, ``signoff run signoff/cfoa_core.toml``
+   "Slew rate, 0.37 V to 0.77 V step, 14 dB", at least 20 V/us, 24.3 V/us, ss_cold, extracted core, ``signoff run signoff/cfoa_core.toml``
+   "Power, mid-supply input, with the feedback network", at most 0.72 mW, 0.49 mW, tt, extracted core, ``signoff run signoff/cfoa_core.toml``
+   "QFG settling, 20 us after power-up", at most 5 mV, 0.020 mV, ff_cold_highrc, extracted core, ``signoff run signoff/cfoa_core.toml``
+   "Supply rejection, VDD to OUT at 100 kHz and 1 MHz, 14 dB, INP and VREF at AC ground", at most -40 dB, -43.8 dB, ff_cold_highrc, extracted core, ``signoff run signoff/cfoa_core.toml``
+   "IR drop from the VDD pin to any piece of VDD, quiescent", at most 5 mV, 1.90 mV, ff_cold_highrc, extracted core, ``signoff run signoff/cfoa_core.toml``
+   "IR rise from the VSS pin to any piece of VSS, quiescent", at most 5 mV, 1.42 mV, ff_cold_highrc, extracted core, ``signoff run signoff/cfoa_core.toml``
+   "Gain, 80 mVpp at 100 kHz, 14 dB", 13.5 to 14.5 dB, 13.90 dB, tt, extracted leaves, ``signoff run signoff/cfoa.toml``
+   "Gain error, 6 to 20 dB", within 0.5 dB, -0.14 dB, "ff_cold_highrc, 20 dB", extracted leaves, ``signoff run signoff/cfoa.toml``
+   "Tracking error of INM, 0.35 V to VDD - 0.35 V, nominal devices", at most 20 mV, 0.33 mV, ss_hot_lowrc, extracted leaves, ``signoff run signoff/cfoa.toml``
+   "Input offset sigma, 30 mismatch samples, untrimmed", at most 5 mV, 3.3 mV, ss_hot_lowrc, extracted leaves, ``signoff run signoff/cfoa.toml``
+   "Inverting-input bias current, nominal devices", within 0.5 uA, 0.020 uA, "ff_cold_highrc, 20 dB", extracted leaves, ``signoff run signoff/cfoa.toml``
+   "Supply rejection, as above", at most -40 dB, -43.9 dB, ss_hot, extracted leaves, ``signoff run signoff/cfoa.toml``
+   "THD, 400 mVpp at 1 MHz, 14 dB", at most -50 dBc, -54.4 dBc, ss_hot, extracted leaves, ``signoff run signoff/cfoa.toml``
+   "THD at the fast, hot, low-supply crossing", at most -50 dBc, -50.64 dBc, "ff, 1.14 V, 70 C, high R and C", extracted leaves, ``signoff run signoff/cfoa.toml``
+   "Input-referred noise at 1 MHz, 14 dB (stretch)", at most 25 nV/rtHz, "31.6 nV/rtHz, unmet", ss_hot, extracted leaves, ``signoff run signoff/cfoa.toml``
+   "Model against transistors, closed-loop bandwidth at 14 dB", at most 10%, 4.3%, ss_hot, model and extracted leaves, ``signoff run signoff/cfoa.toml``
+   "Peaking of the model, 6 to 20 dB", at most 1 dB, 0.93 dB, "ss_hot_lowrc, 6 dB", model, ``signoff run signoff/cfoa.toml``
 
 The noise row is a stretch goal and is not met. It is printed by every run and gates nothing.
+The power-down pin is not built yet, and its two rows (current in power-down and wake-up time)
+stand open in ``signoff/pending``.
 
-The inverting input carries a bias current with a sigma of about 1.5 uA (``ib_ua`` in the
-offset runs of ``signoff run signoff/cfoa.toml`` at tt and ss_hot, extracted leaves). R_F times
-that current adds about 13 mV of output offset sigma at any gain. The two causes of the output
+With nominal devices the inverting input draws at most 0.020 uA, because the copies are
+exact twins of the pair at X. Mismatch gives it a sigma of 1.68 to 1.84 uA over the five
+corners (``ib_ua`` in the offset runs of ``signoff run signoff/cfoa.toml``, extracted leaves).
+R_F times that current adds about 16 mV of output offset sigma at any gain. The two causes of the output
 offset are correlated, so you should budget the measured totals below (30 mismatch samples,
 extracted leaves, ``make records``, ``doc/records.rst``).
 
@@ -165,14 +174,15 @@ The model holds these blocks:
 ::
 
     input follower     V(X)    = A(s) V(INP) - Z_X(s) I
-                       A(s)    = a_x / (1 + s/(w_x Q_x) + s^2/w_x^2)
-                       Z_X(s)  = R_X + sL (1 - s tau_X),   Z_INM = R_S + Z_X
-    copies into Z      I_Z     = k A(s) (g_d + s C_m/(1 + s tau_m)) V(INP) + k (1 - s C_k Z_X) I
+                       A(s)    = a_x / ((1 + s/w_p) (1 + s/(w_x Q_x) + s^2/w_x^2))
+                       Z_X(s)  = R_X + sL (1 - s tau_X + s^2 kappa_X),   Z_INM = R_S + Z_X
+    copies into Z      I_Z     = k A(s) (g_d + s C_m/(1 + s tau_m)) V(INP)
+                                 + k (1 + s tau_k - s C_k Z_X) I
     Z node             V(Z)    = I_Z / (1/Z_0 + s C_Z)
-    output follower    V(OUT)  = A_o(s) V(Z),   A_o two-pole like A
+    output follower    V(OUT)  = A_o(s) V(Z),   A_o a real pole times a pair, like A
     gain network       I       = V(INM)/(R_F || R_G) - V(OUT)/R_F
 
-I is the current drawn from INM. With T = A_o k (1 - s C_k Z_X) Z_Z, the feedforward
+I is the current drawn from INM. With T = A_o k (1 + s tau_k - s C_k Z_X) Z_Z, the feedforward
 M = A_o (I_Z per volt at INP) Z_Z and D = R_F + G Z_INM + T, the closed loop is
 
 ::
@@ -191,45 +201,49 @@ that correlation is left out.
 The fits use the block responses of ``benches/model_blocks.sp``, in which every block is wired
 as in the top with Z held by a source and INM left open, so nothing loads Z_X. A drives INP, a
 test current into INM gives Z_INM, Z_X and the copy gain, and a drive at Z gives its admittance
-and the output follower in place. The two-pole and impedance fits use 1 MHz to 50 MHz, about
+and the output follower in place. The follower and impedance fits use 1 MHz to 50 MHz, about
 twice the highest closed-loop bandwidth. Above about 60 MHz the followers have more phase than
-two poles give, so do not use the model there.
+the fitted poles give, so do not use the model there.
 
 Fitted parameters at each corner, extracted leaves (``signoff run signoff/cfoa.toml``, model
-bench):
+bench). Q_x and Q_o are held at 0.707, because the band cannot tell them from the split
+between the pair and the real pole. Where the pair lies far above the band (the output
+follower at ss_cold and ss_hot) the real pole alone carries the response.
 
 .. csv-table::
    :header: Parameter, tt, ss_cold, ss_hot, ss_hot_lowrc, ff_cold_highrc
    :widths: 30 12 12 12 14 14
 
-   "R_X (Ohm)", 6.7, 6.6, 8.4, 8.9, 5.7
+   "R_X (Ohm)", 7.7, 7.7, 9.9, 9.7, 6.8
    "R_S (Ohm)", 508, 567, 579, 441, 576
-   "L (uH)", 2.63, 2.67, 3.27, 2.96, 2.44
-   "tau_X (ns)", 0.99, 1.24, 1.44, 0.90, 1.11
-   "Input follower f_x (MHz), Q_x", "101, 0.68", "119, 0.53", "109, 0.51", "107, 0.65", "96, 0.68"
-   "Copy gain k", 0.996, 0.996, 0.996, 0.998, 0.994
-   "C_m, C_k (pF)", "0.91, 0.61", "1.01, 0.75", "1.02, 0.78", "0.84, 0.62", "0.99, 0.60"
-   "Z_0 (kOhm)", 694, 751, 676, 676, 673
-   "C_Z (pF)", 0.96, 1.05, 1.06, 0.90, 1.03
-   "Output follower f_o (MHz), Q_o", "88, 0.58", "126, 0.38", "111, 0.37", "89, 0.56", "86, 0.58"
+   "L (uH)", 4.83, 4.87, 5.89, 5.30, 4.59
+   "tau_X (ns)", 1.35, 1.46, 1.58, 1.22, 1.48
+   "kappa_X (ns^2)", 1.38, 3.33, 4.07, 1.49, 1.39
+   "Input follower pair f_x (MHz), real pole (MHz)", "139, 103", "294, 63", "323, 53", "175, 91", "116, 115"
+   "Copy gain k", 0.9996, 0.9996, 0.9996, 0.9996, 0.9995
+   "C_m, C_k (pF)", "1.35, 1.32", "1.46, 1.45", "1.45, 1.39", "1.23, 1.22", "1.47, 1.40"
+   "tau_k (ns)", 0.70, 0.68, 0.64, 0.59, 0.81
+   "Z_0 (kOhm)", 867, 883, 817, 817, 887
+   "C_Z (pF)", 1.02, 1.12, 1.13, 0.96, 1.10
+   "Output follower pair f_o (MHz), real pole (MHz)", "258, 72", "2267, 54", "1343, 47", "294, 70", "235, 71"
    "R_F (kOhm)", 8.99, 10.02, 10.39, 7.78, 10.18
 
-C_Z is the whole capacitance at Z: the 0.66 pF MIM capacitor, the copies' drains and the output
+C_Z is the whole capacitance at Z: the 0.7 pF MIM capacitor, the copies' drains and the output
 follower's input. The model against the transistors at 14 dB, the same run:
 
 .. csv-table::
    :header: Figure, tt, ss_cold, ss_hot, ss_hot_lowrc, ff_cold_highrc
    :widths: 30 12 12 12 14 14
 
-   "Bandwidth, model (MHz)", 25.5, 18.2, 18.0, 33.9, 18.8
-   "Bandwidth, transistors (MHz)", 25.0, 17.7, 17.5, 33.9, 18.2
-   "Bandwidth error (%)", 2.1, 3.2, 2.8, 0.1, 3.0
-   "Gain error, model (dB)", -0.097, -0.101, -0.096, -0.087, -0.114
-   "Gain error, transistors (dB)", -0.094, -0.098, -0.093, -0.085, -0.110
-   "Noise at 1 MHz, model (nV/rtHz)", 27.4, 26.7, 32.2, 27.7, 28.2
-   "Noise at 1 MHz, transistors (nV/rtHz)", 27.5, 26.8, 32.3, 27.8, 28.4
-   "Transimpedance (kOhm)", 691, 747, 673, 674, 669
-   "Inverting-input resistance (Ohm)", 515, 574, 588, 450, 581
+   "Bandwidth, model (MHz)", 24.2, 17.1, 16.8, 31.0, 18.2
+   "Bandwidth, transistors (MHz)", 23.5, 16.7, 16.1, 30.0, 18.0
+   "Bandwidth error (%)", 3.2, 2.6, 4.3, 3.5, 1.4
+   "Gain error, model (dB)", -0.092, -0.101, -0.095, -0.086, -0.102
+   "Gain error, transistors (dB)", -0.092, -0.101, -0.094, -0.086, -0.102
+   "Noise at 1 MHz, model (nV/rtHz)", 26.8, 26.2, 31.6, 27.5, 27.2
+   "Noise at 1 MHz, transistors (nV/rtHz)", 26.8, 26.2, 31.6, 27.4, 27.2
+   "Transimpedance (kOhm)", 865, 882, 816, 816, 886
+   "Inverting-input resistance (Ohm)", 516, 575, 589, 451, 583
 
 Over gain the model's bandwidth stays within 3.7% of the extracted leaves' from 10 to 26 dB at
 every corner (``doc/model_records.rst``, ``make records``). It reads low where the closed loop
@@ -237,14 +251,16 @@ is faster than its 50 MHz fitting band: -5.8% at 8 dB and -10.0% at 6 dB at ss_h
 (58.6 MHz), and -13% to -22% at 0 dB. Its peaking is within 0.13 dB of the transistors' at
 every gain and corner.
 
-The copies' current noise is the largest source. At tt it is about 8.8 pA/rtHz at 1 MHz, which
-refers to about 20 nV/rtHz at INP through (R_F + G Z_INM)/G, against about 17 nV/rtHz from the
-follower itself.
+The copies' current noise is the largest source. At tt it is about 8.3 pA/rtHz at 1 MHz, which
+refers to about 19 nV/rtHz at INP through (R_F + G Z_INM)/G, against about 17.5 nV/rtHz from the
+follower itself (the fitted noise parameters of the same run at tt).
 
 The model also prints the largest closed-loop peaking it predicts at 6, 10, 14 and 20 dB. Its
-row ``model_peaking`` holds that to the peaking limit of 1 dB (worst 0.64 dB, ss_hot_lowrc at
-6 dB). A C_Z drawn at half its area makes the fitted model peak by 1.6 dB to 4.2 dB, and the
-planted fault ``tests/faults/cz_half_size.patch`` checks that the row catches it.
+row ``model_peaking`` holds that to the peaking limit of 1 dB (worst 0.93 dB, ss_hot_lowrc at
+6 dB, where the extracted leaves peak by 0.79 dB: the model reads high there). A C_Z drawn at
+half its area makes the fitted model peak by 2.2 dB to 4.9 dB (the fault run of the same
+``signoff run``), and the planted fault ``tests/faults/cz_half_size.patch`` checks that the row
+catches it.
 
 To use the model, load a fitted parameter set and evaluate it:
 
@@ -305,42 +321,58 @@ Layout
 ------
 
 ``make layout`` draws the core with ``layout/cfoa_layout.py`` into ``build/gds``, one cell per
-block and the top cell ``cfoa``, 559 um x 74 um. The script reads every device size, resistor
-length and capacitor size from ``cells/``. The blocks sit in a row along the signal path, from
-left to right ``cfoa_bias``, ``cfoa_xfol``, R_S, R_F, ``cfoa_cfol`` and ``cfoa_ofol``.
-``make layout-png`` redraws the picture below with KLayout.
+block and the top cell ``cfoa``, 137.25 um x 97.09 um (13,326 um2). The script reads every
+device size, resistor length and capacitor size from ``cells/``. The blocks stand side by side,
+from left to right ``cfoa_bias``, ``cfoa_xfol``, ``cfoa_cfol`` and ``cfoa_ofol``, between a VSS
+rail along the bottom and a VDD rail along the top, each 3.5 um wide in metal 1 and metal 2 with
+via arrays. R_S and R_F lie under the VSS rail. ``make layout-png`` redraws the picture below
+with KLayout.
 
 .. image:: layout.png
 
 Layout of the drawn core (from ``make layout-png``).
 
-The ports are horizontal met2 tracks (69/20) along the top edge of the top cell, labelled on
-69/5 near the left end of each track. The positions below are those of ``make layout``, taken
-from the lower-left corner of ``cfoa``.
+The positions below are those of ``make layout``, in the coordinates of the cell ``cfoa``,
+whose bounding box runs from (0, -2.81) to (137.25, 94.28) um. The labels are on the pin
+layers' label purposes (met1 68/5, met2 70/5, met3 71/5).
 
 .. csv-table::
-   :header: Port, Layer, "Label at x, y (um)"
-   :widths: 12 12 28
+   :header: Port, Layer, "Label at x, y (um)", Edge
+   :widths: 12 12 22 28
 
-   IBIAS, met2, "8.1, 61.2"
-   INP, met2, "61.5, 60.2"
-   INM, met2, "209.7, 68.2"
-   OUT, met2, "213.6, 70.2"
-   VDD, met2, "44.6, 73.2"
-   VSS, met2, "17.0, 74.2"
+   IBIAS, met3, "0.3, 4.4", left
+   INP, met3, "0.3, 10.4", left
+   INM, met2, "58.5, -1.9", bottom
+   OUT, met2, "101.0, -1.9", bottom
+   VSS, met1, "68.6, 1.8", "rail along the bottom, 3.5 um"
+   VDD, met1, "68.6, 92.5", "rail along the top, 3.5 um"
 
 The core draws nothing above met4, which carries the MIM top plates. The substrate is tapped to
 VSS only. Every block taps it to its own VSS, which lets each block match when it is extracted
-alone. The matching measures are these:
+alone. The matching and isolation measures are these:
 
-- The input pairs are common-centroid arrays with a dummy at each end.
-- The class-AB pair and its copies are one interdigitated array with dummies at both ends.
-- Each QFG resistor is a serpentine of 40 equal segments with a dummy segment at each side.
-- Every capacitor is a MIM capacitor.
+- The class-AB pair and its copies are one array of ABBA blocks, in which each block stacks the
+  rail strip, the device, the shared drain strip and the cascode; the NMOS array has an island
+  and a tap column for each block, so that pair and copies see the same rail strips.
+- The input pairs are common-centroid arrays.
+- Every diffusion island ends in a dummy in the same diffusion, whose gate and both strips are
+  on the net of the island end, so that a native dummy cannot conduct.
+- Gates are contacted on the same side of every pair, and every bus of an array runs the whole
+  row. The paired nets' wiring capacitances agree within 2.3% (``doc/design_review.rst``,
+  "Review of the drawn core").
+- Every array sits in a tap ring strapped in metal 1 with a contact every micron, with tap bars
+  between rows; the PMOS arrays sit in n-well rings, and the class-AB PMOS arrays inside p+
+  guard rings as well.
+- Each QFG resistor is a serpentine of equal segments with a dummy segment at each side.
+- Every capacitor is a MIM capacitor; C_Z lies over the class-AB PMOS array.
 
-Fingers are at least 6 um wide where W allows, because the kit's models are binned by finger
-width and a narrow finger carries a different current density. DRC in KLayout and Magic reports
-no error, and LVS matches (``signoff run signoff/cfoa_core.toml``).
+Fingers keep the width bin of their schematic device, because the kit's models are binned by
+finger width and a narrow finger carries a different current density. In ``signoff run
+signoff/cfoa_core.toml`` DRC in KLayout and Magic reports no violation; density and antenna
+rules were not run (no cell is marked for density). LVS matches 50 devices and 6 ports, and the
+extraction with wire resistance holds 2002 fF and 9465 resistors of wiring. The largest IR
+drop from the pins to any device at the quiescent point is 1.90 mV on VDD and 1.42 mV on VSS
+(ff_cold_highrc; 1.86 and 1.36 mV at tt).
 
 Changes from the 0.18 um, 1 V original, and why
 -----------------------------------------------
@@ -382,21 +414,26 @@ the mirrors use, so the native device is kept for the input pairs and the nullin
 **Compensation.** The original compensates with two resistors and three capacitors (R_C1, R_C2
 and C_C1 to C_C3, Section III.A). coqfoa uses four elements:
 
-- A Miller capacitor in each follower, 0.72 pF in the input follower and 0.53 pF in the output
-  follower. Without it the INM pole of the input follower falls near its loop crossover.
+- A Miller capacitor in each follower, about 1.07 pF (22.75 um square) in the input follower and
+  about 0.53 pF (16 um square) in the output follower. Without it the INM pole of the input follower falls near its loop crossover.
 - A nulling device in series with each Miller capacitor. It is a native NMOS in triode with its
   gate on VDD. Its conductance tracks the class-AB g_m over process and temperature and
   ignores the resistor corner. Poly nulling resistors failed at ff_cold_highrc, where the high R
   corner put the output follower's zero below its output pole and let the input follower alone
-  peak by 5.9 dB (schematic, ``xfol_loop`` bench). The input follower's device acts as 1.0 kOhm at
-  ff_cold_highrc to 1.9 kOhm at ss_hot, and the output follower's as 2.0 kOhm at ff_cold_highrc
-  to 3.7 kOhm at ss_hot (schematic operating point).
+  peak by 5.9 dB (schematic, ``xfol_loop`` bench). Scaled by width from the schematic operating points of
+  earlier, wider devices (not simulated at the present widths), the input follower's 4.5 um
+  device acts as about 1.3 kOhm at ff_cold_highrc to 2.5 kOhm at ss_hot, and the output
+  follower's 2.6 um device as about 2.5 to 4.6 kOhm. The output follower's device was narrowed
+  from 3.2 um so that its zero gives the CFOA loop more lead: the 6 dB peaking at ss_hot_lowrc
+  fell from 0.98 to 0.76 dB on the extracted leaves at that stage (design notes, "The model's fit of the
+  output follower and its peaking above 1 dB").
 - R_S = 0.5 kOhm between X and INM, outside the input follower's loop. The follower's output is
   inductive, Z_X = R_X + sL, and the loop current raises V(INM) by about G L C_Z w^2 at high
   gain. R_S gives Z_X the real part that keeps V(INM) flat. Without it V(INM) peaked by 1.63 dB
   at 20 dB, ss_hot_lowrc (schematic, ``closed_loop`` bench).
-- C_Z, about 0.66 pF of MIM (18 um square) at Z, which sets the dominant pole with R_F. The
-  cascode drains add about 0.2 pF at Z that does not follow the MIM corner.
+- C_Z, about 0.72 pF of MIM (18.6 um square) at Z, which sets the dominant pole with R_F. The
+  cascode drains, the output follower's input and the wiring add about 0.3 pF at Z (the model's
+  fitted C_Z is 1.02 pF at tt), which does not follow the MIM corner.
 
 With R_S in place, R_F was lowered from 12 kOhm to 9.0 kOhm so that W = R_F + G R_S stays near
 12 kOhm at 14 dB (11.5 kOhm). With the smaller C_Z this buys back the bandwidth that R_S cost.

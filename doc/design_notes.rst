@@ -329,6 +329,23 @@ signoff/cfoa.toml closed_loop`` and ``model`` on the extracted leaves:
   the model 0.91 dB; 0.70 dB and 15.91 MHz on the extracted core
   (``signoff sim signoff/cfoa_core.toml closed_loop``). Kept.
 
+**V(INM) peaking of 1.26 dB at the cold, low-R crossing.** ``make crossings`` on the extracted
+leaves gave V(INM)/V(INP) peaking of 1.26 dB at 6 dB at ss, 1.14 V, 0 C, low R and C
+(``signoff sim benches/crossings.toml closed_loop --corner ss_cold_lowrc``), where the locked
+corners hold it to 0.58 dB. The state before the output follower's nulling device was narrowed
+gave 1.04 dB there, so the miss predates that change. The input follower's Miller capacitor
+sets V(INM) against the closed-loop peaking, which its copied current raises. Attempts, with
+V(INM) at the crossing, and on the extracted leaves the 6 dB peaking at ss_hot_lowrc, the
+model's peaking and the 14 dB bandwidth at ss_hot:
+
+- Miller capacitor 23.5 um square (22 um before): 0.34 dB at the crossing, but 0.90 dB of
+  closed-loop peaking.
+- 22.75 um: 0.76 dB at the crossing, 0.84 dB of peaking, the model 0.975 dB.
+- 22.75 um with C_Z at 18.75 um: 0.68 dB, 0.73 dB, the model 0.85 dB, but 15.43 MHz at ss_hot
+  on the extracted core.
+- 22.75 um with C_Z at 18.6 um: 0.73 dB, 0.79 dB, the model 0.93 dB, 16.09 MHz (15.68 MHz and
+  0.74 dB on the extracted core). Kept.
+
 
 Model
 -----

@@ -1,12 +1,15 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and calculation, and twice more against
-the specification. Each failing case below is kept with the fix taken and the test or run that
-covers it. The figures of the first table are from the schematic of the first circuit, as it
-stood when that review closed. The second table covers the review of the first circuit and the
-revised plan, with figures from the current schematic. Block benches that no row reads are run
-by ``make blocks``, and their current results at the five corners follow the tables.
+The plan was reviewed before design work by reading and calculation, twice more against the
+specification, and once more with the core drawn. Each failing case below is kept with the fix
+taken and the test or run that covers it. The figures of the first table are from the
+schematic of the first circuit, as it stood when that review closed, and those of the second
+table from the circuit as it stood when the second review closed, before the copies were made
+exact twins and the core was redrawn; they record what each fix did then, and they are not the
+present figures. The third table, "Review of the drawn core", gives the present figures, from
+runs in which the extraction includes wire resistance. Block benches that no row reads are run
+by ``make blocks``, and their results at the five corners follow the tables.
 
 .. list-table::
    :header-rows: 1
@@ -192,16 +195,138 @@ simulate the extracted whole core. A row that says "schematic" was run with ``--
        THD, gain error, slew) is met at every corner and crossing.
      - ``headroom`` (schematic), below.
 
+Review of the drawn core
+------------------------
+
+The drawn core and its documents were read as a design review would, and checks that CI did not
+then make were run on copies of the project: the core extracted with wire resistance, a
+supply-ripple bench, the output offset split into its causes, a walk through the layout's
+matching, taps, rails and parasitics, and a fresh clone started as a new user would. The
+failing cases are below with the fix and the present figure. Unless a line says otherwise,
+"core run" is ``signoff run signoff/cfoa_core.toml`` (the whole drawn core, extracted with wire
+resistance) and "leaf run" is ``signoff run signoff/cfoa.toml`` (each drawn leaf extracted with
+wire resistance, under the schematic top), both on the circuit and layout of this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - (23) The rails were single 0.3 um met2 tracks 385 um long. With wire resistance VSS rose
+       29 mV at the output stage, the supply current fell from 421 to 340 uA, and the core
+       missed peaking (1.88 dB) and slew (18.9 V/us). The capacitance-only extraction in CI
+       saw none of it.
+     - serious
+     - VDD and VSS are 3.5 um rails in metal 1 and metal 2 joined by via arrays along their
+       length; both configurations extract wire resistance (``parasitics = "rc"``).
+     - Core run, every row met at all five corners: peaking 0.74 dB (ss_hot_lowrc, 6 dB),
+       slew 24.3 V/us (ss_cold), power 0.492 mW (tt). IR drop rows ``vdd_drop`` and
+       ``vss_rise`` (``benches/supply_drop.sp``, largest difference from the pin to any piece of
+       the rail at the quiescent point): VDD 1.86 mV at tt, 1.81 mV at ss_hot, 1.90 mV worst
+       (ff_cold_highrc); VSS 1.36 mV at tt, 1.32 mV at ss_hot, 1.42 mV worst.
+   * - (24) The Z-side PMOS cascode (440/2 um) was not the twin of the X side's (240/1 um):
+       drain_p sat 13.8 mV above drain_px, 2.17 uA flowed out of INM, and VDD reached OUT at
+       -11.8 dB (1 MHz, tt).
+     - serious
+     - Both cascodes 440/2 um; pair and copies at l = 0.6 um (PMOS) and 0.8 um (NMOS) with W
+       scaled, which buys back Z_0 at the top of the swing on both sides; the input follower
+       recompensated (design notes, "Twin copies").
+     - Leaf run: ``bias_current`` at most 0.020 uA (ff_cold_highrc, 20 dB); drain_p within
+       0.18 mV of drain_px and drain_n of drain_nx, every piece of the extracted nets, in the
+       nominal runs of ``offset`` at every corner, 6 and 20 dB; ``supply_rejection`` -43.9 dB
+       (ss_hot), -43.8 dB on the core run (ff_cold_highrc); ``thd`` -54.4 dBc (ss_hot),
+       ``thd_fast_hot`` -50.64 dBc.
+   * - (25) Dummies sat in their own diffusion, so one device of each pair owned both island
+       ends, and the gate nets of each pair were contacted on opposite sides: fold_p 35.3 fF
+       against 29.3 fF, drain_px 84.3 fF against 104.3 fF.
+     - serious
+     - Every island ends in a dummy in the same diffusion, gate and both strips on the net of
+       the island end; pair and copies are interdigitated ABBA blocks with rail, drain and
+       cascode strips stacked, an island and a tap column for each block in the NMOS array;
+       gate buses on the same side of every pair, and every bus of an array runs the whole row.
+     - Leaf run: ``offset`` sigma 3.33 mV (ss_hot_lowrc, 30 samples); ``ib_ua`` sigma 1.68 to
+       1.84 uA over the five corners (same runs). Paired nets on the core run's extraction
+       (``python3 layout/net_caps.py build/signoff/cfoa_core/netlists/cfoa.spice --pairs
+       xxfol_fold_p:xxfol_fold_m,xofol_fold_p:xofol_fold_m,xcfol_drain_px:xcfol_drain_p,xcfol_drain_nx:xcfol_drain_n``):
+       input follower fold_p 41.07 / fold_m 40.13 fF (2.3%), output follower 32.08 / 31.36 fF
+       (2.3%), drain_px 92.80 / drain_p 90.64 fF (2.3%), drain_nx 21.94 / drain_n 22.07 fF
+       (0.6%).
+   * - (26) Sensitive nets ran long beside bias lines: Z 142.7 fF with 33 fF to VCPO, GP 163 um
+       long, OUT 200 um back to R_F.
+     - serious
+     - A near-square floorplan: the class-AB arrays in the middle with C_Z over them, the
+       followers on either side, R_S and R_F below; X, Z, GP and GN on short spines inside
+       ``cfoa_cfol``.
+     - Same extraction: Z 167.0 fF of wiring, X 167.2 fF, GP 113.8 fF, GN 109.0 fF, OUT
+       77.6 fF. Z couples 38.1 fF to VCPO and X 37.3 fF, the same on both sides because both
+       come from the strips of the twin 440/2 um cascodes beside their own gates; not shielded,
+       and no decoupling on VCPO. The core run's ``supply_rejection`` (-43.8 dB), ``bw``
+       (15.7 MHz, ss_hot) and ``peaking`` rows hold with it.
+   * - (27) No guard rings; one tap strip on one side of each array, joined in local
+       interconnect.
+     - minor
+     - Every array sits in a tap ring strapped in metal 1 with a contact every micron, with tap
+       bars between rows and tap columns between islands; n-well rings around the PMOS arrays
+       and p+ guard rings outside the class-AB PMOS arrays.
+     - Core run: DRC no violation (KLayout and Magic); density and antenna rules not run (no
+       cell is marked for density), as its notes say. ``doc/layout.png``.
+   * - (28) The core was a 559 um x 74 um strip, 16% used.
+     - minor
+     - Redrawn near-square.
+     - Core run: 137.25 um x 97.09 um, ``cfoa.area_um2`` 13,326 um2 against 15,000.
+   * - (29) ``make`` stopped on a fresh clone: ``sim``, ``blocks`` and ``crossings`` did not build
+       the layout.
+     - serious
+     - Those targets depend on ``layout``; ``.ci/run`` runs ``make`` before ``make test``.
+     - ``.ci/run`` on a clean clone (README, "Using the project").
+   * - (30) ``.ci/run`` installed with pip into the first ``python3`` on PATH.
+     - minor
+     - Packages go into a virtual environment in ``build/venv``, first on PATH.
+     - ``.ci/run`` on a clean clone with only the system directories on PATH and an empty HOME.
+   * - (31) The documents stated figures that no longer held.
+     - minor
+     - Every figure of the README, the datasheet and this section restated from the runs of
+       this revision, each naming its run; what was not run said plainly.
+     - Reading against ``build/signoff/*/report.json`` of the two runs.
+   * - (32) The ``.control`` code that makes every judged figure had no known-answer test.
+     - minor
+     - Stand-in circuits in ``tests/cases`` run through the decks' own ``.control`` code.
+     - ``tests/test_decks.py``: an RC pole (bandwidth, gain, gain error), second-order sections
+       of known peaking, a clamped ramp (slew), a known offset and bias current, a known supply
+       current, a known tracking error and supply gain; a missing output fails.
+   * - (34) The simple twin remedies were recorded as failing (both cascodes at l = 2 um peaked
+       V(INM); both at 240/1 um missed THD).
+     - serious
+     - Schematic trials against ``xfol_stability`` and ``thd_fast_hot`` first, then longer
+       pair and copies with the input follower recompensated (design notes, "Twin copies").
+     - Leaf run: ``xfol_stability`` 0.35 dB, ``thd_fast_hot`` -50.64 dBc, ``thd`` -54.4 dBc,
+       ``bias_current`` and ``supply_rejection`` as above.
+   * - (35) A native dummy with gate and outer strip on VSS conducts at V_GS = 0 and would add
+       about 33 uA to the output follower's tail.
+     - serious
+     - A dummy takes gate and both strips from the net of the island end it continues, so a
+       native dummy on the tail strip has no voltage across it.
+     - Core run: ``power`` 0.492 mW (tt) and ``slew`` 24.3 V/us (ss_cold), equal to the leaf
+       run's 0.492 mW and 24.7 V/us within 2%.
+
+Two layout failures met while redrawing are in the design notes: supply rejection of
+-37.6 dB on the core while the NMOS cascode array had only two islands, and the copies' NMOS
+drain 8.2% lighter than its twin before every bus ran the whole row.
+
 Block benches
 -------------
 
-Run by ``CORNER=CORNER make blocks`` on the extracted leaves, except ``headroom``, which reads
-device parameters and runs on the schematic. ``zx`` reads Z_X at X and through R_S at INM with
-no parallel load. ``z0`` reads Z at 0.37, 0.6 and 0.8 V. ``xfol_loop`` is the input follower
-with its copies and R_S, loaded at INM by 12.2, 6.1 and 1.22 kOhm to mid-supply. ``ofol_loop``
-is the output follower into 2 pF and 12.2 kOhm. ``headroom`` gives the smallest
-V_DS - V_DSAT of any device in the input follower and the current follower over the tracking
-sweep.
+Run by ``CORNER=CORNER make blocks`` for each of the five corners on this revision, on the
+extracted leaves (with wire resistance), except ``headroom``, which reads device parameters and
+runs on the schematic (``signoff sim signoff/cfoa.toml headroom --schematic``). ``zx`` reads
+Z_X at X and through R_S at INM with no parallel load. ``z0`` reads Z at 0.37, 0.6 and 0.8 V.
+``xfol_loop`` is the input follower with its copies and R_S, loaded at INM by 12.2, 6.1 and
+1.22 kOhm to mid-supply. ``ofol_loop`` is the output follower into 2 pF and 12.2 kOhm.
+``headroom`` gives the smallest V_DS - V_DSAT of any device in the input follower and the
+current follower over the tracking sweep.
 
 .. list-table::
    :header-rows: 1
@@ -213,59 +338,69 @@ sweep.
      - ss_hot_lowrc
      - ff_cold_highrc
    * - Re(Z_X) at 35 MHz (Ohm)
-     - 136
-     - 165
-     - 234
-     - 139
-     - 139
+     - 276
+     - 300
+     - 391
+     - 266
+     - 291
    * - L of Z_X at 10 MHz (uH)
-     - 2.66
-     - 2.73
-     - 3.37
-     - 2.99
-     - 2.47
+     - 4.70
+     - 4.71
+     - 5.67
+     - 5.17
+     - 4.44
    * - Re(Z_INM) at 35 MHz (Ohm)
-     - 644
-     - 733
-     - 813
-     - 580
-     - 715
+     - 784
+     - 867
+     - 970
+     - 707
+     - 867
    * - Copy gain
-     - 0.989
-     - 0.988
-     - 0.990
-     - 0.994
-     - 0.983
+     - 0.9997
+     - 0.9997
+     - 0.9997
+     - 0.9997
+     - 0.9997
    * - Z_0 at 0.37 / 0.6 / 0.8 V (kOhm)
-     - 494 / 696 / 345
-     - 628 / 740 / 280
-     - 390 / 651 / 135
-     - 390 / 651 / 135
-     - 512 / 680 / 492
+     - 689 / 866 / 469
+     - 806 / 876 / 378
+     - 543 / 788 / 203
+     - 543 / 788 / 203
+     - 737 / 883 / 656
    * - Input follower peaking, 12.2 / 6.1 / 1.22 kOhm (dB)
-     - 0.00 / 0.00 / 0.00
-     - 0.00 / 0.00 / 0.00
-     - 0.00 / 0.00 / 0.00
-     - 0.00 / 0.00 / 0.00
-     - 0.00 / 0.00 / 0.00
+     - 2.05 / 0.00 / 0.00
+     - 3.86 / 0.92 / 0.00
+     - 3.04 / 0.14 / 0.00
+     - 4.50 / 1.31 / 0.00
+     - 0.57 / 0.00 / 0.00
    * - Input follower bandwidth at 1.22 kOhm (MHz)
-     - 64
-     - 55
-     - 44
-     - 60
-     - 65
+     - 41
+     - 36
+     - 28
+     - 37
+     - 43
    * - Output follower peaking (dB), bandwidth (MHz)
-     - 0.00, 106
-     - 0.00, 142
-     - 0.00, 119
-     - 0.00, 127
-     - 0.00, 87
+     - 0.00, 135
+     - 0.40, 163
+     - 0.00, 146
+     - 0.54, 143
+     - 0.00, 95
    * - Smallest headroom (mV, device)
-     - 15 (xmpc)
-     - 27 (xmpc)
-     - 6 (xmncc)
-     - 10 (xmncc)
-     - 13 (xmpc)
+     - 7 (xmp, xmpc)
+     - 16 (xmp, xmpc)
+     - 3 (xmp, xmpc)
+     - 3 (xmp, xmpc)
+     - 7 (xmp, xmpc)
+
+Two figures here are worse than in the first circuit, and no row reads either. Since the input
+follower was recompensated for the larger gates of the twin copies, the follower alone with a
+light load (12.2 kOhm, and 6.1 kOhm at three corners) peaks by up to 4.5 dB; in the amplifier
+the CFOA loop loads INM through R_G and R_F, and V(INM) in place peaks by at most 0.58 dB
+(``xfol_stability``, leaf run) and 0.53 dB on the extracted core. The class-AB PMOS pair and
+its copies, twins at l = 0.6 um, keep only 3 mV above V_DSAT at ss_hot at the top of the input
+range; they sit at the same V_SD, so the copy error stays at 0.020 uA (``bias_current``), and
+tracking, THD, slew and gain error are met at every corner, but this is the smallest margin in
+the amplifier.
 
 Below 6 dB the amplifier is outside the specified range. ``signoff sim signoff/cfoa.toml
 closed_loop --corner CORNER --at gain_db=1,3`` on the extracted leaves gave closed-loop peaking

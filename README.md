@@ -39,34 +39,44 @@ C), and the crossing ff 1.14 V 70 C with high R and C where the row says so. Row
 "extracted core" come from `signoff run signoff/cfoa_core.toml`, which simulates the extracted
 netlist of the whole drawn core. The others come from `signoff run signoff/cfoa.toml`, which
 simulates each drawn leaf extracted, under the schematic top, and fits the Python model to
-those leaves at each corner.
+those leaves at each corner. Both extractions include wire resistance. The figures are from
+those two runs on this revision of the circuit and layout.
 
 | Row | Limit | Worst value | Where | Source |
 |---|---|---|---|---|
-| Closed-loop bandwidth, 14 dB | at least 15 MHz | 17.5 MHz | ss_hot | extracted core |
-| Peaking, 6 to 20 dB | at most 1 dB | 0.55 dB | ss_hot_lowrc, 6 dB | extracted core |
-| Input follower peaking in place | at most 1 dB | 0.38 dB | ss_hot_lowrc, 6 dB | extracted core |
+| Closed-loop bandwidth, 14 dB | at least 15 MHz | 15.7 MHz | ss_hot | extracted core |
+| Peaking, 6 to 20 dB | at most 1 dB | 0.74 dB | ss_hot_lowrc, 6 dB | extracted core |
+| Input follower peaking in place | at most 1 dB | 0.32 dB | ss_hot_lowrc, 6 dB | extracted core |
 | Output follower peaking in place | at most 1 dB | 0.0001 dB | ss_hot, 20 dB | extracted core |
-| Gain, 80 mVpp at 100 kHz, 14 dB | 13.5 to 14.5 dB | 13.86 dB | ss_hot | extracted core |
-| Slew rate, 0.37 V to 0.77 V | at least 20 V/us | 22.8 V/us | ss_hot | extracted core |
-| Power, mid-supply input | at most 0.72 mW | 0.51 mW | tt | extracted core |
-| QFG settling 20 us after power-up | at most 5 mV | 0.021 mV | ff_cold_highrc | extracted core |
-| Gain, 80 mVpp at 100 kHz, 14 dB (tt) | 13.5 to 14.5 dB | 13.89 dB | tt | extracted leaves |
-| Gain error, 6 to 20 dB | within 0.5 dB | -0.17 dB | ff_cold_highrc, 20 dB | extracted leaves |
-| Tracking error, 0.35 V to VDD - 0.35 V | at most 20 mV | 1.8 mV | ff_cold_highrc | extracted leaves |
-| Input offset sigma, 30 samples | at most 5 mV | 3.2 mV | ss_hot | extracted leaves |
-| THD, 400 mVpp at 1 MHz, 14 dB | at most -50 dBc | -54.0 dBc | ss_hot | extracted leaves |
-| THD at ff, 1.14 V, 70 C, high R and C | at most -50 dBc | -51.0 dBc | that crossing | extracted leaves |
-| Input noise at 1 MHz (stretch) | at most 25 nV/rtHz | 32.2 nV/rtHz, unmet | ss_hot | extracted leaves |
-| Model against transistors, bandwidth at 14 dB | at most 10% | 3.2% | ss_cold | model and extracted leaves |
-| Peaking of the model, 6 to 20 dB | at most 1 dB | 0.64 dB | ss_hot_lowrc, 6 dB | model |
+| Gain, 80 mVpp at 100 kHz, 14 dB | 13.5 to 14.5 dB | 13.89 dB | ss_hot | extracted core |
+| Slew rate, 0.37 V to 0.77 V | at least 20 V/us | 24.3 V/us | ss_cold | extracted core |
+| Power, mid-supply input | at most 0.72 mW | 0.49 mW | tt | extracted core |
+| QFG settling 20 us after power-up | at most 5 mV | 0.020 mV | ff_cold_highrc | extracted core |
+| Supply rejection, VDD to OUT at 100 kHz and 1 MHz, 14 dB | at most -40 dB | -43.8 dB | ff_cold_highrc | extracted core |
+| IR drop, VDD pin to any device | at most 5 mV | 1.90 mV | ff_cold_highrc | extracted core |
+| IR rise, VSS pin to any device | at most 5 mV | 1.42 mV | ff_cold_highrc | extracted core |
+| Gain, 80 mVpp at 100 kHz, 14 dB (tt) | 13.5 to 14.5 dB | 13.90 dB | tt | extracted leaves |
+| Gain error, 6 to 20 dB | within 0.5 dB | -0.14 dB | ff_cold_highrc, 20 dB | extracted leaves |
+| Tracking error, 0.35 V to VDD - 0.35 V | at most 20 mV | 0.33 mV | ss_hot_lowrc | extracted leaves |
+| Input offset sigma, 30 samples | at most 5 mV | 3.3 mV | ss_hot_lowrc | extracted leaves |
+| Inverting-input bias current, nominal devices | within 0.5 uA | 0.020 uA | ff_cold_highrc, 20 dB | extracted leaves |
+| Supply rejection, as above | at most -40 dB | -43.9 dB | ss_hot | extracted leaves |
+| THD, 400 mVpp at 1 MHz, 14 dB | at most -50 dBc | -54.4 dBc | ss_hot | extracted leaves |
+| THD at ff, 1.14 V, 70 C, high R and C | at most -50 dBc | -50.64 dBc | that crossing | extracted leaves |
+| Input noise at 1 MHz (stretch) | at most 25 nV/rtHz | 31.6 nV/rtHz, unmet | ss_hot | extracted leaves |
+| Model against transistors, bandwidth at 14 dB | at most 10% | 4.3% | ss_hot | model and extracted leaves |
+| Peaking of the model, 6 to 20 dB | at most 1 dB | 0.93 dB | ss_hot_lowrc, 6 dB | model |
 
-The amplifier is specified for gains of 6 to 20 dB. Below that it peaks more: at 1 dB gain the
-closed loop peaks by up to 2.7 dB (ss_hot_lowrc, extracted leaves). The inverting-input bias
-current has a sigma of about 1.5 uA (`ib_ua` in the offset runs at tt and ss_hot), so expect an
-output offset sigma of about R_F times that, 13 mV at any gain, on top of the input offset
-times the gain. The two parts are correlated, and `doc/records.rst` gives the split from 30
-mismatch samples at 6 and 20 dB.
+The power-down pin and its two rows (current in power-down, wake-up time) are not built yet;
+they stand in `signoff/pending`, so `signoff run signoff/cfoa.toml` ends SIGNOFF OPEN and
+`signoff run signoff/cfoa_core.toml` SIGNOFF PASS.
+
+The amplifier is specified for gains of 6 to 20 dB. Below that it peaks more (see
+`doc/datasheet.rst`, "Setting the gain"). The inverting-input bias current from mismatch has a
+sigma of 1.68 to 1.84 uA over the five corners (`ib_ua` in the offset runs of the same leaf
+run), so expect an output offset sigma of about R_F times that, about 16 mV at any gain, on top
+of the input offset times the gain. The two parts are correlated, and `doc/records.rst` gives
+the split from 30 mismatch samples at 6 and 20 dB.
 
 ## Typical curves
 
@@ -80,8 +90,8 @@ The curves below come from `make plots`, on the extracted leaves at the corners 
 ## Model
 
 `model/cfoa_model.py` is a small-signal model of the amplifier: the input follower as a
-two-pole response with its inductive output Z_X = R_X + sL, R_S, the copies with the Miller
-current that they pass into Z, Z_0 in parallel with C_Z, the output follower and the gain
+real pole times a pair with its inductive output Z_X = R_X + sL (1 - s tau_X + s^2 kappa_X), R_S, the copies with the Miller
+current that they pass into Z, Z_0 in parallel with C_Z, the output follower (a real pole times a pair) and the gain
 network. It gives the closed-loop response, gain error, transimpedance, inverting-input
 resistance and input-referred noise. The `model` bench (`benches/model.py`) fits it at the run's
 corner to block runs of the extracted leaves (`benches/model_blocks.sp`) and compares it with
@@ -111,12 +121,21 @@ R = 221 + 325 (l + 0.247)/1.409 Ohm. `benches/feedback.inc` does this for a gain
 
 The core is drawn by `layout/cfoa_layout.py`, which reads every device size, resistor length and
 capacitor size from the netlists in `cells/` and writes one GDS cell per leaf and the top cell
-`cfoa` into `build/gds`. The core is 559 um x 74 um, a row of the four leaves with R_S and R_F
-between the input follower and the current follower. Its ports are labelled on metal 2 in the
-top cell, and its only substrate net is VSS. The input pairs are common-centroid with dummies,
-the class-AB pair and its copies are one interdigitated array with dummies at both ends, the
-QFG resistors are serpentines of 40 equal segments with a dummy at each side, and every
-capacitor is MIM. DRC (KLayout and Magic) has no error, and LVS matches.
+`cfoa` into `build/gds`. The core is 137.25 um x 97.09 um (13,326 um2): the four leaves stand
+side by side between a VSS rail along the bottom and a VDD rail along the top, each 3.5 um wide
+in metal 1 and metal 2 with via arrays, and R_S and R_F lie under VSS. In each leaf the NMOS
+arrays stack up from VSS and the PMOS arrays down from VDD, with the MIM capacitors between
+them or over the arrays (C_Z over the class-AB PMOS array). The class-AB pair and its copies
+are interdigitated ABBA blocks with the rail, drain and cascode strips of each block stacked,
+the input pairs are common-centroid, and every island ends in a dummy in the same diffusion
+whose gate and strips are on the net of the island end. Every array sits in a tap ring
+strapped in metal 1 with a contact every micron, the PMOS arrays in n-well rings, and the
+class-AB PMOS arrays inside p+ guard rings as well. The ports are IBIAS and INP on metal 3 at
+the left edge, INM and OUT on metal 2 at the bottom edge, and VDD and VSS on the rails; the only
+substrate net is VSS. In `signoff run signoff/cfoa_core.toml` DRC (KLayout and Magic) reports no
+violation; density and antenna rules were not run (no cell is marked for density), and
+LVS matches 50 devices and 6 ports. The extraction includes wire resistance (2002 fF and
+9465 resistors of wiring).
 
 ![Layout of the core](doc/layout.png)
 
