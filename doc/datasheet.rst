@@ -311,9 +311,10 @@ because they are the same type at the same width, and the head and the sheet res
 model move by nearly the same fraction between the high and low R corners. The gain error row
 holds the result at every corner from 6 to 20 dB.
 
-The IP is specified for gains of 6 to 20 dB. Below 6 dB the loop peaks more, by up to 2.7 dB at
-1 dB gain and by up to 1.6 dB at 3 dB gain (ss_hot_lowrc, extracted leaves,
-``signoff sim signoff/cfoa.toml closed_loop --corner ss_hot_lowrc --at gain_db=1,3``). At 0 dB,
+The IP is specified for gains of 6 to 20 dB. Below 6 dB the loop peaks more, by 2.4 to 4.8 dB at
+1 dB gain and by 1.2 to 2.2 dB at 3 dB gain over the five corners (ss_hot_lowrc worst,
+extracted leaves, ``signoff sim signoff/cfoa.toml closed_loop --corner CORNERS --at
+gain_db=1,3``). At 0 dB,
 with R_G left out, it peaks by up to 3.2 dB, and at 26 dB the bandwidth falls to 9.3 MHz at
 ss_hot (``make records``, ``doc/records.rst``, extracted leaves).
 
@@ -387,8 +388,8 @@ bulk-driven. The original's figures are context only.
 1.26 V, because SKY130's thresholds need the extra headroom. An input pair of the kit's
 low-threshold 1.8 V devices would be off at the bottom of the input range (see the threshold
 choices below), and at 1.14 V the
-cascoded stacks of the current follower keep as little as 6 mV of V_DS - V_DSAT (ss_hot,
-``headroom`` bench of ``make blocks``, schematic). No run was made at 1 V.
+class-AB PMOS pair and its copies keep as little as 3 mV of V_SD - V_DSAT (ss_hot, top of the
+input range, ``headroom`` bench of ``make blocks``, schematic). No run was made at 1 V.
 
 **QFG bias resistors.** The original sets the quasi-floating gates from fixed bias voltages
 (V_B3 = 0.5 V in Section III.B) through large resistors, whose device and value its text does

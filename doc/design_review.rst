@@ -338,23 +338,23 @@ current follower over the tracking sweep.
      - ss_hot_lowrc
      - ff_cold_highrc
    * - Re(Z_X) at 35 MHz (Ohm)
-     - 276
-     - 300
-     - 391
-     - 266
-     - 291
+     - 317
+     - 334
+     - 426
+     - 308
+     - 333
    * - L of Z_X at 10 MHz (uH)
-     - 4.70
-     - 4.71
-     - 5.67
-     - 5.17
-     - 4.44
+     - 4.85
+     - 4.86
+     - 5.83
+     - 5.32
+     - 4.60
    * - Re(Z_INM) at 35 MHz (Ohm)
-     - 784
-     - 867
-     - 970
-     - 707
-     - 867
+     - 826
+     - 901
+     - 1005
+     - 749
+     - 909
    * - Copy gain
      - 0.9997
      - 0.9997
@@ -368,17 +368,17 @@ current follower over the tracking sweep.
      - 543 / 788 / 203
      - 737 / 883 / 656
    * - Input follower peaking, 12.2 / 6.1 / 1.22 kOhm (dB)
-     - 2.05 / 0.00 / 0.00
-     - 3.86 / 0.92 / 0.00
-     - 3.04 / 0.14 / 0.00
-     - 4.50 / 1.31 / 0.00
-     - 0.57 / 0.00 / 0.00
+     - 1.36 / 0.00 / 0.00
+     - 3.36 / 0.55 / 0.00
+     - 2.64 / 0.00 / 0.00
+     - 3.87 / 0.80 / 0.00
+     - 0.00 / 0.00 / 0.00
    * - Input follower bandwidth at 1.22 kOhm (MHz)
-     - 41
-     - 36
-     - 28
      - 37
-     - 43
+     - 32
+     - 26
+     - 34
+     - 39
    * - Output follower peaking (dB), bandwidth (MHz)
      - 0.00, 135
      - 0.40, 163
@@ -394,18 +394,19 @@ current follower over the tracking sweep.
 
 Two figures here are worse than in the first circuit, and no row reads either. Since the input
 follower was recompensated for the larger gates of the twin copies, the follower alone with a
-light load (12.2 kOhm, and 6.1 kOhm at three corners) peaks by up to 4.5 dB; in the amplifier
-the CFOA loop loads INM through R_G and R_F, and V(INM) in place peaks by at most 0.58 dB
-(``xfol_stability``, leaf run) and 0.53 dB on the extracted core. The class-AB PMOS pair and
+light load (12.2 kOhm, and 6.1 kOhm at two corners) peaks by up to 3.9 dB; in the amplifier
+the CFOA loop loads INM through R_G and R_F, and V(INM) in place peaks by at most 0.35 dB
+(``xfol_stability``, leaf run) and 0.32 dB on the extracted core. The class-AB PMOS pair and
 its copies, twins at l = 0.6 um, keep only 3 mV above V_DSAT at ss_hot at the top of the input
 range; they sit at the same V_SD, so the copy error stays at 0.020 uA (``bias_current``), and
 tracking, THD, slew and gain error are met at every corner, but this is the smallest margin in
 the amplifier.
 
 Below 6 dB the amplifier is outside the specified range. ``signoff sim signoff/cfoa.toml
-closed_loop --corner CORNER --at gain_db=1,3`` on the extracted leaves gave closed-loop peaking
-of 1.2 to 2.7 dB at 1 dB gain and 0.2 to 1.6 dB at 3 dB gain over the five corners (ss_hot_lowrc
-worst), with V(INM) peaking at most 0.59 dB.
+closed_loop --corner CORNERS --at gain_db=1,3`` on the extracted leaves, this revision, gave
+closed-loop peaking of 2.4 to 4.8 dB at 1 dB gain and 1.2 to 2.2 dB at 3 dB gain over the five
+corners (ss_hot_lowrc worst), with V(INM) peaking at most 2.5 dB. These are higher than the
+1.2 to 2.7 dB and 0.2 to 1.6 dB of the circuit before the twin copies and the redrawn core.
 
 Crossings
 ---------
