@@ -116,7 +116,10 @@ gain and peaking. Every other limit is the specification's.
 
 The noise row is a stretch goal and is not met. It is printed by every run and gates nothing.
 The power-down pin is not built yet, and its two rows (current in power-down and wake-up time)
-stand open in ``signoff/pending``.
+stand open in ``signoff/pending``. Outside the locked corners one figure is missed: at ff,
+1.14 V, 70 C with low R and C the closed loop peaks by 1.25 dB at 6 dB (``make crossings``,
+extracted leaves), also listed in ``signoff/pending``; ``doc/design_review.rst``, "Crossings",
+gives every figure at the three crossings.
 
 With nominal devices the inverting input draws at most 0.020 uA, because the copies are
 exact twins of the pair at X. Mismatch gives it a sigma of 1.68 to 1.84 uA over the five

@@ -346,6 +346,30 @@ model's peaking and the 14 dB bandwidth at ss_hot:
 - 22.75 um with C_Z at 18.6 um: 0.73 dB, 0.79 dB, the model 0.93 dB, 16.09 MHz (15.68 MHz and
   0.74 dB on the extracted core). Kept.
 
+**Closed-loop peaking of 1.25 dB at the fast, hot, low-R crossing (open).** ``make crossings``
+on the extracted leaves gives 1.25 dB of closed-loop peaking at 6 dB at ff, 1.14 V, 70 C, low R
+and C (``signoff sim benches/crossings.toml closed_loop --corner ff_hot_lowrc_1v14``), against
+0.79 dB at the worst locked corner. Low R and C speed the loop up (32 MHz at 14 dB there) while
+the followers stay where the transistors put them. The state before this section's changes
+(C_Z 18.75 um, output follower nulling device 3.2 um, input follower Miller capacitor 22 um)
+gave 1.57 dB there. Attempts on the kept design, each on a scratch copy:
+
+- The output follower's nulling device at 2.2 um: 0.94 dB at the crossing and 0.56 dB at
+  ss_hot_lowrc, but the output follower then peaks by 2.5 dB at ss_cold, 20 dB, because its
+  zero falls below its output pole, and the extracted core's 14 dB bandwidth at ss_hot falls to
+  15.21 MHz.
+- The output follower's Miller capacitor at 14.5 um square (16 um kept), for a faster follower
+  in the loop: 1.82 dB at the crossing, with the follower itself peaking 1.5 dB at ss, 0 C,
+  low R and C.
+- C_Z larger lowers the peaking at every corner, but the extracted core's bandwidth at ss_hot
+  (15.68 MHz at 18.6 um) falls by about 0.25 MHz per 0.1 um of side (15.43 MHz at 18.75 um in
+  the attempts of the note above), so the 0.25 dB needed here would take it below 15 MHz.
+
+The row stays open in ``signoff/pending`` with 1.25 dB as its best figure on a design that
+meets every locked row. The bandwidth at ss_hot and the peaking at low R and C pull against
+each other through C_Z, and a compensation whose zero does not follow the R and C corner is
+the next thing to try.
+
 
 Model
 -----

@@ -414,7 +414,12 @@ Crossings
 ``make crossings`` runs ``closed_loop`` (6, 10, 14 and 20 dB), ``tracking``, ``slew``,
 ``startup``, ``thd``, ``xfol_loop``, ``ofol_loop``, ``z0``, ``zx`` and ``headroom`` at the three
 crossings that the locked corners do not hold, from ``benches/crossings.toml``, on the extracted
-leaves. Every row figure was met.
+leaves with wire resistance, on this revision. One row figure is missed: the closed-loop
+peaking at 6 dB at ff, 1.14 V, 70 C, low R and C, 1.25 dB against 1 dB. It stands open in
+``signoff/pending`` with its attempts in the design notes. The input follower alone at a light
+load and the output follower alone peak by up to 4.9 dB and 1.1 dB at ss, 0 C, low R and C; no
+row reads either, and both are met in place (``xfol_stability`` 0.73 dB, ``ofol_stability``
+0.43 dB there).
 
 .. list-table::
    :header-rows: 1
@@ -424,34 +429,38 @@ leaves. Every row figure was met.
      - ff, 1.14 V, 70 C, low R and C
      - ss, 1.26 V, 0 C, high R and C
    * - Bandwidth at 14 dB (MHz)
-     - 35.6
-     - 35.5
-     - 18.3
+     - 32.4
+     - 32.2
+     - 17.5
    * - Worst peaking, closed loop / V(INM) / V(OUT)/V(Z) (dB)
-     - 0.20 / 0.29 / 0.00
-     - 0.64 / 0.45 / 0.00
-     - 0.00 / 0.00 / 0.00
+     - 0.63 / 0.73 / 0.43
+     - 1.25 (missed) / 0.80 / 0.00
+     - 0.03 / 0.00 / 0.00
    * - Gain error, worst (dB)
      - -0.17
-     - -0.16
      - -0.14
+     - -0.13
    * - Tracking error (mV)
-     - 0.78
-     - 1.26
-     - 1.12
+     - 0.20
+     - 0.45
+     - 0.22
    * - Slew rate (V/us)
-     - 30.8
-     - 32.6
-     - 23.3
+     - 30.6
+     - 31.6
+     - 23.7
    * - QFG error at 20 us (mV)
      - 0
-     - 0.0002
-     - 0.0011
+     - 0.0003
+     - 0.0025
    * - THD (dBc)
-     - -62.9
-     - -52.5
-     - -65.9
+     - -62.8
+     - -52.9
+     - -64.7
    * - Input follower peaking, 12.2 kOhm (dB)
-     - 0.23
+     - 4.88
+     - 1.17
+     - 1.14
+   * - Output follower peaking (dB)
+     - 1.13
      - 0.00
      - 0.00

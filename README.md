@@ -69,7 +69,10 @@ those two runs on this revision of the circuit and layout.
 
 The power-down pin and its two rows (current in power-down, wake-up time) are not built yet;
 they stand in `signoff/pending`, so `signoff run signoff/cfoa.toml` ends SIGNOFF OPEN and
-`signoff run signoff/cfoa_core.toml` SIGNOFF PASS.
+`signoff run signoff/cfoa_core.toml` SIGNOFF PASS. One figure is missed outside the locked
+corners: at ff, 1.14 V, 70 C with low R and C the closed loop peaks by 1.25 dB at 6 dB
+(`make crossings`, extracted leaves, outside CI). It is listed in `signoff/pending` too, and
+`doc/design_notes.rst` holds its three attempts.
 
 The amplifier is specified for gains of 6 to 20 dB. Below that it peaks more (see
 `doc/datasheet.rst`, "Setting the gain"). The inverting-input bias current from mismatch has a
