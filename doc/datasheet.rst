@@ -124,18 +124,19 @@ gives every figure at the three crossings.
 With nominal devices the inverting input draws at most 0.020 uA, because the copies are
 exact twins of the pair at X. Mismatch gives it a sigma of 1.68 to 1.84 uA over the five
 corners (``ib_ua`` in the offset runs of ``signoff run signoff/cfoa.toml``, extracted leaves).
-R_F times that current adds about 16 mV of output offset sigma at any gain. The two causes of the output
-offset are correlated, so you should budget the measured totals below (30 mismatch samples,
-extracted leaves, ``make records``, ``doc/records.rst``).
+R_F times that current adds about 16 mV of output offset sigma at any gain. In this revision
+the two causes of the output offset are nearly uncorrelated (correlation 0.02 to 0.04), and
+the measured totals below are what to budget (30 mismatch samples, extracted leaves, ``make
+records``, ``doc/records.rst``).
 
 .. csv-table::
    :header: Gain, Corner, Mean (mV), Sigma (mV), Sigma of G vos (mV), Sigma of R_F ib (mV)
    :widths: 10 14 14 14 18 18
 
-   6 dB, tt, -23.9, 17.5, 6.2, 13.4
-   6 dB, ss_hot, -20.0, 18.7, 6.4, 14.5
-   20 dB, tt, -33.6, 39.4, 31.1, 13.3
-   20 dB, ss_hot, -28.0, 41.2, 31.8, 14.3
+   6 dB, tt, -4.0, 17.4, 6.5, 15.9
+   6 dB, ss_hot, -4.4, 18.9, 6.7, 17.5
+   20 dB, tt, -12.4, 36.5, 32.6, 15.9
+   20 dB, ss_hot, -13.5, 38.0, 33.2, 17.4
 
 Typical curves
 --------------
@@ -193,7 +194,7 @@ M = A_o (I_Z per volt at INP) Z_Z and D = R_F + G Z_INM + T, the closed loop is
     V(OUT)/V(INP) = M + T (G A - M) / D
 
 D/Z_Z holds the s^2 G L C_Z term, and C_m and C_k carry the Miller and X-node current that the
-copies pass into Z. Taking either out lowers the 14 dB bandwidth by 7.5% to 10.7%
+copies pass into Z. Taking either out lowers the 14 dB bandwidth by 10.9% to 17.1%
 (``doc/model_records.rst``). The input-referred noise adds in power the follower's
 open-circuit noise at INM, the copies' current noise into Z (referred to INM, this is the
 inverting-input current noise i_z/k), the output follower's noise and the thermal noise of
@@ -248,11 +249,12 @@ follower's input. The model against the transistors at 14 dB, the same run:
    "Transimpedance (kOhm)", 865, 882, 816, 816, 886
    "Inverting-input resistance (Ohm)", 516, 575, 589, 451, 583
 
-Over gain the model's bandwidth stays within 3.7% of the extracted leaves' from 10 to 26 dB at
+Over gain the model's bandwidth stays within 5.5% of the extracted leaves' from 10 to 26 dB at
 every corner (``doc/model_records.rst``, ``make records``). It reads low where the closed loop
-is faster than its 50 MHz fitting band: -5.8% at 8 dB and -10.0% at 6 dB at ss_hot_lowrc
-(58.6 MHz), and -13% to -22% at 0 dB. Its peaking is within 0.13 dB of the transistors' at
-every gain and corner.
+is faster than its 50 MHz fitting band: -14.9% at 8 dB and -30.4% at 6 dB at ss_hot_lowrc
+(83.3 MHz), and -22% to -54% at 0 dB. Its peaking is within 0.14 dB of the transistors' from
+4 to 26 dB at every corner (0.93 dB against 0.79 dB at 6 dB, ss_hot_lowrc), and up to 1.25 dB
+low at 0 dB.
 
 The copies' current noise is the largest source. At tt it is about 8.3 pA/rtHz at 1 MHz, which
 refers to about 19 nV/rtHz at INP through (R_F + G Z_INM)/G, against about 17.5 nV/rtHz from the
@@ -317,9 +319,9 @@ holds the result at every corner from 6 to 20 dB.
 The IP is specified for gains of 6 to 20 dB. Below 6 dB the loop peaks more, by 2.4 to 4.8 dB at
 1 dB gain and by 1.2 to 2.2 dB at 3 dB gain over the five corners (ss_hot_lowrc worst,
 extracted leaves, ``signoff sim signoff/cfoa.toml closed_loop --corner CORNERS --at
-gain_db=1,3``). At 0 dB,
-with R_G left out, it peaks by up to 3.2 dB, and at 26 dB the bandwidth falls to 9.3 MHz at
-ss_hot (``make records``, ``doc/records.rst``, extracted leaves).
+gain_db=1,3``). At 0 dB, with R_G left out, it peaks by up to 5.7 dB (ss_hot_lowrc), and at
+26 dB the bandwidth falls to 8.5 MHz at ss_hot (``make records``, ``doc/records.rst``,
+extracted leaves).
 
 Layout
 ------

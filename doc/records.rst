@@ -7,7 +7,7 @@ runs split into its two causes. Every figure is simulated by ``signoff sim`` on 
 leaves, which are the drawn leaves extracted by Magic under the schematic top that holds R_F
 and R_S. The runs are defined in ``benches/records.toml``, which CI never reads.
 
-You can make them again with ``make records``, which took 1.3 minutes on three cores.
+You can make them again with ``make records``, which took 10.6 minutes on three cores.
 The file is written by ``doc/records.py``, so edit the script and not the file.
 
 Bandwidth and peaking
@@ -38,103 +38,103 @@ The table was made on the extracted leaves by::
      - ff_cold_highrc
      - Worst
    * - 0
-     - 87.6
-     - 73.2
-     - 59.1
-     - 96.5
-     - 79.3
-     - 59.1 (ss_hot)
+     - 116.2
+     - 134.7
+     - 119.5
+     - 118.9
+     - 107.2
+     - 107.2 (ff_cold_highrc)
    * - 2
-     - 74.3
-     - 55.8
-     - 47.0
-     - 84.2
-     - 66.1
-     - 47.0 (ss_hot)
+     - 104.2
+     - 124.2
+     - 108.2
+     - 109.5
+     - 92.0
+     - 92.0 (ff_cold_highrc)
    * - 4
-     - 60.1
-     - 41.6
-     - 36.9
-     - 70.5
-     - 51.3
-     - 36.9 (ss_hot)
+     - 86.8
+     - 104.9
+     - 42.6
+     - 98.5
+     - 70.9
+     - 42.6 (ss_hot)
    * - 6
-     - 47.8
-     - 32.0
-     - 29.7
-     - 58.6
-     - 38.1
-     - 29.7 (ss_hot)
+     - 62.0
+     - 36.6
+     - 32.1
+     - 83.3
+     - 51.1
+     - 32.1 (ss_hot)
    * - 8
-     - 38.5
-     - 25.9
-     - 24.8
-     - 49.4
-     - 28.7
-     - 24.8 (ss_hot)
-   * - 10
-     - 32.2
-     - 22.1
-     - 21.5
-     - 42.8
-     - 23.4
-     - 21.5 (ss_hot)
-   * - 12
+     - 44.1
      - 28.0
-     - 19.6
-     - 19.3
-     - 37.9
-     - 20.3
-     - 19.3 (ss_hot)
-   * - 14
-     - 25.0
-     - 17.7
-     - 17.5
-     - 34.0
-     - 18.2
-     - 17.5 (ss_hot)
-   * - 16
+     - 25.5
+     - 57.9
+     - 36.3
+     - 25.5 (ss_hot)
+   * - 10
+     - 33.7
      - 22.5
-     - 16.2
+     - 21.1
+     - 42.8
+     - 26.5
+     - 21.1 (ss_hot)
+   * - 12
+     - 27.4
+     - 19.0
+     - 18.1
+     - 35.0
+     - 21.1
+     - 18.1 (ss_hot)
+   * - 14
+     - 23.4
+     - 16.7
      - 16.1
-     - 30.7
-     - 16.5
+     - 30.1
+     - 17.9
      - 16.1 (ss_hot)
-   * - 18
-     - 20.3
-     - 14.8
-     - 14.7
-     - 27.7
+   * - 16
+     - 20.7
      - 15.0
-     - 14.7 (ss_hot)
+     - 14.5
+     - 26.4
+     - 15.9
+     - 14.5 (ss_hot)
+   * - 18
+     - 18.5
+     - 13.6
+     - 13.2
+     - 23.5
+     - 14.2
+     - 13.2 (ss_hot)
    * - 20
-     - 18.3
-     - 13.4
-     - 13.3
-     - 24.8
-     - 13.5
-     - 13.3 (ss_hot)
-   * - 22
-     - 16.2
-     - 12.0
-     - 12.0
-     - 22.1
-     - 12.1
-     - 12.0 (ss_hot)
-   * - 24
-     - 14.3
-     - 10.6
-     - 10.6
-     - 19.4
-     - 10.6
-     - 10.6 (ss_hot)
-   * - 26
+     - 16.6
      - 12.3
-     - 9.3
-     - 9.3
-     - 16.9
-     - 9.3
-     - 9.3 (ss_hot)
+     - 12.0
+     - 21.0
+     - 12.8
+     - 12.0 (ss_hot)
+   * - 22
+     - 14.8
+     - 11.1
+     - 10.8
+     - 18.7
+     - 11.5
+     - 10.8 (ss_hot)
+   * - 24
+     - 13.1
+     - 9.9
+     - 9.6
+     - 16.5
+     - 10.2
+     - 9.6 (ss_hot)
+   * - 26
+     - 11.4
+     - 8.7
+     - 8.5
+     - 14.5
+     - 8.9
+     - 8.5 (ss_hot)
 
 .. list-table:: Closed-loop peaking (dB), extracted leaves
    :header-rows: 1
@@ -147,110 +147,110 @@ The table was made on the extracted leaves by::
      - ff_cold_highrc
      - Worst
    * - 0
-     - 2.460
-     - 1.656
-     - 1.786
-     - 3.191
-     - 1.959
-     - 3.191 (ss_hot_lowrc)
+     - 3.921
+     - 2.995
+     - 2.970
+     - 5.727
+     - 3.748
+     - 5.727 (ss_hot_lowrc)
    * - 2
-     - 1.260
-     - 0.640
-     - 0.809
-     - 2.068
-     - 0.722
-     - 2.068 (ss_hot_lowrc)
+     - 2.496
+     - 1.736
+     - 1.762
+     - 3.358
+     - 2.256
+     - 3.358 (ss_hot_lowrc)
    * - 4
-     - 0.310
-     - 0.019
-     - 0.142
-     - 1.126
-     - 0.002
-     - 1.126 (ss_hot_lowrc)
+     - 1.196
+     - 0.670
+     - 0.744
+     - 1.665
+     - 0.876
+     - 1.665 (ss_hot_lowrc)
    * - 6
-     - 0.001
-     - 0.001
-     - 0.001
-     - 0.522
-     - 0.002
-     - 0.522 (ss_hot_lowrc)
+     - 0.284
+     - 0.057
+     - 0.130
+     - 0.790
+     - 0.017
+     - 0.790 (ss_hot_lowrc)
    * - 8
-     - 0.001
-     - 0.001
-     - 0.001
-     - 0.203
-     - 0.002
-     - 0.203 (ss_hot_lowrc)
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.277
+     - 0.000
+     - 0.277 (ss_hot_lowrc)
    * - 10
-     - 0.002
-     - 0.001
-     - 0.001
-     - 0.066
-     - 0.002
-     - 0.066 (ss_hot_lowrc)
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.067
+     - 0.000
+     - 0.067 (ss_hot_lowrc)
    * - 12
-     - 0.002
-     - 0.002
-     - 0.001
-     - 0.018
-     - 0.002
-     - 0.018 (ss_hot_lowrc)
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.016
+     - 0.000
+     - 0.016 (ss_hot_lowrc)
    * - 14
-     - 0.002
-     - 0.002
-     - 0.002
-     - 0.002
-     - 0.003
-     - 0.003 (ff_cold_highrc)
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.010
+     - 0.000
+     - 0.010 (ss_hot_lowrc)
    * - 16
-     - 0.002
-     - 0.002
-     - 0.002
-     - 0.001
-     - 0.003
-     - 0.003 (ff_cold_highrc)
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.014
+     - 0.000
+     - 0.014 (ss_hot_lowrc)
    * - 18
-     - 0.002
-     - 0.002
-     - 0.002
-     - 0.001
-     - 0.003
-     - 0.003 (ff_cold_highrc)
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.022
+     - 0.000
+     - 0.022 (ss_hot_lowrc)
    * - 20
-     - 0.002
-     - 0.002
-     - 0.002
-     - 0.001
-     - 0.003
-     - 0.003 (ff_cold_highrc)
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.030
+     - 0.000
+     - 0.030 (ss_hot_lowrc)
    * - 22
-     - 0.002
-     - 0.002
-     - 0.002
-     - 0.001
-     - 0.004
-     - 0.004 (ff_cold_highrc)
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.030
+     - 0.000
+     - 0.030 (ss_hot_lowrc)
    * - 24
-     - 0.003
-     - 0.003
-     - 0.002
-     - 0.002
-     - 0.004
-     - 0.004 (ff_cold_highrc)
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.023
+     - 0.000
+     - 0.023 (ss_hot_lowrc)
    * - 26
-     - 0.003
-     - 0.003
-     - 0.003
-     - 0.002
-     - 0.004
-     - 0.004 (ff_cold_highrc)
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.010
+     - 0.000
+     - 0.010 (ss_hot_lowrc)
 
 Noise
 -----
 
 The output noise of the 14 dB connection is referred to the source ahead of the 1 kOhm
 resistor, so that resistor's own 4 nV/rtHz is included. The stretch goal of 25 nV/rtHz at 1 MHz is unmet,
-with 32.2 nV/rtHz at ss_hot.
+with 31.6 nV/rtHz at ss_hot.
 
 The table was made on the extracted leaves by::
 
@@ -263,20 +263,20 @@ The table was made on the extracted leaves by::
      - tt
      - ss_hot
    * - 10 kHz
-     - 89.6
-     - 98.1
+     - 76.6
+     - 83.4
    * - 100 kHz
-     - 37.4
-     - 42.0
+     - 34.1
+     - 38.8
    * - 1 MHz
-     - 27.5
-     - 32.2
+     - 26.8
+     - 31.6
    * - 10 MHz
-     - 26.6
-     - 31.4
+     - 26.1
+     - 31.1
    * - 100 MHz
-     - 44.4
-     - 62.2
+     - 43.9
+     - 55.8
 
 Output offset
 -------------
@@ -312,39 +312,39 @@ The table was made on the extracted leaves by::
    * - 6
      - tt
      - 30 of 30
-     - -23.9
-     - 17.5
-     - 6.2
-     - 13.4
-     - 0.51
-     - 0.04
+     - -4.0
+     - 17.4
+     - 6.5
+     - 15.9
+     - 0.03
+     - 0.05
    * - 6
      - ss_hot
      - 30 of 30
-     - -20.0
-     - 18.7
-     - 6.4
-     - 14.5
-     - 0.53
+     - -4.4
+     - 18.9
+     - 6.7
+     - 17.5
      - 0.04
+     - 0.05
    * - 20
      - tt
      - 30 of 30
-     - -33.6
-     - 39.4
-     - 31.1
-     - 13.3
-     - 0.49
-     - 1.79
+     - -12.4
+     - 36.5
+     - 32.6
+     - 15.9
+     - 0.02
+     - 1.94
    * - 20
      - ss_hot
      - 30 of 30
-     - -28.0
-     - 41.2
-     - 31.8
-     - 14.3
-     - 0.51
-     - 1.97
+     - -13.5
+     - 38.0
+     - 33.2
+     - 17.4
+     - 0.03
+     - 1.72
 
 Failed runs and missed limits
 -----------------------------

@@ -78,7 +78,7 @@ The amplifier is specified for gains of 6 to 20 dB. Below that it peaks more (se
 `doc/datasheet.rst`, "Setting the gain"). The inverting-input bias current from mismatch has a
 sigma of 1.68 to 1.84 uA over the five corners (`ib_ua` in the offset runs of the same leaf
 run), so expect an output offset sigma of about R_F times that, about 16 mV at any gain, on top
-of the input offset times the gain. The two parts are correlated, and `doc/records.rst` gives
+of the input offset times the gain. The two parts are nearly uncorrelated here, and `doc/records.rst` gives
 the split from 30 mismatch samples at 6 and 20 dB.
 
 ## Typical curves
