@@ -112,22 +112,22 @@ def test_copy_from_load_known():
     print("fitting the copy gain and its Miller current")
     z_x = 7 + S * 2.6e-6 * (1 - S * 1e-9)
     copied = 0.985 * (1 - S * 0.65e-12 * z_x)
-    gain, capacitance, lead = fitting.fit_copy_from_load(FREQUENCY, copied, z_x, "test")
+    gain, capacitance, lead_s = fitting.fit_copy_from_load(FREQUENCY, copied, z_x, "test")
     assert close(gain, 0.985, 1e-3)
     assert close(capacitance, 0.65e-12)
-    assert abs(lead) < 1e-12
+    assert abs(lead_s) < 1e-12
 
 
-@pytest.mark.parametrize("lead", [0.65e-9, -0.65e-9, 1.3e-9])
-def test_copy_lead_known(lead):
-    print("fitting the lead of the copies", lead)
+@pytest.mark.parametrize("lead_s", [0.65e-9, -0.65e-9, 1.3e-9])
+def test_copy_lead_known(lead_s):
+    print("fitting load_lead_s of the copies", lead_s)
     p = ideal(rx_ohm=7.7, lx_henry=4.1e-6, lx_tau_s=1.1e-9, lx_kappa_s2=1.2e-18,
-              copy_gain=0.9995, load_miller_farad=1.17e-12, load_lead_s=lead)
+              copy_gain=0.9995, load_miller_farad=1.17e-12, load_lead_s=lead_s)
     z_x = cfoa_model.z_x(p, S)
     gain, capacitance, fitted = fitting.fit_copy_from_load(FREQUENCY, cfoa_model.copy_from_load(p, S), z_x, "test")
     assert close(gain, 0.9995, 1e-3)
     assert close(capacitance, 1.17e-12)
-    assert close(fitted, lead)
+    assert close(fitted, lead_s)
 
 
 def test_copy_on_other_frequencies_fails():
