@@ -171,10 +171,11 @@ Other targets:
 | `make records` | runs bandwidth and peaking at 0 to 26 dB at every corner, the noise spectrum and the mismatch split of the output offset into `doc/records.rst`, then fits the model at every corner and writes its records and its comparison with those runs into `doc/model_records.rst`, outside CI |
 | `make layout-png` | redraws `doc/layout.png` (needs KLayout) |
 
-On a clean clone, `.ci/run` took 39 minutes on a machine shared with other runs: the spec rows
-of `signoff/cfoa.toml` took 17.4 minutes and its planted faults 2.5, the spec rows of
-`signoff/cfoa_core.toml` 5.7, and the rest went to package installs, `make` and its tests. It
-used 215 minutes of processor time, as its runs spread over the cores.
+On a clean clone, `.ci/run` took 39 and 44 minutes in two runs of this revision on a machine
+shared with other runs: the spec rows of `signoff/cfoa.toml` took 17 to 21 minutes and its
+planted faults under 3, the spec rows of `signoff/cfoa_core.toml` about 6, and the rest went to
+package installs, `make` and its tests. It used 215 to 246 minutes of processor time, as its
+runs spread over the cores.
 
 `signoff` judges the benches at every corner, with mismatch where a row asks for it, and
 against the locked limits. For the drawn core it also requires zero DRC errors and an LVS
