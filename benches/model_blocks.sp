@@ -11,10 +11,10 @@ rsrc SRC INP 1k noisy=0
 
 * every block wired as in the top, with Z held by vz and INM left open
 * The source resistor is noiseless here because the model adds its noise itself.
-xbias IBIAS VBP VCP VCPO VCN VQP VDD 0 cfoa_bias
-xxfol INP X GP GN IBIAS VBP VCP VQP VDD 0 cfoa_xfol
+xbias IBIAS 0 VTN VBP VCP VCPO VCN VQP HOLD HOLD_B VDD 0 cfoa_bias
+xxfol INP X GP GN VTN VBP VCP VQP 0 HOLD HOLD_B VDD 0 cfoa_xfol
 xcfol GP GN X Z VCPO VCN VDD 0 cfoa_cfol
-xofol Z ZOUT IBIAS VBP VCP VQP VDD 0 cfoa_ofol
+xofol Z ZOUT VTN VBP VCP VQP 0 HOLD HOLD_B VDD 0 cfoa_ofol
 xrs X FOLLOWER 0 sky130_fd_pr__res_high_po w=1.41 l={rs_length}
 vz Z 0 dc {vdd/2} ac 0
 iinm 0 FOLLOWER dc 0 ac 0

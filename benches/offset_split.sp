@@ -9,7 +9,7 @@ vdd VDD 0 {vdd}
 ibias VDD IBIAS 10u
 vsrc SRC 0 dc {vdd/2} ac 1
 rsrc SRC INP 1k
-xdut INP INM OUT IBIAS VDD 0 cfoa
+xdut INP INM OUT IBIAS 0 VDD 0 cfoa
 
 * replica of R_F across 1 V, read for the kit model's resistance at this corner and temperature
 * It stays the last device, so that adding it leaves the mismatch draws of the amplifier unchanged.

@@ -3,8 +3,8 @@
 
 vdd VDD 0 {vdd}
 ibias VDD IBIAS 10u
-xbias IBIAS VBP VCP VCPO VCN VQP VDD 0 cfoa_bias
-xofol Z OUT IBIAS VBP VCP VQP VDD 0 cfoa_ofol
+xbias IBIAS 0 VTN VBP VCP VCPO VCN VQP HOLD HOLD_B VDD 0 cfoa_bias
+xofol Z OUT VTN VBP VCP VQP 0 HOLD HOLD_B VDD 0 cfoa_ofol
 
 * Z driven directly, OUT into 2 pF and R_F to mid-supply
 vz Z 0 dc {vdd/2} ac 1

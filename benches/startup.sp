@@ -10,7 +10,7 @@ vdd VDD 0 pwl(0 0 1u {vdd})
 ibias VDD IBIAS pwl(0 0 1u 10u)
 vsrc SRC 0 pwl(0 0 1u {vdd/2})
 rsrc SRC INP 1k
-xdut INP INM OUT IBIAS VDD 0 cfoa
+xdut INP INM OUT IBIAS 0 VDD 0 cfoa
 
 .control
 save v(out) v(xdut.gp) v(xdut.vqp) v(xdut.xofol.gpo)

@@ -14,7 +14,7 @@ vdd VDD 0 {vdd}
 ibias VDD IBIAS 10u
 vsrc SRC 0 dc {inp_low} ac 1 pulse({inp_low} {inp_high} 200n 2n 2n 1u 2u)
 rsrc SRC INP 1k
-xdut INP INM OUT IBIAS VDD 0 cfoa
+xdut INP INM OUT IBIAS 0 VDD 0 cfoa
 
 .control
 save v(inp) v(out)

@@ -9,7 +9,7 @@ vdd VDD 0 dc {vdd} ac 1
 ibias VDD IBIAS 10u
 vsrc SRC 0 dc {vdd/2} ac 0
 rsrc SRC INP 1k
-xdut INP INM OUT IBIAS VDD 0 cfoa
+xdut INP INM OUT IBIAS 0 VDD 0 cfoa
 
 .control
 save v(out)

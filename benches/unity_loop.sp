@@ -9,7 +9,7 @@ vdd VDD 0 {vdd}
 ibias VDD IBIAS 10u
 vsrc SRC 0 dc {vdd/2} ac 1
 rsrc SRC INP 1k
-xdut INP INM OUT IBIAS VDD 0 cfoa
+xdut INP INM OUT IBIAS 0 VDD 0 cfoa
 
 .control
 ac dec 40 1e4 1e9

@@ -7,8 +7,8 @@ vsrc SRC 0 {vdd/2}
 rsrc SRC INP 1k
 
 * input follower, class-AB pair and copies wired as in the top, Z held at mid-supply
-xbias IBIAS VBP VCP VCPO VCN VQP VDD 0 cfoa_bias
-xxfol INP X GP GN IBIAS VBP VCP VQP VDD 0 cfoa_xfol
+xbias IBIAS 0 VTN VBP VCP VCPO VCN VQP HOLD HOLD_B VDD 0 cfoa_bias
+xxfol INP X GP GN VTN VBP VCP VQP 0 HOLD HOLD_B VDD 0 cfoa_xfol
 xcfol GP GN X Z VCPO VCN VDD 0 cfoa_cfol
 xrs X INM 0 sky130_fd_pr__res_high_po w=1.41 l={rs_length}
 vz Z 0 {vdd/2}

@@ -4,12 +4,12 @@
 .param rf_length = 37.81
 .param rs_length = 1.0
 
-.subckt cfoa INP INM OUT IBIAS VDD VSS
+.subckt cfoa INP INM OUT IBIAS PD VDD VSS
 
-xbias IBIAS VBP VCP VCPO VCN VQP VDD VSS cfoa_bias
-xxfol INP X GP GN IBIAS VBP VCP VQP VDD VSS cfoa_xfol
+xbias IBIAS PD VTN VBP VCP VCPO VCN VQP HOLD HOLD_B VDD VSS cfoa_bias
+xxfol INP X GP GN VTN VBP VCP VQP PD HOLD HOLD_B VDD VSS cfoa_xfol
 xcfol GP GN X Z VCPO VCN VDD VSS cfoa_cfol
-xofol Z OUT IBIAS VBP VCP VQP VDD VSS cfoa_ofol
+xofol Z OUT VTN VBP VCP VQP PD HOLD HOLD_B VDD VSS cfoa_ofol
 
 * feedback resistor, 9.0 kOhm
 * the kit model adds a 221 Ohm head at w = 1.41 um, so l is solved from head + 325 (l + 0.247)/1.409

@@ -1,6 +1,6 @@
 * CFOA output follower
 
-.subckt cfoa_ofol Z OUT VTN VBP VCP VQP VDD VSS
+.subckt cfoa_ofol Z OUT VTN VBP VCP VQP PD HOLD HOLD_B VDD VSS
 
 * native input pair, 20 uA a side
 * narrow for a low gm/ID, so the slew rate I_tail/C_c is high for the bandwidth gm/C_c
@@ -43,5 +43,12 @@ xcc OUT comp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * closed-loop peaking at ss_hot_lowrc from 0.98 to 0.65 dB (extracted leaves) for 0.6 MHz of
 * bandwidth at ss_hot, while the follower's own peaking stays below 0.001 dB.
 xmnull comp VDD GNO VSS sky130_fd_pr__nfet_03v3_nvt w=2.6 l=0.9 ad=0.754 as=0.754 pd=5.78 ps=5.78
+
+* power-down pull-down of the driven output gate
+xmoff GNO PD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* hold switch across the QFG resistor, as in the input follower
+xmholdn GPO HOLD VQP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmholdp GPO HOLD_B VQP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends cfoa_ofol

@@ -1,6 +1,6 @@
 * CFOA input follower
 
-.subckt cfoa_xfol INP X GP GN VTN VBP VCP VQP VDD VSS
+.subckt cfoa_xfol INP X GP GN VTN VBP VCP VQP PD HOLD HOLD_B VDD VSS
 
 * native input pair, 25 uA a side
 * native devices keep the tail in saturation at INP = 0.35 V, and W sets the matching since L stops at 0.9 um
@@ -37,5 +37,13 @@ xcc X comp sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
 * nulling device, native in triode with its gate on VDD, about 1.9 kOhm at tt
 * its conductance follows the class-AB pair's gm over process and temperature and ignores the R corner
 xmnull comp VDD GN VSS sky130_fd_pr__nfet_03v3_nvt w=4.5 l=0.9 ad=1.305 as=1.305 pd=9.58 ps=9.58
+
+* power-down pull-down of the driven class-AB gate
+xmoff GN PD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* hold switch across the QFG resistor, closed in power-down and for a while after
+* a transmission gate, because GP sits at VQP, 0.47 V at ss, 0 C and 0.89 V at ff, 1.26 V, 70 C
+xmholdn GP HOLD VQP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmholdp GP HOLD_B VQP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends cfoa_xfol

@@ -6,7 +6,7 @@
 .param bias_a = -0.8u
 .include res_high_po.sp
 
-.subckt cfoa INP INM OUT IBIAS VDD VSS
+.subckt cfoa INP INM OUT IBIAS PD VDD VSS
 rib IBIAS VSS 10k
 
 * input follower with its offset, then R_S

@@ -13,7 +13,7 @@ c1 c VSS 1p
 eout out VSS c VSS 1
 .ends section
 
-.subckt cfoa INP INM OUT IBIAS VDD VSS
+.subckt cfoa INP INM OUT IBIAS PD VDD VSS
 rib IBIAS VSS 10k
 
 * input follower

@@ -5,7 +5,7 @@
 .param pole_hz = 20meg
 .include res_high_po.sp
 
-.subckt cfoa INP INM OUT IBIAS VDD VSS
+.subckt cfoa INP INM OUT IBIAS PD VDD VSS
 rib IBIAS VSS 10k
 einm INM VSS INP VSS 1
 

@@ -1,0 +1,44 @@
+* CFOA power-down current and wake-up
+.param gain_db = 14
+.param gain_set = {gain_db}
+.include cells/cfoa.sp
+.include benches/feedback.inc
+.csparam mid_supply = {vdd/2}
+.csparam release = 10u
+
+* Ramp the supply with PD high, then release PD with a 10 ns edge through 1 kOhm
+vdd VDD 0 pwl(0 0 1u {vdd})
+vpd PD_SOURCE 0 pwl(0 0 1u {vdd} 10u {vdd} 10.01u 0)
+rpd PD_SOURCE PD 1k
+vsrc SRC 0 pwl(0 0 1u {vdd/2})
+rsrc SRC INP 1k
+xdut INP INM OUT IBIAS PD VDD 0 cfoa
+
+* Bias source: a kit PMOS mirror whose output device is fed from VDD
+* Its reference leg has a supply of its own, so that only the output device is counted.
+vbias_supply VDD_BIAS 0 pwl(0 0 1u {vdd})
+ireference BIAS_GATE 0 pwl(0 0 1u 10u)
+xmbias_reference BIAS_GATE BIAS_GATE VDD_BIAS VDD_BIAS sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmbias_output IBIAS BIAS_GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+.control
+save v(pd) v(out) v(xdut.gp) v(xdut.vqp) v(xdut.xofol.gpo) i(vdd) v(ibias) v(xdut.hold)
+
+* Ramp VREF as well, since the gain network holds it at a fixed mid-supply
+alter @vref[pwl] = [ 0 0 1u $&mid_supply ]
+
+* Start from the unpowered state with every source at zero
+tran 20n 30u 0 20n uic
+
+* Supply current in power-down, the bias source's output device included
+meas tran idd_pd avg i(vdd) from=8u to=10u
+let idd_pd_ua = -1e6*idd_pd
+echo "idd_pd_ua = $&idd_pd_ua"
+meas tran ibias_pin_off find v(ibias) at=10u
+echo "ibias_pin_pd_v = $&ibias_pin_off"
+meas tran ibias_pin_on find v(ibias) at=30u
+echo "ibias_pin_v = $&ibias_pin_on"
+set wr_vecnames
+wrdata powerdown.txt v(pd) v(out) v(xdut.gp) v(xdut.vqp) v(xdut.xofol.gpo) v(xdut.hold)
+.endc
+.end
