@@ -29,15 +29,16 @@ def falling_edge(time, pd):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def last_exit(time, signal, band, start):
+def last_exit(time, signal, band, start, quiet):
     """Time at which the signal last leaves the band around its final value, after start."""
     outside = (np.abs(signal - signal[-1]) > band) & (time >= start)
     if not outside.any():
         return start
-    index = int(np.nonzero(outside)[0][-1])
-    if index == time.size - 1:
-        raise waveform.WaveformError("the record ends outside the band")
-    return time[index + 1]
+    moment = time[int(np.nonzero(outside)[0][-1]) + 1]
+    if time[-1] - moment < quiet:
+        raise waveform.WaveformError(
+            f"the signal stays in its band only for the last {(time[-1] - moment) * 1e6:.3g} us of the record")
+    return moment
 
 
 def parse_pairs(text):
@@ -55,6 +56,8 @@ def main():
     parser.add_argument("--pairs", type=parse_pairs, required=True, help="gate:bias,gate:bias,...")
     parser.add_argument("--out-band", type=float, default=10e-3, help="band around OUT's final value in V")
     parser.add_argument("--gate-band", type=float, default=5e-3, help="band around each gate's final value in V")
+    parser.add_argument("--quiet", type=float, default=5e-6,
+                        help="time that each signal must stay in its band at the end of the record in s")
     parser.add_argument("--settled", type=float, default=1e-3,
                         help="largest distance of a gate from its bias node at the end of the record in V")
     args = parser.parse_args()
@@ -72,20 +75,24 @@ def main():
 
         # The final values stand for the settled ones only if every gate has reached its bias node
         exits = {}
+        residuals = {}
         for gate, bias in args.pairs:
             gate, bias = waveform.figure_name(gate), waveform.figure_name(bias)
             residual = abs(signals[gate][-1] - signals[bias][-1])
-            print(f"end_{gate}_mv = {residual * 1e3:.4f}")
+            residuals[gate] = residual
             if residual > args.settled:
                 raise waveform.WaveformError(
                     f"{gate} ends {residual * 1e3:.3f} mV from {bias}, so the record is too short to settle")
-            exits[gate] = last_exit(time, signals[gate], args.gate_band, release)
+            log(f"{gate} ends {residual * 1e3:.4f} mV from {bias}")
+            exits[gate] = last_exit(time, signals[gate], args.gate_band, release, args.quiet)
         out = waveform.figure_name(args.out)
-        exits[out] = last_exit(time, signals[out], args.out_band, release)
+        exits[out] = last_exit(time, signals[out], args.out_band, release, args.quiet)
     except waveform.WaveformError as error:
         sys.exit(f"powerdown: error: {error}")
 
     # Report each signal's settling, then the last of them
+    for gate, residual in residuals.items():
+        print(f"end_{gate}_mv = {residual * 1e3:.4f}")
     for name, moment in exits.items():
         print(f"wake_{name}_us = {(moment - release) * 1e6:.4f}")
     print(f"wake_us = {(max(exits.values()) - release) * 1e6:.4f}")

@@ -22,7 +22,7 @@ xmbias_reference BIAS_GATE BIAS_GATE VDD_BIAS VDD_BIAS sky130_fd_pr__pfet_01v8_l
 xmbias_output IBIAS BIAS_GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .control
-save v(pd) v(out) v(xdut.gp) v(xdut.vqp) v(xdut.xofol.gpo) i(vdd) v(ibias) v(xdut.hold)
+save v(pd) v(out) v(xdut.gp) v(xdut.vqp) v(xdut.xofol.gpo) i(vdd) v(ibias)
 
 * Ramp VREF as well, since the gain network holds it at a fixed mid-supply
 alter @vref[pwl] = [ 0 0 1u $&mid_supply ]
@@ -39,6 +39,6 @@ echo "ibias_pin_pd_v = $&ibias_pin_off"
 meas tran ibias_pin_on find v(ibias) at=30u
 echo "ibias_pin_v = $&ibias_pin_on"
 set wr_vecnames
-wrdata powerdown.txt v(pd) v(out) v(xdut.gp) v(xdut.vqp) v(xdut.xofol.gpo) v(xdut.hold)
+wrdata powerdown.txt v(pd) v(out) v(xdut.gp) v(xdut.vqp) v(xdut.xofol.gpo)
 .endc
 .end

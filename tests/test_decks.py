@@ -8,7 +8,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from scripts import ROOT
+from scripts import ROOT, run_script
+from scripts import figures as script_figures
 
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases"
@@ -180,3 +181,21 @@ def test_supply_gain(tmp_path, stand_in):
     assert values["supply_100k_db"] == pytest.approx(at_100k, abs=0.01)
     assert values["supply_1meg_db"] == pytest.approx(at_1meg, abs=0.01)
     assert values["supply_gain_db"] == pytest.approx(max(at_100k, at_1meg), abs=0.01)
+
+
+# Power-down current and wake-up, with the bench's own bias reference left out of the count
+def test_powerdown(tmp_path):
+    output = run_deck(tmp_path, "powerdown", "cfoa_powerdown")
+    values = figures(output, "idd_pd_ua", "ibias_pin_pd_v", "ibias_pin_v")
+    assert values["idd_pd_ua"] == pytest.approx(0.3 + 0.05, abs=1e-3)
+    assert values["ibias_pin_pd_v"] == pytest.approx(VDD - 0.05e-6 * 1e3, abs=1e-4)
+    assert values["ibias_pin_v"] == pytest.approx(VDD - 10e-6 * 1e3, abs=1e-4)
+
+    # The post script reads the deck's record
+    result = run_script(BENCHES / "powerdown.py", tmp_path, "--file", "powerdown.txt", "--pd", "pd", "--out", "out",
+                        "--pairs", "xdut.gp:xdut.vqp,xdut.xofol.gpo:xdut.vqp")
+    wake = script_figures(result)
+    assert wake["wake_xdut_gp_us"] == pytest.approx(0.5 * math.log(0.2 / 5e-3), abs=0.03)
+    assert wake["wake_xdut_xofol_gpo_us"] == pytest.approx(0.4 * math.log(0.1 / 5e-3), abs=0.03)
+    assert wake["wake_out_us"] == pytest.approx(0.3 * math.log(0.03 / 10e-3), abs=0.03)
+    assert wake["wake_us"] == wake["wake_xdut_gp_us"]
