@@ -4,7 +4,7 @@
 .include cells/cfoa.sp
 .include benches/feedback.inc
 .csparam mid_supply = {vdd/2}
-.csparam release = 10u
+.csparam release = 10.005u
 
 * Ramp the supply with PD high, then release PD with a 10 ns edge through 1 kOhm
 vdd VDD 0 pwl(0 0 1u {vdd})
@@ -22,7 +22,7 @@ xmbias_reference BIAS_GATE BIAS_GATE VDD_BIAS VDD_BIAS sky130_fd_pr__pfet_01v8_l
 xmbias_output IBIAS BIAS_GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .control
-save v(pd) v(out) v(xdut.gp) v(xdut.vqp) v(xdut.xofol.gpo) i(vdd) v(ibias)
+save v(pd) v(out) v(xdut.gp) v(xdut.vqp) v(xdut.xofol.gpo) i(vdd) v(ibias) v(xdut.hold)
 
 * Ramp VREF as well, since the gain network holds it at a fixed mid-supply
 alter @vref[pwl] = [ 0 0 1u $&mid_supply ]
@@ -38,6 +38,11 @@ meas tran ibias_pin_off find v(ibias) at=10u
 echo "ibias_pin_pd_v = $&ibias_pin_off"
 meas tran ibias_pin_on find v(ibias) at=30u
 echo "ibias_pin_v = $&ibias_pin_on"
+
+* Delay from the middle of the PD edge to the opening of the hold switches
+meas tran hold_fall when v(xdut.hold)=mid_supply fall=last
+let hold_us = 1e6*(hold_fall - release)
+echo "hold_us = $&hold_us"
 set wr_vecnames
 wrdata powerdown.txt v(pd) v(out) v(xdut.gp) v(xdut.vqp) v(xdut.xofol.gpo)
 .endc

@@ -371,6 +371,33 @@ each other through C_Z, and a compensation whose zero does not follow the R and 
 the next thing to try.
 
 
+Power-down
+----------
+
+**QFG gates 85 mV from VQP when the hold opened.** The first hold switches across the QFG
+resistors were transmission gates of 1/0.15 um (NMOS) and 2/0.35 um (PMOS). At ss_cold VQP
+returns to 0.48 V, where the NMOS has about 0.1 V of overdrive and the PMOS is in weak
+inversion, and GN rising from VSS pulled GP through the coupling capacitor faster than the
+switch could hold it: GP sat 85 mV above VQP 0.6 us after PD fell and 8 mV when the hold opened,
+and the wake-up time was 3.1 us (schematic, ``powerdown``). Both halves are now 4 um wide, and
+GP is within 5 mV of its final value 0.85 us after PD falls at ss_cold.
+
+**Hold delay of 0.45 us.** The first delay discharged its node with a 1:40 copy of the
+reference current into a 6 um x 6 um MOS capacitor and opened the switches 0.45 us after PD
+fell at tt, while VQP was still 0.4 mV from its final value and GP 4 mV (schematic). A 1:80 copy
+(w = 0.42 um, l = 8 um) into 8 um x 8 um opens them 1.75 to 2.08 us after PD falls over the five
+corners (``hold_us``), and every gate is
+within 0.3 mV of VQP when the switches open at tt.
+
+**1.19 uA in power-down at ff, 1.26 V, 70 C.** The series switch at IBIAS (4/0.35 um) leaked
+0.39 uA with V_SG = 0 and the two inverters' PMOS devices (1/0.35 um) 0.19 uA each, against
+0.34 uA in the 100 um output PMOS (schematic, operating point of the ``powerdown`` deck with PD
+high). Short ``pfet_01v8_lvt`` devices leak about 0.2 uA/um there. Every PMOS switch and
+inverter device is now 1 um long and the IBIAS switch is 16/1 um, wide enough to keep the
+IBIAS pin at most 0.81 V (ss_cold) when the amplifier runs. The supply current in power-down is
+0.43 uA at ff, 1.26 V, 70 C.
+
+
 Model
 -----
 

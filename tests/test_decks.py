@@ -186,7 +186,8 @@ def test_supply_gain(tmp_path, stand_in):
 # Power-down current and wake-up, with the bench's own bias reference left out of the count
 def test_powerdown(tmp_path):
     output = run_deck(tmp_path, "powerdown", "cfoa_powerdown")
-    values = figures(output, "idd_pd_ua", "ibias_pin_pd_v", "ibias_pin_v")
+    values = figures(output, "idd_pd_ua", "ibias_pin_pd_v", "ibias_pin_v", "hold_us")
+    assert values["hold_us"] == pytest.approx(2.0, abs=0.02)
     assert values["idd_pd_ua"] == pytest.approx(0.3 + 0.05, abs=1e-3)
     assert values["ibias_pin_pd_v"] == pytest.approx(VDD - 0.05e-6 * 1e3, abs=1e-4)
     assert values["ibias_pin_v"] == pytest.approx(VDD - 10e-6 * 1e3, abs=1e-4)

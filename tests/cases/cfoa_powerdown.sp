@@ -23,6 +23,9 @@ xofol VQP output_follower
 * 200 mV above VQP, settling with 0.5 us once PD has fallen
 bgp GP VSS V = 0.66 + (time > 10.005u ? 0.2*exp(-(time - 10.005u)/0.5u) : 0.2)
 
+* hold switches open 2 us after the release
+bhold HOLD VSS V = time > 12.005u ? 0 : v(VDD, VSS)
+
 * OUT rests at mid-supply and is kicked by 30 mV at the release, settling with 0.3 us
 bout OUT VSS V = v(VDD, VSS)/2 + (time > 10.005u ? 0.03*exp(-(time - 10.005u)/0.3u) : 0)
 
