@@ -386,8 +386,7 @@ GP is within 5 mV of its final value 0.85 us after PD falls at ss_cold.
 reference current into a 6 um x 6 um MOS capacitor and opened the switches 0.45 us after PD
 fell at tt, while VQP was still 0.4 mV from its final value and GP 4 mV (schematic). A 1:80 copy
 (w = 0.42 um, l = 8 um) into 8 um x 8 um opens them 1.75 to 2.08 us after PD falls over the five
-corners (``hold_us``), and every gate is
-within 0.3 mV of VQP when the switches open at tt.
+corners (``hold_us``), and every gate is within 0.3 mV of VQP when the switches open at tt.
 
 **1.19 uA in power-down at ff, 1.26 V, 70 C.** The series switch at IBIAS (4/0.35 um) leaked
 0.39 uA with V_SG = 0 and the two inverters' PMOS devices (1/0.35 um) 0.19 uA each, against
