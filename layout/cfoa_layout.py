@@ -33,6 +33,7 @@ FINGER_MIN = 6.0
 BINS = {"nfet_01v8_lvt": [1, 3, 5, 7], "pfet_01v8_lvt": [0.55, 1, 3, 5, 7], "nfet_03v3_nvt": [0.7, 1, 4]}
 FINGER_MAX = 13.5
 SD = 0.33
+POLY_PAD = 0.27
 STRIP = 0.26
 ENDCAP = 0.13
 PAD = 0.535
@@ -44,6 +45,7 @@ BUS_MAX = 2.5
 BUS_SIGNAL = 1.0
 BIAS_NETS = {"IBIAS", "VTN", "VBP", "VCP", "VCPO", "VCN", "VQP"}
 ISLAND_GAP = 0.6
+BESIDE_GAP = 1.0
 SPLIT_GAP = 1.3
 ROW_GAP = 0.6
 
@@ -53,6 +55,7 @@ RING_GAP = 0.5
 HVI_GAP = 0.8
 GUARD_GAP = 0.45
 STACK_GAP = 0.8
+COLUMN_GAP = 0.6
 WELL_EDGE = 0.18
 
 # Passives, after the kit's own res_high_po cells
@@ -67,6 +70,7 @@ RAIL = 3.5
 SPINE = 0.4
 RAIL_SPINE = 1.0
 SPINE_SPACE = 0.3
+SPINE_MIN = 1.0
 TRACK = 0.5
 TRACK_PITCH = 1.0
 BAND_START = 0.9
@@ -75,11 +79,12 @@ SUPPLIES = ("VDD", "VSS")
 
 # Top-level tracks on met4, outward from the rail
 # Bias lines and the signals between the leaves are kept apart by a supply track.
+# The power-down lines are static in use and go on the bias side, away from the signals.
 BANDS = {
-    "bottom": ["IBIAS", "VCN", "VSS", "GN", "X", "Z", "INP"],
-    "top": ["VBP", "VCP", "VQP", "VCPO", "VDD", "GP"],
+    "bottom": ["PD", "IBIAS", "VTN", "VCN", "VSS", "GN", "X", "Z", "INP"],
+    "top": ["HOLD", "HOLD_B", "VBP", "VCP", "VQP", "VCPO", "VDD", "GP"],
 }
-EDGE_PINS = ["INP", "IBIAS"]
+EDGE_PINS = ["INP", "IBIAS", "PD"]
 TOP_ORDER = ["xbias", "xxfol", "xcfol", "xofol"]
 
 
@@ -386,9 +391,10 @@ def mos_array(name, circuit, spec, rails):
 
             # A dummy is shorted to the island end it continues, since LVS drops a dummy only when
             # its gate and both strips share one net: on the rail it is tied off, and on a net
-            # such as tail a native device cannot conduct.
+            # such as tail a native device cannot conduct. A long switch or a MOS capacitor matches
+            # nothing, so its array may go without them.
             parts = [sum((orient(fingers) for fingers in part if fingers), []) for part in parts]
-            for island in sum(parts, []):
+            for island in sum(parts, []) if spec.get("dummies", True) else []:
                 head, tail = island["strips"][0], island["strips"][-1]
                 island["strips"] = [head] + island["strips"] + [tail]
                 ends = (island["fingers"][0], island["fingers"][-1])
@@ -494,6 +500,9 @@ def mos_array(name, circuit, spec, rails):
         for gate in gates:
             gx = (gate["x0"] + gate["x1"]) / 2
             canvas.rect("poly", gate["x0"], y + gate["low"] - ENDCAP, gate["x1"], y + tall + PAD + 0.175)
+            if gate["x1"] - gate["x0"] < POLY_PAD:
+                # A short gate widens under its contact, which leaves the poly spacing between neighbours
+                canvas.rect("poly", gx - POLY_PAD / 2, y + tall + PAD - 0.175, gx + POLY_PAD / 2, y + tall + PAD + 0.175)
             canvas.rect("licon", gx - 0.085, y + tall + PAD - 0.085, gx + 0.085, y + tall + PAD + 0.085)
             canvas.rect("li", gx - 0.085, y + tall + PAD - 0.165, gx + 0.085, y + tall + PAD + 0.255)
             canvas.rect("mcon", gx - 0.085, y + tall + PAD - 0.02, gx + 0.085, y + tall + PAD + 0.15)
@@ -715,8 +724,8 @@ class Leaf:
         # Build every block once to learn the sizes
         self.columns = []
         for index, column in enumerate(plan["columns"]):
-            built = {"bottom": [], "top": [], "middle": []}
-            for side in ("bottom", "top"):
+            built = {"bottom": [], "top": [], "middle": [], "beside": []}
+            for side in ("bottom", "top", "beside"):
                 for number, spec in enumerate(column.get(side, [])):
                     block = mos_array(f"{name}_{index}{side}{number}", circuit, spec, (self.vss, self.vdd))
                     built[side].append((spec, block))
@@ -777,6 +786,8 @@ class Leaf:
         for column, built in zip(self.plan["columns"], self.columns):
             bottom_top = RAIL + STACK_GAP + self.extent(built["bottom"])
             _, lowest = self.middle(column, built, bottom_top, 200.0)
+            if built["beside"]:
+                lowest = max(lowest, bottom_top + 2 * STACK_GAP + self.extent(built["beside"]))
             height = max(height, lowest + self.extent(built["top"]) + STACK_GAP + RAIL)
         return height
 
@@ -815,8 +826,8 @@ class Leaf:
                 position += wide + SPINE_SPACE
             width = max(widths + [position + 0.4, middle_width + 1.0])
             frames.append((x, width, placed))
-            x += width
-        self.width = x
+            x += width + COLUMN_GAP
+        self.width = x - COLUMN_GAP
 
         # Rails, met1 and met2 with a via array
         for y0 in (0.0, height - RAIL):
@@ -871,6 +882,21 @@ class Leaf:
                 pads += [(index,) + pad for pad in placed_pads]
                 if block in built["mims"]:
                     middle_boxes.append((index, bx0 + dx, by0 + dy, bx1 + dx, by1 + dy))
+
+            # Small arrays beside the middle items, upward from the bottom stack, on the far side
+            y = bottom_top + STACK_GAP
+            middle_edge = self.middle_width(built) + 0.8 + BESIDE_GAP
+            for spec, block in built["beside"]:
+                bx0, by0, bx1, by1 = block.box()
+                dx = snap(x0 + 0.8 - bx0 if right_side else x0 + width - 0.8 - bx1)
+                dy = snap(y - by0)
+                assert (bx1 + dx < x0 + width - middle_edge) if right_side else (bx0 + dx > x0 + middle_edge), \
+                    f"{self.name}: no room beside the middle items"
+                placed_buses, _ = block.place(canvas, dx, dy)
+                buses += [(index,) + bus for bus in placed_buses]
+                net, _, outer = block.ring
+                rings.append((index, net, tuple(v + d for v, d in zip(outer, (dx, dy, dx, dy)))))
+                y += by1 - by0 + STACK_GAP
 
         # Join the wells of neighbouring PMOS arrays
         for (index, a), (other, b) in zip(wells, wells[1:]):
@@ -931,13 +957,16 @@ class Leaf:
             if len(indexes) < 2:
                 continue
 
-            # Put the link inside the reach that the net already has in its first column
-            spans = connections.get((indexes[0], net), [])
-            link_y = max(span[1] for span in spans) - JUMPER / 2
-            while any(abs(link_y - other) < 1.2 for other in jumper_ys) or \
-                    any(min(band) - 1.0 < link_y < max(band) + 1.0 for band in bands):
-                link_y -= 0.5
-            assert link_y > min(span[0] for span in spans) - 6.0, f"{self.name}: no room for the link of {net}"
+            # Put the link at the top of the reach that the net has in every column, or the nearest free height,
+            # so that no spine grows far past its own devices
+            start = min(max(span[1] for span in connections[(index, net)]) for index in indexes) - JUMPER / 2
+
+            def taken(y):
+                return (y < RAIL + 1.0 or y > height - RAIL - 1.0 or any(abs(y - other) < 1.2 for other in jumper_ys)
+                        or any(min(band) - 1.0 < y < max(band) + 1.0 for band in bands))
+            link_y = next((start + sign * 0.5 * step for step in range(20) for sign in (-1, 1)
+                           if not taken(start + sign * 0.5 * step)), None)
+            assert link_y is not None, f"{self.name}: no room for the link of {net}"
             xs = [spines[index][net][0] for index in indexes]
             canvas.rect("met4", min(xs) - 0.3, link_y - JUMPER / 2, max(xs) + 0.3, link_y + JUMPER / 2)
             for index in indexes:
@@ -965,20 +994,19 @@ class Leaf:
                     canvas.label("met3", port, position, label_y)
 
         # Draw the spines over their reach
+        # A spine that meets one bus at its track still needs the metal's least area
         reach = {}
         for (index, net), spans in connections.items():
             if net in spines.get(index, {}):
-                reach[(index, net)] = (min(span[0] for span in spans), max(span[1] for span in spans))
+                low, high = min(span[0] for span in spans), max(span[1] for span in spans)
+                grow = max(0.0, SPINE_MIN - (high - low)) / 2
+                reach[(index, net)] = (low - grow, high + grow)
         for (index, net), (low, high) in reach.items():
             for (other_index, other), (other_low, other_high) in reach.items():
                 if other_index == index and other != net and spines[index][net][0] == spines[index][other][0]:
                     assert high < other_low - 0.4 or low > other_high + 0.4, f"{self.name}: {net} and {other} overlap on one spine"
-        for (index, net), spans in connections.items():
-            if net not in spines.get(index, {}):
-                continue
+        for (index, net), (low, high) in reach.items():
             position, wide = spines[index][net]
-            low = min(span[0] for span in spans)
-            high = max(span[1] for span in spans)
             for _, bx0, by0, bx1, by1 in [box for box in middle_boxes if box[0] == index]:
                 assert not (bx0 - 0.4 < position < bx1 + 0.4 and low < by1 and high > by0), \
                     f"{self.name}: the {net} spine crosses a MIM"
@@ -1006,6 +1034,7 @@ def track_y(net, height):
 
 # Floorplan of each leaf
 # Columns left to right; bottom arrays stack up from VSS and top arrays down from VDD.
+# Beside arrays stack up from the bottom stack, on the side away from the middle items.
 # A spine slot holds nets whose reaches do not overlap; "|" moves the next slots past the middle items.
 
 PLANS = {
@@ -1021,8 +1050,23 @@ PLANS = {
             {"groups": [["xmpcas"]]},
             {"groups": [["xmpcaso"]]},
             {"groups": [["xmqdiode"]]},
+            # Pull-ups that turn the PMOS bias lines off, below the diodes that they short
+            {"groups": [{"devices": ["xmoffbp", "xmoffcp", "xmoffcpo", "xmoffqp"], "style": "list"}]},
         ],
-        "spines": [("VSS", "VDD"), "IBIAS", "VCN", "VBP", "VCP", "VCPO", "VQP"],
+        "spines": [("VSS", "VDD"), "VTN", "VCN", "VBP", "VCP", "VCPO", "VQP", "pd_b"],
+    }, {
+        # Power-down switches, inverters and the hold delay, by the PD and IBIAS pins
+        "bottom": [
+            {"groups": [{"devices": ["xminvn", "xmoffn", "xmoffcn", "xmholdbn", "xmholdn"], "style": "list"}]},
+            {"groups": [["xmrampdn"]], "dummies": False},
+            {"groups": [["xmrampcap"]], "dummies": False},
+        ],
+        "top": [
+            {"groups": [{"devices": ["xminvp", "xmrampup", "xmholdbp", "xmholdp"], "style": "list"}]},
+            {"groups": [["xmpass"]]},
+        ],
+        # Bias lines by the supply spine, the switching lines beyond them
+        "spines": [("VSS", "VDD"), "VTN", "IBIAS", "VCN", "PD", "pd_b", "ramp", "HOLD_B", "HOLD"],
     }]},
     "cfoa_xfol": {"columns": [{
         "bottom": [
@@ -1034,8 +1078,10 @@ PLANS = {
              "order": ["GN", "fold_p", "VDD", "fold_m", "mirror"]},
         ],
         "middle": {"resistor": ("xrqfg", 26), "mims": ["xcc", "xcqfg"]},
+        # Power-down pull-down and hold switch, in the room beside the resistor
+        "beside": [{"groups": [["xmoff"]]}, {"groups": [["xmholdn"]]}, {"groups": [["xmholdp"]]}],
         "spines": ["|", ("X", "GP"), "comp", "GN", None, "fold_p", "VDD", "fold_m", None, "mirror", "VSS",
-                   ("INP", "VQP"), ("tail", "VBP"), ("VTN", "VCP")],
+                   ("PD", "HOLD"), "HOLD_B", ("INP", "VQP"), ("tail", "VBP"), ("VTN", "VCP")],
     }]},
     "cfoa_cfol": {"columns": [{
         "bottom": [
@@ -1060,8 +1106,9 @@ PLANS = {
              "order": ["GNO", "fold_p", "VDD", "fold_m", "mirror", "OUT"]},
         ],
         "middle": {"resistor": ("xrqfg", 26), "mims": ["xcc", "xcqfg"]},
+        "beside": [{"groups": [["xmoff"]]}, {"groups": [["xmholdn"]]}, {"groups": [["xmholdp"]]}],
         "spines": ["|", "OUT", ("comp", "GPO"), "GNO", None, "fold_p", "VDD", "fold_m", None, "mirror", ("Z", "VQP"), "VSS",
-                   ("tail", "VBP"), ("VTN", "VCP")],
+                   ("PD", "HOLD"), "HOLD_B", ("tail", "VBP"), ("VTN", "VCP")],
     }], "exits": ["OUT"]},
 }
 
