@@ -327,7 +327,7 @@ Layout
 ------
 
 ``make layout`` draws the core with ``layout/cfoa_layout.py`` into ``build/gds``, one cell per
-block and the top cell ``cfoa``, 137.25 um x 97.09 um (13,326 um2). The script reads every
+block and the top cell ``cfoa``, 151.63 um x 97.09 um (14,722 um2). The script reads every
 device size, resistor length and capacitor size from ``cells/``. The blocks stand side by side,
 from left to right ``cfoa_bias``, ``cfoa_xfol``, ``cfoa_cfol`` and ``cfoa_ofol``, between a VSS
 rail along the bottom and a VDD rail along the top, each 3.5 um wide in metal 1 and metal 2 with
@@ -339,19 +339,20 @@ with KLayout.
 Layout of the drawn core (from ``make layout-png``).
 
 The positions below are those of ``make layout``, in the coordinates of the cell ``cfoa``,
-whose bounding box runs from (0, -2.81) to (137.25, 94.28) um. The labels are on the pin
-layers' label purposes (met1 68/5, met2 70/5, met3 71/5).
+whose bounding box runs from (0, -2.81) to (151.63, 94.28) um. The labels are on the pin
+layers' label purposes (met1 68/5, met3 70/5, met4 71/5).
 
 .. csv-table::
    :header: Port, Layer, "Label at x, y (um)", Edge
    :widths: 12 12 22 28
 
-   IBIAS, met3, "0.3, 4.4", left
-   INP, met3, "0.3, 10.4", left
-   INM, met2, "58.5, -1.9", bottom
-   OUT, met2, "101.0, -1.9", bottom
-   VSS, met1, "68.6, 1.8", "rail along the bottom, 3.5 um"
-   VDD, met1, "68.6, 92.5", "rail along the top, 3.5 um"
+   PD, met4, "0.3, 4.4", left
+   IBIAS, met4, "0.3, 5.4", left
+   INP, met4, "0.3, 12.4", left
+   INM, met3, "71.4, -1.9", bottom
+   OUT, met3, "114.0, -1.9", bottom
+   VSS, met1, "75.8, 1.8", "rail along the bottom, 3.5 um"
+   VDD, met1, "75.8, 92.5", "rail along the top, 3.5 um"
 
 The core draws nothing above met4, which carries the MIM top plates. The substrate is tapped to
 VSS only. Every block taps it to its own VSS, which lets each block match when it is extracted
@@ -362,10 +363,11 @@ alone. The matching and isolation measures are these:
   and a tap column for each block, so that pair and copies see the same rail strips.
 - The input pairs are common-centroid arrays.
 - Every diffusion island ends in a dummy in the same diffusion, whose gate and both strips are
-  on the net of the island end, so that a native dummy cannot conduct.
+  on the net of the island end, so that a native dummy cannot conduct. The hold delay's 8 um
+  long current source and MOS capacitor, which match nothing, have none.
 - Gates are contacted on the same side of every pair, and every bus of an array runs the whole
-  row. The paired nets' wiring capacitances agree within 2.3% (``doc/design_review.rst``,
-  "Review of the drawn core").
+  row. The paired nets' wiring capacitances agree within 2.7% (``python3 layout/net_caps.py``
+  on the core run's extraction, as in ``doc/design_review.rst``, "Review of the drawn core").
 - Every array sits in a tap ring strapped in metal 1 with a contact every micron, with tap bars
   between rows; the PMOS arrays sit in n-well rings, and the class-AB PMOS arrays inside p+
   guard rings as well.
@@ -375,8 +377,8 @@ alone. The matching and isolation measures are these:
 Fingers keep the width bin of their schematic device, because the kit's models are binned by
 finger width and a narrow finger carries a different current density. In ``signoff run
 signoff/cfoa_core.toml`` DRC in KLayout and Magic reports no violation; density and antenna
-rules were not run (no cell is marked for density). LVS matches 50 devices and 6 ports, and the
-extraction with wire resistance holds 2002 fF and 9465 resistors of wiring. The largest IR
+rules were not run (no cell is marked for density). LVS matches 72 devices and 7 ports, and the
+extraction with wire resistance holds 2283 fF and 11637 resistors of wiring. The largest IR
 drop from the pins to any device at the quiescent point is 1.90 mV on VDD and 1.42 mV on VSS
 (ff_cold_highrc; 1.86 and 1.36 mV at tt).
 

@@ -124,21 +124,24 @@ R = 221 + 325 (l + 0.247)/1.409 Ohm. `benches/feedback.inc` does this for a gain
 
 The core is drawn by `layout/cfoa_layout.py`, which reads every device size, resistor length and
 capacitor size from the netlists in `cells/` and writes one GDS cell per leaf and the top cell
-`cfoa` into `build/gds`. The core is 137.25 um x 97.09 um (13,326 um2): the four leaves stand
+`cfoa` into `build/gds`. The core is 151.63 um x 97.09 um (14,722 um2): the four leaves stand
 side by side between a VSS rail along the bottom and a VDD rail along the top, each 3.5 um wide
 in metal 1 and metal 2 with via arrays, and R_S and R_F lie under VSS. In each leaf the NMOS
-arrays stack up from VSS and the PMOS arrays down from VDD, with the MIM capacitors between
-them or over the arrays (C_Z over the class-AB PMOS array). The class-AB pair and its copies
-are interdigitated ABBA blocks with the rail, drain and cascode strips of each block stacked,
-the input pairs are common-centroid, and every island ends in a dummy in the same diffusion
-whose gate and strips are on the net of the island end. Every array sits in a tap ring
+arrays stack up from VSS and the PMOS arrays down from VDD, with the MIM capacitors between them
+or over the arrays (C_Z over the class-AB PMOS array). The power-down devices of `cfoa_bias`
+stand in a second column of that leaf, whose width the 8 um x 8 um MOS capacitor of the hold
+delay sets, and the hold switches and pull-downs of the followers beside their QFG resistors.
+The class-AB pair and its copies are interdigitated ABBA blocks with the rail, drain and cascode
+strips of each block stacked, the input pairs are common-centroid, and every island ends in a
+dummy in the same diffusion whose gate and strips are on the net of the island end (but for the
+hold delay's two 8 um long devices, which match nothing). Every array sits in a tap ring
 strapped in metal 1 with a contact every micron, the PMOS arrays in n-well rings, and the
-class-AB PMOS arrays inside p+ guard rings as well. The ports are IBIAS and INP on metal 3 at
-the left edge, INM and OUT on metal 2 at the bottom edge, and VDD and VSS on the rails; the only
-substrate net is VSS. In `signoff run signoff/cfoa_core.toml` DRC (KLayout and Magic) reports no
-violation; density and antenna rules were not run (no cell is marked for density), and
-LVS matches 50 devices and 6 ports. The extraction includes wire resistance (2002 fF and
-9465 resistors of wiring).
+class-AB PMOS arrays inside p+ guard rings as well. The ports are PD, IBIAS and INP on metal 4
+at the left edge, INM and OUT on metal 3 at the bottom edge, and VDD and VSS on the rails; the
+only substrate net is VSS. In `signoff run signoff/cfoa_core.toml` DRC (KLayout and Magic)
+reports no violation; density and antenna rules were not run (no cell is marked for density),
+and LVS matches 72 devices and 7 ports. The extraction includes wire resistance (2283 fF and
+11637 resistors of wiring).
 
 ![Layout of the core](doc/layout.png)
 
