@@ -5,7 +5,7 @@
 * series switch from the pin, open in power-down
 * a PMOS, because an NMOS here has too little V_GS at ss, 0 C to pass the reference current
 * its source sits near 0.65 V, so it is wide to keep the pin within the bias source's compliance
-xmpass VTN PD IBIAS VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpass VTN PD IBIAS VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * reference diode, 10 uA from the bench, also the NMOS tail gate of both followers
 * L = 1 um on every mirror device so that mirrors with unequal V_DS still copy within a few percent
@@ -38,27 +38,27 @@ xmqdiode VQP VQP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 p
 
 * power-down inverter
 xminvn pd_b PD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xminvp pd_b PD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xminvp pd_b PD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bias lines off in power-down
 xmoffn VTN PD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmoffcn VCN PD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmoffbp VBP pd_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoffcp VCP pd_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoffcpo VCPO pd_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoffqp VQP pd_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoffbp VBP pd_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoffcp VCP pd_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoffcpo VCPO pd_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoffqp VQP pd_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * hold delay after PD falls
 * ramp is charged in power-down and discharged by a copy of the reference current, about 1:80,
 * so the delay starts when the bias returns and follows the bias current rather than the process
-xmrampup ramp pd_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrampup ramp pd_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrampdn ramp VTN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmrampcap VSS ramp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * hold drivers
 xmholdbn HOLD_B ramp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmholdbp HOLD_B ramp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmholdbp HOLD_B ramp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmholdn HOLD HOLD_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmholdp HOLD HOLD_B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmholdp HOLD HOLD_B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends cfoa_bias

@@ -391,10 +391,12 @@ corners (``hold_us``), and every gate is within 0.3 mV of VQP when the switches 
 **1.19 uA in power-down at ff, 1.26 V, 70 C.** The series switch at IBIAS (4/0.35 um) leaked
 0.39 uA with V_SG = 0 and the two inverters' PMOS devices (1/0.35 um) 0.19 uA each, against
 0.34 uA in the 100 um output PMOS (schematic, operating point of the ``powerdown`` deck with PD
-high). Short ``pfet_01v8_lvt`` devices leak about 0.2 uA/um there. Every PMOS switch and
-inverter device is now 1 um long and the IBIAS switch is 16/1 um, wide enough to keep the
-IBIAS pin at most 0.81 V (ss_cold) when the amplifier runs. The supply current in power-down is
-0.43 uA at ff, 1.26 V, 70 C.
+high). At l = 0.35 um a ``pfet_01v8_lvt`` leaks about 0.2 uA per um of width there, while the
+output PMOS at l = 0.5 um leaks 3.4 nA per um. Every PMOS switch and inverter device is now
+0.5 um long, and the IBIAS switch is 8/0.5 um, which keeps the IBIAS pin at most 0.78 V
+(ss_cold) while the amplifier runs. The supply current in power-down is 0.52 uA at ff, 1.26 V,
+70 C (schematic). A length of 1 um gave 0.43 uA but made the core 15,502 um2, over its area
+limit.
 
 
 Model
