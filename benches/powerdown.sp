@@ -4,11 +4,11 @@
 .include cells/cfoa.sp
 .include benches/feedback.inc
 .csparam mid_supply = {vdd/2}
-.csparam release = 10.005u
+.csparam release = 6.005u
 
 * Ramp the supply with PD high, then release PD with a 10 ns edge through 1 kOhm
 vdd VDD 0 pwl(0 0 1u {vdd})
-vpd PD_SOURCE 0 pwl(0 0 1u {vdd} 10u {vdd} 10.01u 0)
+vpd PD_SOURCE 0 pwl(0 0 1u {vdd} 6u {vdd} 6.01u 0)
 rpd PD_SOURCE PD 1k
 vsrc SRC 0 pwl(0 0 1u {vdd/2})
 rsrc SRC INP 1k
@@ -28,15 +28,15 @@ save v(pd) v(out) v(xdut.gp) v(xdut.vqp) v(xdut.xofol.gpo) i(vdd) v(ibias) v(xdu
 alter @vref[pwl] = [ 0 0 1u $&mid_supply ]
 
 * Start from the unpowered state with every source at zero
-tran 20n 30u 0 20n uic
+tran 20n 20u 0 20n uic
 
 * Supply current in power-down, the bias source's output device included
-meas tran idd_pd avg i(vdd) from=8u to=10u
+meas tran idd_pd avg i(vdd) from=4u to=6u
 let idd_pd_ua = -1e6*idd_pd
 echo "idd_pd_ua = $&idd_pd_ua"
-meas tran ibias_pin_off find v(ibias) at=10u
+meas tran ibias_pin_off find v(ibias) at=6u
 echo "ibias_pin_pd_v = $&ibias_pin_off"
-meas tran ibias_pin_on find v(ibias) at=30u
+meas tran ibias_pin_on find v(ibias) at=20u
 echo "ibias_pin_v = $&ibias_pin_on"
 
 * Delay from the middle of the PD edge to the opening of the hold switches
