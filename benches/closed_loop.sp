@@ -11,6 +11,9 @@ vsrc SRC 0 dc {vdd/2} ac 1
 rsrc SRC INP 1k
 xdut INP INM OUT IBIAS VDD 0 cfoa
 
+* KLU solves the extracted netlists about four times faster than the default solver
+.option klu
+
 .control
 ac dec 40 1e4 1e9
 let gain = db(v(out))

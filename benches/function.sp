@@ -10,6 +10,9 @@ vsrc SRC 0 dc {vdd/2} sin({vdd/2} 40m 100k)
 rsrc SRC INP 1k
 xdut INP INM OUT IBIAS VDD 0 cfoa
 
+* KLU solves the extracted netlists about four times faster than the default solver
+.option klu
+
 .control
 save v(inp) v(out)
 

@@ -16,6 +16,9 @@ xdut INP INM OUT IBIAS VDD 0 cfoa
 vrf_replica RF_REPLICA 0 1
 xrf_replica RF_REPLICA 0 0 sky130_fd_pr__res_high_po w=1.41 l={rf_length}
 
+* KLU solves the extracted netlists about four times faster than the default solver
+.option klu
+
 .control
 save v(inp) v(inm) v(out) i(vref) i(vrf_replica)
 

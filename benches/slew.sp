@@ -16,6 +16,9 @@ vsrc SRC 0 dc {inp_low} ac 1 pulse({inp_low} {inp_high} 200n 2n 2n 1u 2u)
 rsrc SRC INP 1k
 xdut INP INM OUT IBIAS VDD 0 cfoa
 
+* KLU solves the extracted netlists about four times faster than the default solver
+.option klu
+
 .control
 save v(inp) v(out)
 

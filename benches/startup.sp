@@ -12,6 +12,9 @@ vsrc SRC 0 pwl(0 0 1u {vdd/2})
 rsrc SRC INP 1k
 xdut INP INM OUT IBIAS VDD 0 cfoa
 
+* KLU solves the extracted netlists about four times faster than the default solver
+.option klu
+
 .control
 save v(out) v(xdut.gp) v(xdut.vqp) v(xdut.xofol.gpo)
 

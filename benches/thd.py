@@ -41,9 +41,9 @@ def harmonic_amplitudes(time, signal, freq, periods, harmonics):
     amplitudes = [2 / count * abs(np.dot(uniform, np.exp(-1j * order * phase)))
                   for order in range(1, harmonics + 1)]
 
-    # Stop on a missing fundamental, which a wrong --freq gives
+    # Stop on a missing fundamental, which a wrong --freq or a flat record gives
     swing = (uniform.max() - uniform.min()) / 2
-    if amplitudes[0] <= 1e-3 * swing:
+    if swing <= 0 or amplitudes[0] <= 1e-3 * swing:
         raise waveform.WaveformError(f"no fundamental at {freq:g} Hz in the record (is --freq right?)")
     return np.array(amplitudes)
 

@@ -12,6 +12,9 @@ vsrc SRC 0 dc {vdd/2} ac 1 sin({vdd/2} 40m 1meg)
 rsrc SRC INP 1k
 xdut INP INM OUT IBIAS VDD 0 cfoa
 
+* KLU solves the extracted netlists about four times faster than the default solver
+.option klu
+
 .control
 save v(inp) v(out)
 
@@ -27,20 +30,23 @@ set small_signal_amplitude = $&amplitude
 alter @vsrc[sin] = [ $&mid_supply $&amplitude 1e6 ]
 
 * Rescale once by the fundamental of a first run, because the output compresses at full swing
-tran 2n 6u 0 2n
+* The fundamental of its third period is that of the second to 1e-5 on the extracted leaves,
+* and a 4 ns step moves the rescaled input by 0.001 mV.
+tran 4n 3u 0 4n
 let in_phase = v(out)*sin(2*pi*1e6*time)
 let quadrature = v(out)*cos(2*pi*1e6*time)
-meas tran in_phase_integral integ in_phase from=2u to=6u
-meas tran quadrature_integral integ quadrature from=2u to=6u
-let first_vpp = 4*sqrt(in_phase_integral^2 + quadrature_integral^2)/4u
+meas tran in_phase_integral integ in_phase from=2u to=3u
+meas tran quadrature_integral integ quadrature from=2u to=3u
+let first_vpp = 4*sqrt(in_phase_integral^2 + quadrature_integral^2)/1u
 let amplitude = $small_signal_amplitude*out_target_vpp/first_vpp
 let inp_vpp_mv = 2e3*amplitude
 alter @vsrc[sin] = [ $&mid_supply $&amplitude 1e6 ]
 echo "inp_vpp_mv = $&inp_vpp_mv"
 
-* Run six whole periods with a fixed step for the post script
-tran 2n 6u 0 2n
-meas tran out_vpp pp v(out) from=2u to=6u
+* Run five whole periods with a fixed step, the last four for the post script
+* One period settles the output to 0.001 dB of THD; a 4 ns step here moved THD by 0.02 dB.
+tran 2n 5u 0 2n
+meas tran out_vpp pp v(out) from=1u to=5u
 let out_vpp_mv = 1e3*out_vpp
 echo "out_vpp_mv = $&out_vpp_mv"
 wrdata thd.txt v(out)

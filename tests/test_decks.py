@@ -3,12 +3,15 @@
 import math
 import os
 import re
+import shlex
 import subprocess
+import sys
 
 import numpy as np
 import pytest
 
 from scripts import ROOT
+from scripts import figures as script_figures
 
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases"
@@ -133,13 +136,53 @@ def test_function_gain(tmp_path):
 
 
 # Input follower tracking over 0.35 V to VDD - 0.35 V
-def test_tracking_error(tmp_path):
-    values = figures(run_deck(tmp_path, "tracking", "cfoa_tracking"), "err_mv", "err_low_mv", "err_high_mv")
-    level = 0.35 + 0.01 * np.arange(51)
-    error_mv = 1 + 8 * (level - 0.35) - 9 * np.exp(-((level - 0.6) / 0.05) ** 2)
-    assert values["err_mv"] == pytest.approx(np.abs(error_mv).max(), abs=0.01)
-    assert values["err_low_mv"] == pytest.approx(abs(error_mv[0]), abs=0.01)
-    assert values["err_high_mv"] == pytest.approx(abs(error_mv[-1]), abs=0.01)
+# The deck ramps the input at 0.2 mV/us with a solution point at least every 1 mV of input.
+RAMP_SLOPE = 200
+RAMP_HOLD = 20e-6
+
+
+def tracking_offset_mv(level, narrow_mv=0):
+    return (1 + 8 * (level - 0.35) - 9 * np.exp(-((level - 0.6) / 0.05) ** 2)
+            - narrow_mv * np.exp(-((level - 0.6047) / 2e-3) ** 2))
+
+
+@pytest.mark.parametrize("vdd", [1.2, 1.14])
+def test_tracking_error(tmp_path, vdd):
+    values = figures(run_deck(tmp_path, "tracking", "cfoa_tracking", vdd=vdd),
+                     "err_mv", "err_low_mv", "err_high_mv", "inp_low_v", "inp_high_v", "step_mv", "lag_mv")
+    level = np.linspace(0.35, vdd - 0.35, 100001)
+    error_mv = np.abs(tracking_offset_mv(level))
+    assert values["inp_low_v"] == pytest.approx(0.35, abs=1e-6)
+    assert values["inp_high_v"] == pytest.approx(vdd - 0.35, abs=1e-6)
+    assert values["err_mv"] == pytest.approx(error_mv.max(), abs=0.01)
+    assert values["err_low_mv"] == pytest.approx(error_mv[0], abs=0.01)
+    assert values["err_high_mv"] == pytest.approx(error_mv[-1], abs=0.01)
+    assert 0.9 < values["step_mv"] <= 1.0 + 1e-6
+    assert values["lag_mv"] < 1e-3
+
+
+def test_tracking_narrow_dip(tmp_path):
+    # A 2 mV wide dip between the points of a 10 mV sweep, which read about 6.05 mV here
+    values = figures(run_deck(tmp_path, "tracking", "cfoa_tracking", narrow_mv=12), "err_mv", "step_mv")
+    level = np.linspace(0.35, 0.85, 500001)
+    highest = np.abs(tracking_offset_mv(level, 12)).max()
+    near = np.linspace(0.6047 - 0.5e-3, 0.6047 + 0.5e-3, 101)
+    lowest_sampled = np.abs(tracking_offset_mv(near, 12)).min()
+    assert highest > 17.8 and lowest_sampled > 17
+    assert lowest_sampled - 0.01 <= values["err_mv"] <= highest + 0.01
+
+
+def test_tracking_lag(tmp_path):
+    # INM behind a 50 us low-pass: a lag of slope times tau over the ramp, decaying in the top hold
+    values = figures(run_deck(tmp_path, "tracking", "cfoa_tracking_lag"),
+                     "err_mv", "err_low_mv", "err_high_mv", "step_mv", "lag_mv")
+    tau = 50e-6
+    lag_mv = 1e3 * RAMP_SLOPE * tau
+    held_mv = lag_mv * math.exp(-RAMP_HOLD / tau)
+    assert values["err_mv"] == pytest.approx(lag_mv, abs=0.01)
+    assert values["err_low_mv"] == pytest.approx(0, abs=0.01)
+    assert values["err_high_mv"] == pytest.approx(held_mv, abs=0.01)
+    assert values["lag_mv"] == pytest.approx(lag_mv - held_mv, abs=0.01)
 
 
 # Slew rate of the rising edge
@@ -180,3 +223,59 @@ def test_supply_gain(tmp_path, stand_in):
     assert values["supply_100k_db"] == pytest.approx(at_100k, abs=0.01)
     assert values["supply_1meg_db"] == pytest.approx(at_1meg, abs=0.01)
     assert values["supply_gain_db"] == pytest.approx(max(at_100k, at_1meg), abs=0.01)
+
+
+# Harmonic distortion, with the post script that the configuration runs after the deck
+def configured_post(bench):
+    config = (ROOT / "signoff" / "cfoa.toml").read_text()
+    entry = re.search(rf'(?ms)^name = "{bench}"\n(.*?)(?:^\[|\Z)', config)
+    assert entry, f"no bench {bench} in signoff/cfoa.toml"
+    post = re.search(r'(?m)^post = "(.*)"$', entry.group(1))
+    assert post, f"bench {bench} has no post script"
+    command = shlex.split(post.group(1))
+    assert command[0] == "python3"
+    return [sys.executable, *command[1:]]
+
+
+def run_post(folder, bench):
+    command = configured_post(bench)
+    print("running", " ".join(command[1:]))
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_DIR": str(folder)})
+
+
+def cubic_stage(gain, cubic):
+    """The deck's two scalings of OUT - mid = y - cubic y^3, y = gain (INP - mid), for 400 mVpp."""
+    small_signal = 0.4 / (2 * gain)
+    first_peak = gain * small_signal
+    first_fundamental = first_peak - 0.75 * cubic * first_peak ** 3
+    amplitude = small_signal * 0.4 / (2 * first_fundamental)
+    peak = gain * amplitude
+    fundamental = peak - 0.75 * cubic * peak ** 3
+    third = cubic * peak ** 3 / 4
+    return {"inp_vpp_mv": 2e3 * amplitude, "out_vpp_mv": 2e3 * (peak - cubic * peak ** 3),
+            "fund_mvpp": 2e3 * fundamental, "h3_dbc": 20 * math.log10(third / fundamental)}
+
+
+@pytest.mark.parametrize("cubic", [0.3, 0.1])
+def test_thd_cubic_stage(tmp_path, cubic):
+    values = figures(run_deck(tmp_path, "thd", "cfoa_thd", thd_cubic=cubic), "gain_db", "inp_vpp_mv", "out_vpp_mv")
+    thd = script_figures(run_post(tmp_path, "thd"))
+    expected = cubic_stage(5, cubic)
+    assert values["gain_db"] == pytest.approx(db(5), abs=1e-3)
+    assert values["inp_vpp_mv"] == pytest.approx(expected["inp_vpp_mv"], rel=1e-4)
+    assert values["out_vpp_mv"] == pytest.approx(expected["out_vpp_mv"], rel=1e-4)
+    assert thd["fund_mvpp"] == pytest.approx(expected["fund_mvpp"], rel=1e-4)
+    assert thd["h3_dbc"] == pytest.approx(expected["h3_dbc"], abs=0.02)
+    assert thd["thd_dbc"] == pytest.approx(expected["h3_dbc"], abs=0.02)
+    assert thd["h2_dbc"] < -150
+
+
+def test_thd_without_output_fails(tmp_path):
+    # With no gain the source cannot be scaled, and the output carries no fundamental
+    output = run_deck(tmp_path, "thd", "cfoa_thd", thd_gain=0)
+    assert re.search(r"(?im)^\s*error\b", output)
+    with pytest.raises(AssertionError):
+        figures(output, "gain_db", "inp_vpp_mv")
+    result = run_post(tmp_path, "thd")
+    assert result.returncode != 0 and "fundamental" in result.stderr

@@ -132,6 +132,8 @@ def bad_record(path, kind):
         write_record(path, time[:len(time) * 3 // 4], sine(time[:len(time) * 3 // 4]))
     elif kind == "sparse":
         write_record(path, time[::200], sine(time[::200]))
+    elif kind == "flat":
+        write_record(path, time, np.full(len(time), 0.6))
     else:
         write_record(path, time, sine(time))
         lines = path.read_text().splitlines()
@@ -141,7 +143,7 @@ def bad_record(path, kind):
 
 
 @pytest.mark.parametrize("kind", ["missing", "empty", "blank", "garbled", "nan", "inf", "columns",
-                                  "short", "sparse"])
+                                  "short", "sparse", "flat"])
 def test_bad_input_fails(tmp_path, kind):
     if kind != "missing":
         bad_record(tmp_path / "thd.txt", kind)

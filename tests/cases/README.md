@@ -21,10 +21,12 @@ deck's `.control` code is tested as it is. Mid-supply is V(VDD, VSS)/2.
 | `cfoa_pole` | OUT = 4 (INP - mid) + mid through an RC pole at pole_hz (20 MHz), INM = INP | closed_loop gain_db 12.041, gain_err_db 12.041 - gain_db, bw_mhz 19.953 (3 dB below the gain at 100 kHz), every peaking 0 |
 | `cfoa_peaking` | INM = INP through a 100 MHz, Q 1.5 section, Z = 3 (INP - mid) + mid through a 200 MHz, Q 2 section, OUT = Z through a 40 MHz, Q 1 section | closed_loop gain_db 9.542, xfol_peaking_db 4.030, ofol_peaking_db 1.249, peaking_db 1.401, all on the deck's 40 points per decade |
 | `cfoa_function` | OUT = 4 (INP - mid) + mid through a 150 kHz RC pole | function gain_db 10.444 at 100 kHz |
-| `cfoa_tracking` | INM - INP = 1 mV + 8 mV/V (INP - 0.35 V) - 9 mV exp(-((INP - 0.6 V)/50 mV)^2) | tracking err_mv 6, err_low_mv 1, err_high_mv 5 |
+| `cfoa_tracking` | INM - INP = 1 mV + 8 mV/V (INP - 0.35 V) - 9 mV exp(-((INP - 0.6 V)/50 mV)^2), minus narrow_mv (0 by default) times exp(-((INP - 0.6047 V)/2 mV)^2) | tracking err_mv 6.004, err_low_mv 1, err_high_mv 5 (4.52 at VDD = 1.14 V), inp_low_v 0.35, inp_high_v VDD - 0.35, step_mv 1; with narrow_mv = 12, err_mv 17.2 to 17.9 (a 10 mV sweep reads about 6.05) |
+| `cfoa_tracking_lag` | INM = INP through a 50 us low-pass | tracking err_mv 10 (0.2 mV/us times 50 us), err_low_mv 0, err_high_mv 6.703 (after the 20 us hold), lag_mv 3.297 |
 | `cfoa_slew` | OUT = 5 (INP - mid) + mid through 1 mS into 2 pF, clamped at +100 uA and -160 uA | slew gain_db 13.979, sr_vus 50 |
 | `cfoa_offset` | X = INP + offset_v (1.5 mV), R_S and R_F as in the cell, bias_a (-0.8 uA) out of INM, the X current integrated on Z | offset vos_mv = offset_v, ib_ua = bias_a, gain_db = the deck's gain_db |
 | `cfoa_power` | 490 uA from VDD settled, with a 0.5 us start-up tail and a 1 MHz ripple, OUT = 5 (INP - mid) + mid | power gain_db 13.979, power_mw 0.600 with the 10 uA of IBIAS |
+| `cfoa_thd` | OUT - mid = y - c y^3, y = 5 (INP - mid), c = thd_cubic (0.3), no dynamics | thd (deck and post script) with c = 0.3: inp_vpp_mv 80.727, out_vpp_mv 398.70, fund_mvpp 399.93, h3_dbc and thd_dbc -50.22, no h2; with thd_gain = 0 the deck stops with errors and the post script finds no fundamental |
 | `cfoa_supply_rising` | OUT = INP + 0.1 VDD through a 1 MHz high-pass | supply_100k_db -40.04, supply_1meg_db -23.01, supply_gain_db -23.01 |
 | `cfoa_supply_falling` | OUT = INP + 0.02 VDD through a 200 kHz low-pass | supply_100k_db -34.95, supply_1meg_db -48.13, supply_gain_db -34.95 |
 | `net_caps.spice` | a stand-in of an extraction with wire resistance: pieces named `net__piece`, a piece-to-piece capacitor inside one net, values in f, p and e-15 | `layout/net_caps.py` totals fold_p 15, fold_m 14, out 2, vss 27, bias 20 fF; fold_p and fold_m 6.9% apart |
