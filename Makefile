@@ -5,6 +5,7 @@ CONFIG := signoff/cfoa.toml
 CORE_CONFIG := signoff/cfoa_core.toml
 BENCHES := closed_loop function tracking offset thd slew power supply noise startup
 CORNER ?= tt
+JOBS ?= $(shell nproc 2>/dev/null || echo 1)
 BLOCK_BENCHES := zx z0 xfol_loop ofol_loop
 CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := ss_cold_lowrc ff_hot_lowrc_1v14 ss_cold_1v26
@@ -25,16 +26,10 @@ tools:
 	@$(PYTHON) -c "import numpy" 2>/dev/null || { echo "error: $(PYTHON) has no numpy"; exit 1; }
 	@$(PYTHON) -c "import gdstk" 2>/dev/null || { echo "error: $(PYTHON) has no gdstk (pip install gdstk==1.0.3)"; exit 1; }
 
-# Simulate every bench at one corner
-# Every bench runs, so that all figures are printed, and the target fails at the end if a row was missed or a run failed.
+# Simulate every bench at one corner, in one call spread over the cores
+# signoff sim runs every bench and prints all figures, then exits non-zero if a row was missed or a run failed.
 sim: tools layout
-	@status=0; \
-	for bench in $(BENCHES); do \
-	  echo "== $$bench at $(CORNER)"; \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || status=1; \
-	done; \
-	test $$status -eq 0 || echo "sim: some rows were missed or runs failed, see above"; \
-	exit $$status
+	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) -j $(JOBS)
 
 # Unit tests of the project's own measurements
 unit:
