@@ -30,8 +30,8 @@ set small_signal_amplitude = $&amplitude
 alter @vsrc[sin] = [ $&mid_supply $&amplitude 1e6 ]
 
 * Rescale once by the fundamental of a first run, because the output compresses at full swing
-* The fundamental of its third period is that of the second to 1e-5 on the extracted leaves,
-* and a 4 ns step moves the rescaled input by 0.001 mV.
+* Its third period at a 4 ns step gives the rescaled input of four periods at 2 ns to 0.001 mV
+* (ff, 1.14 V, 70 C, extracted leaves).
 tran 4n 3u 0 4n
 let in_phase = v(out)*sin(2*pi*1e6*time)
 let quadrature = v(out)*cos(2*pi*1e6*time)
@@ -44,7 +44,7 @@ alter @vsrc[sin] = [ $&mid_supply $&amplitude 1e6 ]
 echo "inp_vpp_mv = $&inp_vpp_mv"
 
 * Run five whole periods with a fixed step, the last four for the post script
-* One period settles the output to 0.001 dB of THD; a 4 ns step here moved THD by 0.02 dB.
+* One period settles THD to 0.001 dB; a 4 ns step here moved THD by 0.02 to 0.04 dB.
 tran 2n 5u 0 2n
 meas tran out_vpp pp v(out) from=1u to=5u
 let out_vpp_mv = 1e3*out_vpp

@@ -390,3 +390,59 @@ R_X + sL (1 - s tau_X). Combining the simulated block responses themselves, with
 fits 0.91 pF, but when the load draws current from INM the first stage of the follower moves
 the other plate of the Miller capacitor too, and the copied current fits 0.61 pF (tt). Using
 0.91 pF for both put the model's bandwidth about 5% higher (tt, scratch fit). The model keeps the two as C_m and C_k.
+
+Run time
+--------
+
+Times in this section are processor time per run on the extracted leaves (``signoff/cfoa.toml``)
+or the extracted core (``signoff/cfoa_core.toml``), as the run folders under ``build/signoff``
+give them; figures are compared on the same corners before and after each change.
+
+**``make`` took 17.6 minutes and a clean-clone CI 131 minutes of processor time.** ``make`` ran
+its ten benches one ``signoff sim`` after another on one core, and three benches held most of
+the time: offset (160 runs of 10 to 15 s), tracking (5 runs of 189 to 316 s) and THD (6 runs of
+110 to 166 s). In every bench the default sparse solver took most of the time on the
+extracted netlists: one operating point of the leaves took 5.0 s with it and 1.2 s with KLU
+(tt, offset sample 1, scratch deck). Fixes:
+
+- ``make`` runs the row benches of one corner in one ``signoff sim`` call over ``nproc`` cores;
+  that call still prints every figure and exits non-zero if a row was missed or a run failed.
+- Every row deck but ``noise`` sets ``.option klu``. With KLU, ``.noise`` prints no figures at
+  all (ngspice-45), so ``noise`` and the model's block deck keep the default solver. Every
+  figure that closed_loop, function, slew, power, supply and startup print at tt and
+  ss_hot_lowrc on the leaves, and that the core's seven benches print at tt, was the same to
+  the six digits printed, as were vos_mv, ib_ua and gain_db of all 32 offset runs at tt and at ss_hot_lowrc
+  (sigma 3.2728 and 3.3276 mV). Per run: offset 11.5 to 3.3 s, closed_loop 6 to 2.5 s, function
+  45 to 11.5 s, slew 62 to 16 s, power 8 to 3.6 s, startup 20 to 6.2 s; on the core
+  closed_loop 10 to 3.1 s, function 77 to 17 s, slew 99 to 22 s, startup 32 to 7.6 s.
+- The offset transient stays at 4 us. It costs about 0.25 s of a 3.3 s run (0.15 s at
+  1 us), against 0.9 s to read the netlist and two operating points, so a shorter one would save
+  less than a tenth.
+
+**Tracking sweep solved an operating point every 10 mV.** Every point of ``dc vsrc`` began
+with gmin stepping (51 of 51 at tt), so the sweep took 189 s at tt (43 s with KLU).
+The deck now ramps INP at 0.2 mV/us from 0.35 V to VDD - 0.35 V, holds 20 us at each end and
+takes a solution point at least every 5 us, so at least every 1 mV of input, in 4.3 s. The
+ramp's error is its slope times about 3.3 ns: against the 10 mV sweep, ramps at 50 and
+1 mV/us read 0.17 and 0.0033 mV high at the top of the range (tt, scratch decks). The deck
+prints it as ``lag_mv``, 0.00066 to 0.00082 mV over the five corners, and prints
+``step_mv`` and the range covered. err_mv before and after: tt 0.30101 and 0.30162 mV,
+ss_cold 0.19631 and 0.19695 mV, ss_hot_lowrc 0.33036 and 0.33096 mV, ff_cold_highrc 0.31013
+and 0.31076 mV; the largest error stays at 0.35 V, where the lag adds to it, and err_high_mv
+after the top hold is unchanged (0.22929 mV at tt).
+
+**THD ran two 6 us transients at 2 ns.** Fixes, each read at ff, 1.14 V, 70 C (the row
+thd_fast_hot, -50.639 dBc before) and at tt: KLU alone gave the same figure in 23 s; the
+rescaling run at 4 ns and 3 us, with its fundamental from the third period, gave the same
+rescaled input to 0.001 mV; the analysed run over 5 us with one period to settle moved THD by
+0.0007 dB. A 4 ns step in the analysed run moved THD by 0.022 dB at the crossing and 0.04 dB at
+tt and was not taken. The deck keeps four analysed periods and its rescaling to 400 mVpp. THD
+before and after: tt -60.5716 and -60.5710 dBc, tt at 1.14 V, 70 C -53.6690 and -53.6685,
+ss_hot -54.4170 and -54.4165, ff_cold_highrc -62.6037 and -62.6032, the crossing -50.6390
+and -50.6387 dBc; 18 s a run.
+
+After these, a clean-clone ``.ci/run`` on four cores took 10.7 minutes and 35 minutes of
+processor time: offset 8.8 minutes, the model bench with its planted fault 8.0 (the block deck's
+seven operating points on the default solver), the other rows of the leaves 6.9, the core's
+rows 5.3, ``make`` 3.9, and about 2 for installs, unit tests, extraction, DRC and LVS. ``make``
+took 71 s after the layout on four cores.

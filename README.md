@@ -67,6 +67,10 @@ those two runs on this revision of the circuit and layout.
 | Model against transistors, bandwidth at 14 dB | at most 10% | 4.3% | ss_hot | model and extracted leaves |
 | Peaking of the model, 6 to 20 dB | at most 1 dB | 0.93 dB | ss_hot_lowrc, 6 dB | model |
 
+The tracking row ramps INP at 0.2 mV/us from 0.35 V to VDD - 0.35 V, held at both ends, and
+reads V(INM) - V(INP) at a solution point at least every 1 mV of input. Each run prints its
+largest input step (`step_mv`) and the ramp's own error (`lag_mv`, under 0.001 mV).
+
 The power-down pin and its two rows (current in power-down, wake-up time) are not built yet;
 they stand in `signoff/pending`, so `signoff run signoff/cfoa.toml` ends SIGNOFF OPEN and
 `signoff run signoff/cfoa_core.toml` SIGNOFF PASS. One figure is missed outside the locked
@@ -152,7 +156,7 @@ everything:
 
 | Command | What it does |
 |---|---|
-| `make` | draws the layout, then simulates every bench at the typical corner and prints its figures (`CORNER=ss_hot make` for another corner) |
+| `make` | draws the layout, then simulates every row bench at the typical corner in one `signoff sim` call spread over all cores, prints every figure, and fails at the end if a row was missed or a run failed (`CORNER=ss_hot make` for another corner, `JOBS=2 make` for two cores) |
 | `make test` | the CI test: unit tests of the project's measurement scripts, the layout from source, `signoff run` whole on `signoff/cfoa.toml` and `signoff/cfoa_core.toml`, then the pending list |
 
 `.ci/run` installs the Python packages into a virtual environment in `build/venv` and puts its
