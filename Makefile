@@ -3,13 +3,13 @@
 PYTHON ?= python3
 CONFIG := signoff/cfoa.toml
 CORE_CONFIG := signoff/cfoa_core.toml
-BENCHES := closed_loop function tracking offset thd slew power supply noise startup
+BENCHES := closed_loop function tracking offset thd slew power supply noise startup powerdown
 CORNER ?= tt
 JOBS ?= $(shell nproc 2>/dev/null || echo 1)
-BLOCK_BENCHES := zx z0 xfol_loop ofol_loop
+BLOCK_BENCHES := zx z0 xfol_loop ofol_loop modes
 CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := ss_cold_lowrc ff_hot_lowrc_1v14 ss_cold_1v26
-CROSSING_BENCHES := closed_loop tracking slew startup thd xfol_loop ofol_loop z0 zx
+CROSSING_BENCHES := closed_loop tracking slew startup powerdown thd xfol_loop ofol_loop z0 zx
 MODEL_CORNERS := tt,ss_cold,ss_hot,ss_hot_lowrc,ff_cold_highrc
 MODEL_FIT := signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --out build/records/model -j 3
 
@@ -52,10 +52,7 @@ tables: tools
 # Block benches that no row uses
 # headroom probes device parameters, which only the schematic keeps
 blocks: tools layout
-	@for bench in $(BLOCK_BENCHES); do \
-	  echo "== $$bench at $(CORNER)"; \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
-	done
+	signoff sim $(CONFIG) $(BLOCK_BENCHES) --corner $(CORNER) -j $(JOBS)
 	@echo "== headroom at $(CORNER)"
 	@signoff sim $(CONFIG) headroom --corner $(CORNER) --schematic
 
@@ -64,10 +61,8 @@ blocks: tools layout
 crossings: tools layout
 	@status=0; \
 	for corner in $(CROSSING_CORNERS); do \
-	  for bench in $(CROSSING_BENCHES); do \
-	    echo "== $$bench at $$corner"; \
-	    signoff sim $(CROSSINGS) $$bench --corner $$corner || status=1; \
-	  done; \
+	  echo "== $(CROSSING_BENCHES) at $$corner"; \
+	  signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $$corner -j $(JOBS) || status=1; \
 	  echo "== headroom at $$corner"; \
 	  signoff sim $(CROSSINGS) headroom --corner $$corner --schematic || status=1; \
 	done; \

@@ -15,6 +15,9 @@ rsrc SRC INP 1k
 ibias VDD IBIAS pwl(0 0 1u 10u)
 xdut INP INM OUT IBIAS PD VDD 0 cfoa
 
+* KLU solves the extracted netlists about four times faster than the default solver
+.option klu
+
 .control
 save v(pd) v(out) v(xdut.gp) v(xdut.vqp) v(xdut.xofol.gpo)
 alter @vref[pwl] = [ 0 0 1u $&mid_supply ]

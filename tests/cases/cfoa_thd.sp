@@ -8,7 +8,7 @@
 
 * OUT - mid = y - thd_cubic y^3, with y = thd_gain (INP - mid), and no dynamics
 * (the cube is a product, since pow() of a negative base drops its sign)
-.subckt cfoa INP INM OUT IBIAS VDD VSS
+.subckt cfoa INP INM OUT IBIAS PD VDD VSS
 rib IBIAS VSS 10k
 einm INM VSS INP VSS 1
 by y VSS V = thd_gain*(v(INP) - v(VDD, VSS)/2)

@@ -4,7 +4,7 @@
 .param rs_length = 1.0
 .include res_high_po.sp
 
-.subckt cfoa INP INM OUT IBIAS VDD VSS
+.subckt cfoa INP INM OUT IBIAS PD VDD VSS
 rib IBIAS VSS 10k
 eout OUT VSS INP VSS 1
 
