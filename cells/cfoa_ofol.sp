@@ -48,7 +48,7 @@ xmnull comp VDD GNO VSS sky130_fd_pr__nfet_03v3_nvt w=2.6 l=0.9 ad=0.754 as=0.75
 xmoff GNO PD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * hold switch across the QFG resistor, as in the input follower
-xmholdn GPO HOLD VQP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmholdp GPO HOLD_B VQP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmholdn GPO HOLD VQP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmholdp GPO HOLD_B VQP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends cfoa_ofol

@@ -43,7 +43,7 @@ xmoff GN PD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.121
 
 * hold switch across the QFG resistor, closed in power-down and for a while after
 * a transmission gate, because GP sits at VQP, 0.47 V at ss, 0 C and 0.89 V at ff, 1.26 V, 70 C
-xmholdn GP HOLD VQP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmholdp GP HOLD_B VQP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmholdn GP HOLD VQP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmholdp GP HOLD_B VQP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends cfoa_xfol

@@ -379,8 +379,12 @@ resistors were transmission gates of 1/0.15 um (NMOS) and 2/0.35 um (PMOS). At s
 returns to 0.48 V, where the NMOS has about 0.1 V of overdrive and the PMOS is in weak
 inversion, and GN rising from VSS pulled GP through the coupling capacitor faster than the
 switch could hold it: GP sat 85 mV above VQP 0.6 us after PD fell and 8 mV when the hold opened,
-and the wake-up time was 3.1 us (schematic, ``powerdown``). Both halves are now 4 um wide, and
-GP is within 5 mV of its final value 0.85 us after PD falls at ss_cold.
+and the wake-up time was 3.1 us (schematic, ``powerdown``). At 4 um each, GP was within 5 mV
+of its final value 0.91 us after PD fell at ss_cold (extracted leaves), but the switches' junctions
+and wiring on GP and GPO took the model's 6 dB peaking at ss_hot_lowrc from 0.93 to 0.999 dB
+against its 1 dB limit (``model_peaking``, leaf run). Both halves are now 2 um wide, which gives
+0.974 dB there and a wake-up time of 1.45 us at ss_cold (``signoff sim signoff/cfoa.toml model
+closed_loop powerdown --corner ss_hot_lowrc,ss_cold``, extracted leaves).
 
 **Hold delay of 0.45 us.** The first delay discharged its node with a 1:40 copy of the
 reference current into a 6 um x 6 um MOS capacitor and opened the switches 0.45 us after PD
