@@ -7,7 +7,7 @@ runs split into its two causes. Every figure is simulated by ``signoff sim`` on 
 leaves, which are the drawn leaves extracted by Magic under the schematic top that holds R_F
 and R_S. The runs are defined in ``benches/records.toml``, which CI never reads.
 
-You can make them again with ``make records``, which took 10.6 minutes on three cores.
+You can make them again with ``make records``, which took 9.4 minutes on three cores.
 The file is written by ``doc/records.py``, so edit the script and not the file.
 
 Bandwidth and peaking
@@ -38,80 +38,80 @@ The table was made on the extracted leaves by::
      - ff_cold_highrc
      - Worst
    * - 0
-     - 116.2
-     - 134.7
-     - 119.5
-     - 118.9
-     - 107.2
-     - 107.2 (ff_cold_highrc)
+     - 115.4
+     - 133.7
+     - 118.6
+     - 118.0
+     - 106.7
+     - 106.7 (ff_cold_highrc)
    * - 2
-     - 104.2
-     - 124.2
-     - 108.2
-     - 109.5
-     - 92.0
-     - 92.0 (ff_cold_highrc)
+     - 103.7
+     - 123.2
+     - 107.3
+     - 108.7
+     - 91.9
+     - 91.9 (ff_cold_highrc)
    * - 4
-     - 86.8
-     - 104.9
-     - 42.6
-     - 98.5
-     - 70.9
-     - 42.6 (ss_hot)
+     - 86.9
+     - 104.1
+     - 43.4
+     - 97.9
+     - 71.6
+     - 43.4 (ss_hot)
    * - 6
-     - 62.0
-     - 36.6
-     - 32.1
+     - 63.2
+     - 37.2
+     - 32.4
      - 83.3
-     - 51.1
-     - 32.1 (ss_hot)
+     - 51.9
+     - 32.4 (ss_hot)
    * - 8
-     - 44.1
-     - 28.0
-     - 25.5
-     - 57.9
-     - 36.3
-     - 25.5 (ss_hot)
+     - 44.9
+     - 28.3
+     - 25.7
+     - 59.2
+     - 36.9
+     - 25.7 (ss_hot)
    * - 10
-     - 33.7
-     - 22.5
-     - 21.1
-     - 42.8
-     - 26.5
-     - 21.1 (ss_hot)
+     - 34.2
+     - 22.7
+     - 21.2
+     - 43.5
+     - 26.8
+     - 21.2 (ss_hot)
    * - 12
-     - 27.4
-     - 19.0
-     - 18.1
-     - 35.0
-     - 21.1
-     - 18.1 (ss_hot)
+     - 27.7
+     - 19.2
+     - 18.3
+     - 35.5
+     - 21.2
+     - 18.3 (ss_hot)
    * - 14
-     - 23.4
-     - 16.7
-     - 16.1
-     - 30.1
-     - 17.9
-     - 16.1 (ss_hot)
+     - 23.6
+     - 16.8
+     - 16.2
+     - 30.3
+     - 18.0
+     - 16.2 (ss_hot)
    * - 16
-     - 20.7
-     - 15.0
-     - 14.5
-     - 26.4
+     - 20.8
+     - 15.1
+     - 14.6
+     - 26.6
      - 15.9
-     - 14.5 (ss_hot)
+     - 14.6 (ss_hot)
    * - 18
-     - 18.5
-     - 13.6
-     - 13.2
-     - 23.5
-     - 14.2
-     - 13.2 (ss_hot)
+     - 18.6
+     - 13.7
+     - 13.3
+     - 23.7
+     - 14.3
+     - 13.3 (ss_hot)
    * - 20
      - 16.6
-     - 12.3
+     - 12.4
      - 12.0
-     - 21.0
+     - 21.1
      - 12.8
      - 12.0 (ss_hot)
    * - 22
@@ -124,13 +124,13 @@ The table was made on the extracted leaves by::
    * - 24
      - 13.1
      - 9.9
-     - 9.6
-     - 16.5
+     - 9.7
+     - 16.6
      - 10.2
-     - 9.6 (ss_hot)
+     - 9.7 (ss_hot)
    * - 26
-     - 11.4
-     - 8.7
+     - 11.5
+     - 8.8
      - 8.5
      - 14.5
      - 8.9
@@ -147,103 +147,103 @@ The table was made on the extracted leaves by::
      - ff_cold_highrc
      - Worst
    * - 0
-     - 3.921
-     - 2.995
-     - 2.970
-     - 5.727
-     - 3.748
-     - 5.727 (ss_hot_lowrc)
+     - 3.989
+     - 3.022
+     - 2.996
+     - 5.878
+     - 3.793
+     - 5.878 (ss_hot_lowrc)
    * - 2
-     - 2.496
-     - 1.736
-     - 1.762
-     - 3.358
-     - 2.256
-     - 3.358 (ss_hot_lowrc)
+     - 2.551
+     - 1.758
+     - 1.783
+     - 3.516
+     - 2.293
+     - 3.516 (ss_hot_lowrc)
    * - 4
-     - 1.196
-     - 0.670
-     - 0.744
-     - 1.665
-     - 0.876
-     - 1.665 (ss_hot_lowrc)
+     - 1.231
+     - 0.685
+     - 0.759
+     - 1.729
+     - 0.901
+     - 1.729 (ss_hot_lowrc)
    * - 6
-     - 0.284
-     - 0.057
-     - 0.130
-     - 0.790
-     - 0.017
-     - 0.790 (ss_hot_lowrc)
+     - 0.302
+     - 0.062
+     - 0.136
+     - 0.830
+     - 0.021
+     - 0.830 (ss_hot_lowrc)
    * - 8
      - 0.000
      - 0.000
      - 0.000
-     - 0.277
+     - 0.299
      - 0.000
-     - 0.277 (ss_hot_lowrc)
+     - 0.299 (ss_hot_lowrc)
    * - 10
      - 0.000
      - 0.000
      - 0.000
-     - 0.067
+     - 0.076
      - 0.000
-     - 0.067 (ss_hot_lowrc)
+     - 0.076 (ss_hot_lowrc)
    * - 12
      - 0.000
      - 0.000
      - 0.000
-     - 0.016
+     - 0.020
      - 0.000
-     - 0.016 (ss_hot_lowrc)
+     - 0.020 (ss_hot_lowrc)
    * - 14
      - 0.000
      - 0.000
      - 0.000
-     - 0.010
+     - 0.013
      - 0.000
-     - 0.010 (ss_hot_lowrc)
+     - 0.013 (ss_hot_lowrc)
    * - 16
      - 0.000
      - 0.000
      - 0.000
-     - 0.014
+     - 0.017
      - 0.000
-     - 0.014 (ss_hot_lowrc)
+     - 0.017 (ss_hot_lowrc)
    * - 18
      - 0.000
      - 0.000
      - 0.000
-     - 0.022
+     - 0.026
      - 0.000
-     - 0.022 (ss_hot_lowrc)
+     - 0.026 (ss_hot_lowrc)
    * - 20
      - 0.000
      - 0.000
      - 0.000
-     - 0.030
+     - 0.034
      - 0.000
-     - 0.030 (ss_hot_lowrc)
+     - 0.034 (ss_hot_lowrc)
    * - 22
      - 0.000
      - 0.000
      - 0.000
-     - 0.030
+     - 0.035
      - 0.000
-     - 0.030 (ss_hot_lowrc)
+     - 0.035 (ss_hot_lowrc)
    * - 24
      - 0.000
      - 0.000
      - 0.000
-     - 0.023
+     - 0.026
      - 0.000
-     - 0.023 (ss_hot_lowrc)
+     - 0.026 (ss_hot_lowrc)
    * - 26
      - 0.000
      - 0.000
      - 0.000
-     - 0.010
+     - 0.012
      - 0.000
-     - 0.010 (ss_hot_lowrc)
+     - 0.012 (ss_hot_lowrc)
 
 Noise
 -----
@@ -263,7 +263,7 @@ The table was made on the extracted leaves by::
      - tt
      - ss_hot
    * - 10 kHz
-     - 76.6
+     - 76.7
      - 83.4
    * - 100 kHz
      - 34.1
@@ -275,8 +275,8 @@ The table was made on the extracted leaves by::
      - 26.1
      - 31.1
    * - 100 MHz
-     - 43.9
-     - 55.8
+     - 44.2
+     - 56.3
 
 Output offset
 -------------
@@ -312,39 +312,39 @@ The table was made on the extracted leaves by::
    * - 6
      - tt
      - 30 of 30
-     - -4.0
-     - 17.4
-     - 6.5
-     - 15.9
-     - 0.03
-     - 0.05
+     - -3.6
+     - 14.8
+     - 7.2
+     - 13.6
+     - -0.09
+     - 0.06
    * - 6
      - ss_hot
      - 30 of 30
-     - -4.4
-     - 18.9
-     - 6.7
-     - 17.5
-     - 0.04
-     - 0.05
+     - -3.9
+     - 16.2
+     - 7.3
+     - 15.0
+     - -0.07
+     - 0.06
    * - 20
      - tt
      - 30 of 30
-     - -12.4
-     - 36.5
-     - 32.6
-     - 15.9
-     - 0.02
-     - 1.94
+     - -8.2
+     - 37.2
+     - 36.1
+     - 13.6
+     - -0.11
+     - 1.83
    * - 20
      - ss_hot
      - 30 of 30
-     - -13.5
-     - 38.0
-     - 33.2
-     - 17.4
-     - 0.03
-     - 1.72
+     - -8.9
+     - 38.4
+     - 36.5
+     - 15.0
+     - -0.10
+     - 2.13
 
 Failed runs and missed limits
 -----------------------------
