@@ -43,6 +43,7 @@ Ports
    INM, inout, "Inverting input, low impedance. R_G connects here."
    OUT, output, Drives 2 pF plus R_F + R_G
    IBIAS, input, "10 uA bias current sunk by the IP, from a source on the supply"
+   PD, input, "Power-down, CMOS levels on VDD. High turns the amplifier off. Drive it, because it has no pull resistor."
    VDD, supply, 1.14 V to 1.26 V
    VSS, ground, Ground and substrate
 
@@ -60,7 +61,9 @@ Operating conditions
    Closed-loop gain, "6 dB to 20 dB, set by R_G with the fixed on-chip R_F"
    Input voltage at INP, 0.35 V to VDD - 0.35 V
 
-IBIAS is the drain and gate of an NMOS diode. Feed it from a current source tied to VDD.
+IBIAS reaches the drain and gate of an NMOS diode through a PMOS switch (8/0.5 um) that opens in
+power-down. Feed it from a current source tied to VDD. The pin sits at 0.68 V to 0.78 V while the
+amplifier runs (highest at ss_cold), so the source needs about 0.35 V of compliance below VDD.
 Return R_G to a quiet reference at mid-supply. The testbenches drive INP through 1 kOhm and
 return R_G to VDD/2.
 
@@ -92,40 +95,41 @@ gain and peaking. Every other limit is the specification's.
    :widths: 26 12 12 16 10 24
 
    "Closed-loop bandwidth, 14 dB", at least 15 MHz, 15.7 MHz, ss_hot, extracted core, ``signoff run signoff/cfoa_core.toml``
-   "Peaking, 6 to 20 dB", at most 1 dB, 0.74 dB, "ss_hot_lowrc, 6 dB", extracted core, ``signoff run signoff/cfoa_core.toml``
-   "Input follower peaking in place, V(INM)/V(INP)", at most 1 dB, 0.32 dB, "ss_hot_lowrc, 6 dB", extracted core, ``signoff run signoff/cfoa_core.toml``
+   "Peaking, 6 to 20 dB", at most 1 dB, 0.77 dB, "ss_hot_lowrc, 6 dB", extracted core, ``signoff run signoff/cfoa_core.toml``
+   "Input follower peaking in place, V(INM)/V(INP)", at most 1 dB, 0.36 dB, "ss_hot_lowrc, 6 dB", extracted core, ``signoff run signoff/cfoa_core.toml``
    "Output follower peaking in place, V(OUT)/V(Z)", at most 1 dB, 0.0001 dB, "ss_hot, 20 dB", extracted core, ``signoff run signoff/cfoa_core.toml``
    "Gain, 80 mVpp at 100 kHz, 14 dB", 13.5 to 14.5 dB, 13.89 dB, ss_hot, extracted core, ``signoff run signoff/cfoa_core.toml``
    "Slew rate, 0.37 V to 0.77 V step, 14 dB", at least 20 V/us, 24.3 V/us, ss_cold, extracted core, ``signoff run signoff/cfoa_core.toml``
    "Power, mid-supply input, with the feedback network", at most 0.72 mW, 0.49 mW, tt, extracted core, ``signoff run signoff/cfoa_core.toml``
-   "QFG settling, 20 us after power-up", at most 5 mV, 0.020 mV, ff_cold_highrc, extracted core, ``signoff run signoff/cfoa_core.toml``
+   "QFG settling, 20 us after power-up", at most 5 mV, 0.021 mV, ff_cold_highrc, extracted core, ``signoff run signoff/cfoa_core.toml``
    "Supply rejection, VDD to OUT at 100 kHz and 1 MHz, 14 dB, INP and VREF at AC ground", at most -40 dB, -43.8 dB, ff_cold_highrc, extracted core, ``signoff run signoff/cfoa_core.toml``
-   "IR drop from the VDD pin to any piece of VDD, quiescent", at most 5 mV, 1.90 mV, ff_cold_highrc, extracted core, ``signoff run signoff/cfoa_core.toml``
+   "IR drop from the VDD pin to any piece of VDD, quiescent", at most 5 mV, 1.88 mV, ff_cold_highrc, extracted core, ``signoff run signoff/cfoa_core.toml``
    "IR rise from the VSS pin to any piece of VSS, quiescent", at most 5 mV, 1.42 mV, ff_cold_highrc, extracted core, ``signoff run signoff/cfoa_core.toml``
    "Gain, 80 mVpp at 100 kHz, 14 dB", 13.5 to 14.5 dB, 13.90 dB, tt, extracted leaves, ``signoff run signoff/cfoa.toml``
    "Gain error, 6 to 20 dB", within 0.5 dB, -0.14 dB, "ff_cold_highrc, 20 dB", extracted leaves, ``signoff run signoff/cfoa.toml``
    "Tracking error of INM, 0.35 V to VDD - 0.35 V, nominal devices", at most 20 mV, 0.33 mV, ss_hot_lowrc, extracted leaves, ``signoff run signoff/cfoa.toml``
-   "Input offset sigma, 30 mismatch samples, untrimmed", at most 5 mV, 3.3 mV, ss_hot_lowrc, extracted leaves, ``signoff run signoff/cfoa.toml``
+   "Input offset sigma, 30 mismatch samples, untrimmed", at most 5 mV, 3.7 mV, ss_hot_lowrc, extracted leaves, ``signoff run signoff/cfoa.toml``
    "Inverting-input bias current, nominal devices", within 0.5 uA, 0.020 uA, "ff_cold_highrc, 20 dB", extracted leaves, ``signoff run signoff/cfoa.toml``
-   "Supply rejection, as above", at most -40 dB, -43.9 dB, ss_hot, extracted leaves, ``signoff run signoff/cfoa.toml``
+   "Supply rejection, as above", at most -40 dB, -43.8 dB, ss_hot, extracted leaves, ``signoff run signoff/cfoa.toml``
    "THD, 400 mVpp at 1 MHz, 14 dB", at most -50 dBc, -54.4 dBc, ss_hot, extracted leaves, ``signoff run signoff/cfoa.toml``
-   "THD at the fast, hot, low-supply crossing", at most -50 dBc, -50.64 dBc, "ff, 1.14 V, 70 C, high R and C", extracted leaves, ``signoff run signoff/cfoa.toml``
+   "THD at the fast, hot, low-supply crossing", at most -50 dBc, -50.67 dBc, "ff, 1.14 V, 70 C, high R and C", extracted leaves, ``signoff run signoff/cfoa.toml``
    "Input-referred noise at 1 MHz, 14 dB (stretch)", at most 25 nV/rtHz, "31.6 nV/rtHz, unmet", ss_hot, extracted leaves, ``signoff run signoff/cfoa.toml``
-   "Model against transistors, closed-loop bandwidth at 14 dB", at most 10%, 4.3%, ss_hot, model and extracted leaves, ``signoff run signoff/cfoa.toml``
-   "Peaking of the model, 6 to 20 dB", at most 1 dB, 0.93 dB, "ss_hot_lowrc, 6 dB", model, ``signoff run signoff/cfoa.toml``
+   "Model against transistors, closed-loop bandwidth at 14 dB", at most 10%, 4.4%, ss_hot, model and extracted leaves, ``signoff run signoff/cfoa.toml``
+   "Peaking of the model, 6 to 20 dB", at most 1 dB, 0.97 dB, "ss_hot_lowrc, 6 dB", model, ``signoff run signoff/cfoa.toml``
+   "Supply current with PD high, bias source's output device included", at most 1 uA, 0.0076 uA, ss_hot, extracted leaves, ``signoff run signoff/cfoa.toml``
+   "Wake-up, PD falling to OUT within 10 mV and every QFG gate within 5 mV of its settled value", at most 10 us, 1.45 us, ss_cold, extracted leaves, ``signoff run signoff/cfoa.toml``
 
 The noise row is a stretch goal and is not met. It is printed by every run and gates nothing.
-The power-down pin is not built yet, and its two rows (current in power-down and wake-up time)
-stand open in ``signoff/pending``. Outside the locked corners one figure is missed: at ff,
-1.14 V, 70 C with low R and C the closed loop peaks by 1.25 dB at 6 dB (``make crossings``,
+Outside the locked corners one figure is missed: at ff,
+1.14 V, 70 C with low R and C the closed loop peaks by 1.33 dB at 6 dB (``make crossings``,
 extracted leaves), also listed in ``signoff/pending``; ``doc/design_review.rst``, "Crossings",
 gives every figure at the three crossings.
 
 With nominal devices the inverting input draws at most 0.020 uA, because the copies are
-exact twins of the pair at X. Mismatch gives it a sigma of 1.68 to 1.84 uA over the five
+exact twins of the pair at X. Mismatch gives it a sigma of 1.45 to 1.56 uA over the five
 corners (``ib_ua`` in the offset runs of ``signoff run signoff/cfoa.toml``, extracted leaves).
-R_F times that current adds about 16 mV of output offset sigma at any gain. In this revision
-the two causes of the output offset are nearly uncorrelated (correlation 0.02 to 0.04), and
+R_F times that current adds about 11 to 16 mV of output offset sigma at any gain. In this revision
+the two causes of the output offset are nearly uncorrelated (correlation -0.07 to -0.11), and
 the measured totals below are what to budget (30 mismatch samples, extracted leaves, ``make
 records``, ``doc/records.rst``).
 
@@ -133,10 +137,48 @@ records``, ``doc/records.rst``).
    :header: Gain, Corner, Mean (mV), Sigma (mV), Sigma of G vos (mV), Sigma of R_F ib (mV)
    :widths: 10 14 14 14 18 18
 
-   6 dB, tt, -4.0, 17.4, 6.5, 15.9
-   6 dB, ss_hot, -4.4, 18.9, 6.7, 17.5
-   20 dB, tt, -12.4, 36.5, 32.6, 15.9
-   20 dB, ss_hot, -13.5, 38.0, 33.2, 17.4
+   6 dB, tt, -3.6, 14.8, 7.2, 13.6
+   6 dB, ss_hot, -3.9, 16.2, 7.3, 15.0
+   20 dB, tt, -8.2, 37.2, 36.1, 13.6
+   20 dB, ss_hot, -8.9, 38.4, 36.5, 15.0
+
+Power-down
+----------
+
+Assert PD to turn the amplifier off. A PMOS switch then opens the IBIAS path, so the pin rises
+to the bias source's compliance and sinks nothing, and the reference gate is pulled to VSS. The
+PMOS bias lines (VBP, VCP, VCPO, VQP) are pulled to VDD and VCN to VSS. The driven class-AB gates
+(GN, GNO) go to VSS, and the quasi-floating gates (GP, GPO) follow VQP to VDD through the hold
+switches described below, so both devices of every class-AB pair are off. OUT is not driven and
+rests at VREF through R_F and R_G, and INM and INP draw no current.
+
+A transmission gate (2/0.15 um NMOS, 2/0.35 um PMOS) sits across each QFG resistor. It is closed
+in power-down and stays closed for a delay after PD falls, while a node charged in power-down
+is discharged by a 1:80 copy of the reference current. The delay therefore starts when the bias
+returns and follows the bias current rather than the process. The gates sit at VQP when the
+switches open, so they do not settle through their 0.8 MOhm resistors (tau about 2 us).
+
+.. csv-table::
+   :header: Figure, tt, Worst, Corner, Source
+   :widths: 40 12 12 18 14
+
+   "Supply current with PD high, bias source's output device included (``idd_pd_ua``)", 0.0041 uA, 0.0076 uA, ss_hot, extracted leaves
+   "Wake-up time from PD falling (``wake_us``)", 0.51 us, 1.45 us, ss_cold, extracted leaves
+   "Hold delay, PD falling to the hold switches opening (``hold_us``)", 1.96 us, 2.24 us, ss_cold, extracted leaves
+   "IBIAS pin voltage while running, bench PMOS mirror (``ibias_pin_v``)", 0.70 V, 0.78 V, ss_cold, extracted leaves
+
+The figures are from ``signoff run signoff/cfoa.toml``, whose ``powerdown`` bench ramps the
+supply with PD high, reads the supply current averaged over 4 us to 6 us, and releases PD with a
+10 ns edge through 1 kOhm at 6 us. IBIAS comes from a kit PMOS mirror whose reference leg has a
+supply of its own, so that only its output device is counted. At ff, 1.26 V, 70 C, which no
+locked corner holds, the power-down current is 0.52 uA (``signoff sim signoff/cfoa.toml
+powerdown --corner ff_cold_highrc --at temp=70``), mostly the 100 um output PMOS.
+
+``benches/modes.sp`` (run by ``make blocks``) shows the mode changes at every corner. A supply ramp
+with PD held high leaves OUT at VREF and the QFG gates at VDD, and releasing PD gives the idle
+point of a ramp with PD low within 0.01 mV (OUT, GP and GPO). With OUT clipped high,
+asserting PD takes OUT to VREF and releasing it clips OUT again, and when the input returns to
+mid-supply OUT is within 10 mV of its idle value after at most 0.91 us (ss_cold, 0.05 to 0.08 us at the other corners).
 
 Typical curves
 --------------
@@ -194,7 +236,7 @@ M = A_o (I_Z per volt at INP) Z_Z and D = R_F + G Z_INM + T, the closed loop is
     V(OUT)/V(INP) = M + T (G A - M) / D
 
 D/Z_Z holds the s^2 G L C_Z term, and C_m and C_k carry the Miller and X-node current that the
-copies pass into Z. Taking either out lowers the 14 dB bandwidth by 10.9% to 17.1%
+copies pass into Z. Taking either out lowers the 14 dB bandwidth by 11.1% to 17.3%
 (``doc/model_records.rst``). The input-referred noise adds in power the follower's
 open-circuit noise at INM, the copies' current noise into Z (referred to INM, this is the
 inverting-input current noise i_z/k), the output follower's noise and the thermal noise of
@@ -220,16 +262,16 @@ follower at ss_cold and ss_hot) the real pole alone carries the response.
 
    "R_X (Ohm)", 7.7, 7.7, 9.9, 9.7, 6.8
    "R_S (Ohm)", 508, 567, 579, 441, 576
-   "L (uH)", 4.83, 4.87, 5.89, 5.30, 4.59
-   "tau_X (ns)", 1.35, 1.46, 1.58, 1.22, 1.48
-   "kappa_X (ns^2)", 1.38, 3.33, 4.07, 1.49, 1.39
-   "Input follower pair f_x (MHz), real pole (MHz)", "139, 103", "294, 63", "323, 53", "175, 91", "116, 115"
+   "L (uH)", 4.86, 4.89, 5.91, 5.33, 4.61
+   "tau_X (ns)", 1.35, 1.46, 1.59, 1.22, 1.48
+   "kappa_X (ns^2)", 1.34, 3.28, 4.04, 1.44, 1.36
+   "Input follower pair f_x (MHz), real pole (MHz)", "137, 105", "288, 63", "308, 53", "172, 92", "115, 117"
    "Copy gain k", 0.9996, 0.9996, 0.9996, 0.9996, 0.9995
-   "C_m, C_k (pF)", "1.35, 1.32", "1.46, 1.45", "1.45, 1.39", "1.23, 1.22", "1.47, 1.40"
-   "tau_k (ns)", 0.70, 0.68, 0.64, 0.59, 0.81
-   "Z_0 (kOhm)", 867, 883, 817, 817, 887
-   "C_Z (pF)", 1.02, 1.12, 1.13, 0.96, 1.10
-   "Output follower pair f_o (MHz), real pole (MHz)", "258, 72", "2267, 54", "1343, 47", "294, 70", "235, 71"
+   "C_m, C_k (pF)", "1.35, 1.31", "1.46, 1.45", "1.45, 1.39", "1.23, 1.22", "1.47, 1.40"
+   "tau_k (ns)", 0.71, 0.68, 0.64, 0.59, 0.81
+   "Z_0 (kOhm)", 866, 882, 817, 817, 887
+   "C_Z (pF)", 1.02, 1.12, 1.13, 0.95, 1.10
+   "Output follower pair f_o (MHz), real pole (MHz)", "250, 73", "2228, 54", "1143, 48", "281, 71", "228, 72"
    "R_F (kOhm)", 8.99, 10.02, 10.39, 7.78, 10.18
 
 C_Z is the whole capacitance at Z: the 0.7 pF MIM capacitor, the copies' drains and the output
@@ -239,31 +281,31 @@ follower's input. The model against the transistors at 14 dB, the same run:
    :header: Figure, tt, ss_cold, ss_hot, ss_hot_lowrc, ff_cold_highrc
    :widths: 30 12 12 12 14 14
 
-   "Bandwidth, model (MHz)", 24.2, 17.1, 16.8, 31.0, 18.2
-   "Bandwidth, transistors (MHz)", 23.5, 16.7, 16.1, 30.0, 18.0
-   "Bandwidth error (%)", 3.2, 2.6, 4.3, 3.5, 1.4
+   "Bandwidth, model (MHz)", 24.4, 17.2, 16.9, 31.3, 18.3
+   "Bandwidth, transistors (MHz)", 23.6, 16.8, 16.2, 30.3, 18.1
+   "Bandwidth error (%)", 3.1, 2.4, 4.4, 3.3, 1.4
    "Gain error, model (dB)", -0.092, -0.101, -0.095, -0.086, -0.102
    "Gain error, transistors (dB)", -0.092, -0.101, -0.094, -0.086, -0.102
    "Noise at 1 MHz, model (nV/rtHz)", 26.8, 26.2, 31.6, 27.5, 27.2
    "Noise at 1 MHz, transistors (nV/rtHz)", 26.8, 26.2, 31.6, 27.4, 27.2
-   "Transimpedance (kOhm)", 865, 882, 816, 816, 886
-   "Inverting-input resistance (Ohm)", 516, 575, 589, 451, 583
+   "Transimpedance (kOhm)", 865, 881, 816, 815, 886
+   "Inverting-input resistance (Ohm)", 516, 575, 589, 450, 582
 
-Over gain the model's bandwidth stays within 5.5% of the extracted leaves' from 10 to 26 dB at
+Over gain the model's bandwidth stays within 5.4% of the extracted leaves' from 10 to 26 dB at
 every corner (``doc/model_records.rst``, ``make records``). It reads low where the closed loop
-is faster than its 50 MHz fitting band: -14.9% at 8 dB and -30.4% at 6 dB at ss_hot_lowrc
-(83.3 MHz), and -22% to -54% at 0 dB. Its peaking is within 0.14 dB of the transistors' from
-4 to 26 dB at every corner (0.93 dB against 0.79 dB at 6 dB, ss_hot_lowrc), and up to 1.25 dB
-low at 0 dB.
+is faster than its 50 MHz fitting band: -15.9% at 8 dB and -29.6% at 6 dB at ss_hot_lowrc
+(83.3 MHz), and -22% to -53% at 0 dB. Its peaking is within 0.14 dB of the transistors' from
+6 to 26 dB at every corner (0.97 dB against 0.83 dB at 6 dB, ss_hot_lowrc), within 0.21 dB at
+4 dB, and up to 1.31 dB low at 0 dB.
 
 The copies' current noise is the largest source. At tt it is about 8.3 pA/rtHz at 1 MHz, which
 refers to about 19 nV/rtHz at INP through (R_F + G Z_INM)/G, against about 17.5 nV/rtHz from the
 follower itself (the fitted noise parameters of the same run at tt).
 
 The model also prints the largest closed-loop peaking it predicts at 6, 10, 14 and 20 dB. Its
-row ``model_peaking`` holds that to the peaking limit of 1 dB (worst 0.93 dB, ss_hot_lowrc at
-6 dB, where the extracted leaves peak by 0.79 dB: the model reads high there). A C_Z drawn at
-half its area makes the fitted model peak by 2.2 dB to 4.9 dB (the fault run of the same
+row ``model_peaking`` holds that to the peaking limit of 1 dB (worst 0.97 dB, ss_hot_lowrc at
+6 dB, where the extracted leaves peak by 0.83 dB: the model reads high there). A C_Z drawn at
+half its area makes the fitted model peak by 2.2 dB to 5.1 dB (the fault run of the same
 ``signoff run``), and the planted fault ``tests/faults/cz_half_size.patch`` checks that the row
 catches it.
 
@@ -316,10 +358,10 @@ because they are the same type at the same width, and the head and the sheet res
 model move by nearly the same fraction between the high and low R corners. The gain error row
 holds the result at every corner from 6 to 20 dB.
 
-The IP is specified for gains of 6 to 20 dB. Below 6 dB the loop peaks more, by 2.4 to 4.8 dB at
-1 dB gain and by 1.2 to 2.2 dB at 3 dB gain over the five corners (ss_hot_lowrc worst,
+The IP is specified for gains of 6 to 20 dB. Below 6 dB the loop peaks more, by 2.5 to 4.9 dB at
+1 dB gain and by 1.2 to 2.3 dB at 3 dB gain over the five corners (ss_hot_lowrc worst,
 extracted leaves, ``signoff sim signoff/cfoa.toml closed_loop --corner CORNERS --at
-gain_db=1,3``). At 0 dB, with R_G left out, it peaks by up to 5.7 dB (ss_hot_lowrc), and at
+gain_db=1,3``). At 0 dB, with R_G left out, it peaks by up to 5.9 dB (ss_hot_lowrc), and at
 26 dB the bandwidth falls to 8.5 MHz at ss_hot (``make records``, ``doc/records.rst``,
 extracted leaves).
 
@@ -327,7 +369,7 @@ Layout
 ------
 
 ``make layout`` draws the core with ``layout/cfoa_layout.py`` into ``build/gds``, one cell per
-block and the top cell ``cfoa``, 151.63 um x 97.09 um (14,722 um2). The script reads every
+block and the top cell ``cfoa``, 152.32 um x 97.09 um (14,789 um2). The script reads every
 device size, resistor length and capacitor size from ``cells/``. The blocks stand side by side,
 from left to right ``cfoa_bias``, ``cfoa_xfol``, ``cfoa_cfol`` and ``cfoa_ofol``, between a VSS
 rail along the bottom and a VDD rail along the top, each 3.5 um wide in metal 1 and metal 2 with
@@ -339,7 +381,7 @@ with KLayout.
 Layout of the drawn core (from ``make layout-png``).
 
 The positions below are those of ``make layout``, in the coordinates of the cell ``cfoa``,
-whose bounding box runs from (0, -2.81) to (151.63, 94.28) um. The labels are on the pin
+whose bounding box runs from (0, -2.81) to (152.32, 94.28) um. The labels are on the pin
 layers' label purposes (met1 68/5, met3 70/5, met4 71/5).
 
 .. csv-table::
@@ -378,9 +420,9 @@ Fingers keep the width bin of their schematic device, because the kit's models a
 finger width and a narrow finger carries a different current density. In ``signoff run
 signoff/cfoa_core.toml`` DRC in KLayout and Magic reports no violation; density and antenna
 rules were not run (no cell is marked for density). LVS matches 72 devices and 7 ports, and the
-extraction with wire resistance holds 2283 fF and 11637 resistors of wiring. The largest IR
-drop from the pins to any device at the quiescent point is 1.90 mV on VDD and 1.42 mV on VSS
-(ff_cold_highrc; 1.86 and 1.36 mV at tt).
+extraction with wire resistance holds 2287 fF and 11126 resistors of wiring. The largest IR
+drop from the pins to any device at the quiescent point is 1.88 mV on VDD and 1.42 mV on VSS
+(ff_cold_highrc, 1.84 and 1.36 mV at tt).
 
 Changes from the 0.18 um, 1 V original, and why
 -----------------------------------------------

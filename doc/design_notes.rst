@@ -366,7 +366,8 @@ gave 1.57 dB there. Attempts on the kept design, each on a scratch copy:
   the attempts of the note above), so the 0.25 dB needed here would take it below 15 MHz.
 
 The row stays open in ``signoff/pending`` with 1.25 dB as its best figure on a design that
-meets every locked row. The bandwidth at ss_hot and the peaking at low R and C pull against
+meets every locked row. The power-down devices add junction and wiring capacitance at GP, GPO,
+GN and GNO, and with them the figure is 1.33 dB (``make crossings``, extracted leaves). The bandwidth at ss_hot and the peaking at low R and C pull against
 each other through C_Z, and a compensation whose zero does not follow the R and C corner is
 the next thing to try.
 

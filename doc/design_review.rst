@@ -7,8 +7,10 @@ taken and the test or run that covers it. The figures of the first table are fro
 schematic of the first circuit, as it stood when that review closed, and those of the second
 table from the circuit as it stood when the second review closed, before the copies were made
 exact twins and the core was redrawn; they record what each fix did then, and they are not the
-present figures. The third table, "Review of the drawn core", gives the present figures, from
-runs in which the extraction includes wire resistance. Block benches that no row reads are run
+present figures. The third table, "Review of the drawn core", gives the figures of the
+redrawn core before the power-down devices were added, from runs in which the extraction
+includes wire resistance. The fourth, "Review of the power-down plan and the run time", and the
+block-bench and crossing tables give the present figures. Block benches that no row reads are run
 by ``make blocks``, and their results at the five corners follow the tables.
 
 .. list-table::
@@ -205,7 +207,8 @@ matching, taps, rails and parasitics, and a fresh clone started as a new user wo
 failing cases are below with the fix and the present figure. Unless a line says otherwise,
 "core run" is ``signoff run signoff/cfoa_core.toml`` (the whole drawn core, extracted with wire
 resistance) and "leaf run" is ``signoff run signoff/cfoa.toml`` (each drawn leaf extracted with
-wire resistance, under the schematic top), both on the circuit and layout of this revision.
+wire resistance, under the schematic top), both on the redrawn core before the power-down
+devices were added. The README and the datasheet restate every row from the present revision.
 
 .. list-table::
    :header-rows: 1
@@ -276,7 +279,7 @@ wire resistance, under the schematic top), both on the circuit and layout of thi
    * - (28) The core was a 559 um x 74 um strip, 16% used.
      - minor
      - Redrawn near-square.
-     - Core run: 137.25 um x 97.09 um, ``cfoa.area_um2`` 13,326 um2 against 15,000.
+     - Core run: 137.25 um x 97.09 um, ``cfoa.area_um2`` 13,326 um2 against 15,000, before the power-down devices; 152.32 um x 97.09 um (14,789 um2) with them.
    * - (29) ``make`` stopped on a fresh clone: ``sim``, ``blocks`` and ``crossings`` did not build
        the layout.
      - serious
@@ -316,6 +319,90 @@ Two layout failures met while redrawing are in the design notes: supply rejectio
 -37.6 dB on the core while the NMOS cascode array had only two islands, and the copies' NMOS
 drain 8.2% lighter than its twin before every bus ran the whole row.
 
+Review of the power-down plan and the run time
+----------------------------------------------
+
+The power-down plan went to one independent reviewer with the specification, the plan and the
+locks (findings 33 and 36 to 39), and a later review of the redrawn core timed the project's
+first command and its CI (finding 44). The power-down pin is now built and drawn. "Leaf run" is
+``signoff run signoff/cfoa.toml`` on this revision (each drawn leaf extracted with wire
+resistance, under the schematic top).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - (33) Holding the QFG gates at a copy of VQP through power-down leaves the output PMOS
+       on (about 50 uA into R_F + R_G), and the coupling capacitor still moves GP by 0.23 V
+       when GN returns.
+     - serious
+     - In power-down VQP is pulled to VDD and the QFG gates follow it through a transmission
+       gate across each QFG resistor, so both devices of every class-AB pair are off. The
+       switches stay closed about 2 us after PD falls (a ramp discharged by a copy of the reference
+       current), until GN and GNO have returned.
+     - Leaf run: ``pd_current`` at most 0.0076 uA (ss_hot), ``wakeup`` at most 1.45 us
+       (ss_cold), ``hold_us`` 1.83 to 2.24 us over the five corners.
+   * - (36) A switch of one polarity fails at one corner: a PMOS across a QFG resistor is in
+       weak inversion at ss_cold (VQP 0.47 V), an NMOS at ff, 1.26 V, 70 C (VQP 0.89 V), and an
+       NMOS series switch at IBIAS starves the reference at ss_cold.
+     - serious
+     - Transmission gates of 2/0.15 um (NMOS) and 2/0.35 um (PMOS); the first NMOS of 1 um
+       left GP 85 mV from VQP at ss_cold, and 4 um halves cost the model's 6 dB peaking margin
+       (design notes, "Power-down"). A PMOS series switch of 8/0.5 um at IBIAS.
+     - Leaf run: ``wakeup`` 1.45 us at ss_cold, the slowest corner; ``bias_current``,
+       ``function`` and every other row met with PD low. The IBIAS pin sits at 0.68 V to 0.78 V while
+       the amplifier runs (``ibias_pin_v``), the highest at ss_cold.
+   * - (37) A bench whose bias reference leg shares the VDD rail counts 10 uA whatever PD does.
+     - serious
+     - ``benches/powerdown.sp`` feeds IBIAS from a kit PMOS mirror whose reference leg has its
+       own bench supply, and ``idd_pd_ua`` is the current of the VDD source, which feeds the IP
+       and the mirror's output device.
+     - Leaf run: ``pd_current``. ``tests/test_decks.py`` runs the deck on a stand-in that draws
+       0.3 uA from VDD and 0.05 uA at IBIAS in power-down, and reads 0.35 uA. At ff, 1.26 V,
+       70 C, which no locked corner holds: 0.52 uA (``signoff sim signoff/cfoa.toml
+       powerdown --corner ff_cold_highrc --at temp=70``, extracted leaves), mostly the 100 um
+       output PMOS.
+   * - (38) With a mid-supply input OUT rests at VREF in power-down, so a wake-up time taken at
+       the first entry into the bands reads near zero.
+     - minor
+     - ``benches/powerdown.py`` takes the last exit from the bands (OUT 10 mV, each QFG gate
+       5 mV, around its final value), and fails when a gate ends more than 1 mV from VQP or a
+       signal stays in its band for less than the last 5 us of the record.
+     - ``tests/test_powerdown.py``: known exponentials in either order, a ringing OUT that
+       re-enters its band, both band widths, a later release, unsettled records, a PD that
+       never falls, missing and garbled files.
+   * - (39) A floating PD pin leaves the amplifier in an undefined state, and a pull-down
+       within the current budget would be about 12 MOhm.
+     - minor
+     - No pull resistor. The README and the datasheet ask for PD to be driven.
+     - The port tables of the README and the datasheet.
+   * - (44) The README's first command took 17.6 minutes on a fresh clone, and a clean-clone
+       ``.ci/run`` 30 to 44 minutes and 131 minutes of processor time.
+     - serious
+     - ``make`` runs the row benches of one corner in one ``signoff sim`` call over every core.
+       Every row deck but ``noise`` solves with KLU (about four times faster on the extracted
+       netlists, every printed figure unchanged to six digits). Tracking ramps INP at
+       0.2 mV/us over the whole range with a solution point at least every 1 mV, in place of a
+       DC sweep that solved an operating point every 10 mV. THD rescales from a 3 us run and
+       analyses the last four periods of a 5 us run at 2 ns. Offset keeps its 30 samples at
+       every corner (design notes, "Run time").
+     - ``make`` on a fresh clone: 54 s after the layout on 8 cores (293 s of processor
+       time). ``.ci/run`` on a clean clone: 7.6 minutes on 8 cores and 42 minutes of processor
+       time (README, "Using the project").
+
+Mode changes were run with ``benches/modes.sp`` (``CORNER=CORNER make blocks`` at each of the
+five corners, extracted leaves, this revision), which no row reads. A supply ramp with PD held high leaves OUT at VREF and GP and GPO at VDD.
+Releasing PD at 10 us gives, at 30 us, the idle point of a ramp with PD low within 0.01 mV
+(largest of OUT, GP and GPO). With OUT clipped high (INP at mid-supply + 0.15 V), PD asserted
+from 8 us to 14 us takes OUT to VREF, and after the release OUT clips again. When the input
+returns to mid-supply OUT is within 10 mV of its idle value after at most 0.91 us (ss_cold,
+0.05 to 0.08 us at the other corners), and every figure is within 0.02 mV of the idle point 20 us later. The start-up row is met with PD low at every
+corner (leaf run 0.021 mV, worst).
+
 Block benches
 -------------
 
@@ -326,7 +413,7 @@ Z_X at X and through R_S at INM with no parallel load. ``z0`` reads Z at 0.37, 0
 ``xfol_loop`` is the input follower with its copies and R_S, loaded at INM by 12.2, 6.1 and
 1.22 kOhm to mid-supply. ``ofol_loop`` is the output follower into 2 pF and 12.2 kOhm.
 ``headroom`` gives the smallest V_DS - V_DSAT of any device in the input follower and the
-current follower over the tracking sweep.
+current follower over the tracking sweep. ``modes`` is summed up in the section above.
 
 .. list-table::
    :header-rows: 1
@@ -338,40 +425,40 @@ current follower over the tracking sweep.
      - ss_hot_lowrc
      - ff_cold_highrc
    * - Re(Z_X) at 35 MHz (Ohm)
-     - 317
-     - 334
-     - 426
-     - 308
-     - 333
+     - 320
+     - 336
+     - 429
+     - 310
+     - 335
    * - L of Z_X at 10 MHz (uH)
-     - 4.85
-     - 4.86
-     - 5.83
-     - 5.32
-     - 4.60
+     - 4.87
+     - 4.88
+     - 5.86
+     - 5.35
+     - 4.62
    * - Re(Z_INM) at 35 MHz (Ohm)
-     - 826
-     - 901
-     - 1005
-     - 749
-     - 909
+     - 828
+     - 903
+     - 1009
+     - 751
+     - 911
    * - Copy gain
      - 0.9997
      - 0.9997
-     - 0.9997
+     - 0.9998
      - 0.9997
      - 0.9997
    * - Z_0 at 0.37 / 0.6 / 0.8 V (kOhm)
      - 689 / 866 / 469
-     - 806 / 876 / 378
-     - 543 / 788 / 203
-     - 543 / 788 / 203
+     - 805 / 876 / 377
+     - 543 / 787 / 203
+     - 543 / 787 / 203
      - 737 / 883 / 656
    * - Input follower peaking, 12.2 / 6.1 / 1.22 kOhm (dB)
-     - 1.36 / 0.00 / 0.00
-     - 3.36 / 0.55 / 0.00
-     - 2.64 / 0.00 / 0.00
-     - 3.87 / 0.80 / 0.00
+     - 1.28 / 0.00 / 0.00
+     - 3.21 / 0.41 / 0.00
+     - 2.47 / 0.00 / 0.00
+     - 3.73 / 0.71 / 0.00
      - 0.00 / 0.00 / 0.00
    * - Input follower bandwidth at 1.22 kOhm (MHz)
      - 37
@@ -380,23 +467,23 @@ current follower over the tracking sweep.
      - 34
      - 39
    * - Output follower peaking (dB), bandwidth (MHz)
-     - 0.00, 135
-     - 0.40, 163
-     - 0.00, 146
-     - 0.54, 143
-     - 0.00, 95
+     - 0.00, 134
+     - 0.45, 162
+     - 0.00, 144
+     - 0.59, 142
+     - 0.00, 97
    * - Smallest headroom (mV, device)
-     - 7 (xmp, xmpc)
-     - 16 (xmp, xmpc)
-     - 3 (xmp, xmpc)
-     - 3 (xmp, xmpc)
-     - 7 (xmp, xmpc)
+     - 7 (xmp)
+     - 16 (xmp)
+     - 3 (xmp)
+     - 3 (xmp)
+     - 7 (xmp)
 
 Two figures here are worse than in the first circuit, and no row reads either. Since the input
 follower was recompensated for the larger gates of the twin copies, the follower alone with a
-light load (12.2 kOhm, and 6.1 kOhm at two corners) peaks by up to 3.9 dB; in the amplifier
-the CFOA loop loads INM through R_G and R_F, and V(INM) in place peaks by at most 0.35 dB
-(``xfol_stability``, leaf run) and 0.32 dB on the extracted core. The class-AB PMOS pair and
+light load (12.2 kOhm, and 6.1 kOhm at two corners) peaks by up to 3.7 dB; in the amplifier
+the CFOA loop loads INM through R_G and R_F, and V(INM) in place peaks by at most 0.39 dB
+(``xfol_stability``, leaf run) and 0.36 dB on the extracted core. The class-AB PMOS pair and
 its copies, twins at l = 0.6 um, keep only 3 mV above V_DSAT at ss_hot at the top of the input
 range; they sit at the same V_SD, so the copy error stays at 0.020 uA (``bias_current``), and
 tracking, THD, slew and gain error are met at every corner, but this is the smallest margin in
@@ -404,22 +491,26 @@ the amplifier.
 
 Below 6 dB the amplifier is outside the specified range. ``signoff sim signoff/cfoa.toml
 closed_loop --corner CORNERS --at gain_db=1,3`` on the extracted leaves, this revision, gave
-closed-loop peaking of 2.4 to 4.8 dB at 1 dB gain and 1.2 to 2.2 dB at 3 dB gain over the five
-corners (ss_hot_lowrc worst), with V(INM) peaking at most 2.5 dB. These are higher than the
+closed-loop peaking of 2.5 to 4.9 dB at 1 dB gain and 1.2 to 2.3 dB at 3 dB gain over the five
+corners (ss_hot_lowrc worst), with V(INM) peaking at most 2.8 dB. These are higher than the
 1.2 to 2.7 dB and 0.2 to 1.6 dB of the circuit before the twin copies and the redrawn core.
 
 Crossings
 ---------
 
 ``make crossings`` runs ``closed_loop`` (6, 10, 14 and 20 dB), ``tracking``, ``slew``,
-``startup``, ``thd``, ``xfol_loop``, ``ofol_loop``, ``z0``, ``zx`` and ``headroom`` at the three
-crossings that the locked corners do not hold, from ``benches/crossings.toml``, on the extracted
-leaves with wire resistance, on this revision. One row figure is missed: the closed-loop
-peaking at 6 dB at ff, 1.14 V, 70 C, low R and C, 1.25 dB against 1 dB. It stands open in
+``startup``, ``powerdown``, ``thd``, ``xfol_loop``, ``ofol_loop``, ``z0``, ``zx`` and
+``headroom`` at the three crossings that the locked corners do not hold, from
+``benches/crossings.toml``, on the extracted leaves with wire resistance, on this revision. One
+row figure is missed: the closed-loop peaking at 6 dB at ff, 1.14 V, 70 C, low R and C, 1.33 dB
+against 1 dB (1.25 dB before the power-down devices loaded GP, GPO, GN and GNO). It stands open in
 ``signoff/pending`` with its attempts in the design notes. The input follower alone at a light
-load and the output follower alone peak by up to 4.9 dB and 1.1 dB at ss, 0 C, low R and C; no
-row reads either, and both are met in place (``xfol_stability`` 0.73 dB, ``ofol_stability``
-0.43 dB there).
+load and the output follower alone peak by up to 4.7 dB and 1.2 dB at ss, 0 C, low R and C; no
+row reads either, and both are met in place (``xfol_stability`` 0.78 dB, ``ofol_stability``
+0.45 dB there). The power-down current is at most 0.49 uA (ff, 1.14 V, 70 C) and the wake-up
+time at most 1.18 us (ss, 0 C, low R and C) at the three crossings. At the other two crossings
+the power-down current is below 0.001 uA, which ``signoff sim`` flagged as a figure that might lack
+its unit's prefix, so the bench lists ``idd_pd_ua`` under ``as_printed``.
 
 .. list-table::
    :header-rows: 1
@@ -429,13 +520,13 @@ row reads either, and both are met in place (``xfol_stability`` 0.73 dB, ``ofol_
      - ff, 1.14 V, 70 C, low R and C
      - ss, 1.26 V, 0 C, high R and C
    * - Bandwidth at 14 dB (MHz)
-     - 32.4
-     - 32.2
-     - 17.5
+     - 32.7
+     - 32.6
+     - 17.6
    * - Worst peaking, closed loop / V(INM) / V(OUT)/V(Z) (dB)
-     - 0.63 / 0.73 / 0.43
-     - 1.25 (missed) / 0.80 / 0.00
-     - 0.03 / 0.00 / 0.00
+     - 0.67 / 0.78 / 0.45
+     - 1.33 (missed) / 0.85 / 0.00
+     - 0.04 / 0.00 / 0.00
    * - Gain error, worst (dB)
      - -0.17
      - -0.14
@@ -447,20 +538,28 @@ row reads either, and both are met in place (``xfol_stability`` 0.73 dB, ``ofol_
    * - Slew rate (V/us)
      - 30.6
      - 31.6
-     - 23.7
+     - 23.8
    * - QFG error at 20 us (mV)
-     - 0
-     - 0.0003
-     - 0.0025
+     - 0.0004
+     - 0.0013
+     - 0.0029
    * - THD (dBc)
      - -62.8
      - -52.9
      - -64.7
    * - Input follower peaking, 12.2 kOhm (dB)
-     - 4.88
-     - 1.17
-     - 1.14
+     - 4.69
+     - 1.09
+     - 1.05
    * - Output follower peaking (dB)
-     - 1.13
+     - 1.18
      - 0.00
      - 0.00
+   * - Power-down current (uA)
+     - 0.0004
+     - 0.49
+     - 0.0004
+   * - Wake-up time (us)
+     - 1.18
+     - 0.39
+     - 0.95

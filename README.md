@@ -4,7 +4,8 @@ coqfoa is a low-voltage current-feedback op-amp (CFOA) for SKY130, designed as h
 1.2 V rail (1.14 V to 1.26 V, 0 C to 70 C). It drives 2 pF plus its feedback network with at
 least 15 MHz of closed-loop bandwidth at 14 dB, and it is built with quasi-floating gates
 (QFG): the idle device of every class-AB pair has its gate coupled to the driven gate by a MIM
-capacitor and biased through a poly resistor.
+capacitor and biased through a poly resistor. A power-down pin (PD) turns every branch off, and
+the amplifier is settled again within about 1.5 us of PD falling.
 
 ```
             +-----------+  GP, GN   +-----------+          +-----------+
@@ -15,7 +16,7 @@ capacitor and biased through a poly resistor.
                   ^                 +-----------+   VSS          ^         |
                   |                       | X                    |         |
                   +------- cfoa_bias -----|----------------------+         |
-                           (IBIAS)       R_S (0.5 kOhm)                    |
+                         (IBIAS, PD)     R_S (0.5 kOhm)                    |
                                           |                                |
   INM <-----------------------------------+---- R_F (9.0 kOhm) ------------+
    |
@@ -45,43 +46,44 @@ those two runs on this revision of the circuit and layout.
 | Row | Limit | Worst value | Where | Source |
 |---|---|---|---|---|
 | Closed-loop bandwidth, 14 dB | at least 15 MHz | 15.7 MHz | ss_hot | extracted core |
-| Peaking, 6 to 20 dB | at most 1 dB | 0.74 dB | ss_hot_lowrc, 6 dB | extracted core |
-| Input follower peaking in place | at most 1 dB | 0.32 dB | ss_hot_lowrc, 6 dB | extracted core |
+| Peaking, 6 to 20 dB | at most 1 dB | 0.77 dB | ss_hot_lowrc, 6 dB | extracted core |
+| Input follower peaking in place | at most 1 dB | 0.36 dB | ss_hot_lowrc, 6 dB | extracted core |
 | Output follower peaking in place | at most 1 dB | 0.0001 dB | ss_hot, 20 dB | extracted core |
 | Gain, 80 mVpp at 100 kHz, 14 dB | 13.5 to 14.5 dB | 13.89 dB | ss_hot | extracted core |
 | Slew rate, 0.37 V to 0.77 V | at least 20 V/us | 24.3 V/us | ss_cold | extracted core |
 | Power, mid-supply input | at most 0.72 mW | 0.49 mW | tt | extracted core |
-| QFG settling 20 us after power-up | at most 5 mV | 0.020 mV | ff_cold_highrc | extracted core |
+| QFG settling 20 us after power-up | at most 5 mV | 0.021 mV | ff_cold_highrc | extracted core |
 | Supply rejection, VDD to OUT at 100 kHz and 1 MHz, 14 dB | at most -40 dB | -43.8 dB | ff_cold_highrc | extracted core |
-| IR drop, VDD pin to any device | at most 5 mV | 1.90 mV | ff_cold_highrc | extracted core |
+| IR drop, VDD pin to any device | at most 5 mV | 1.88 mV | ff_cold_highrc | extracted core |
 | IR rise, VSS pin to any device | at most 5 mV | 1.42 mV | ff_cold_highrc | extracted core |
 | Gain, 80 mVpp at 100 kHz, 14 dB (tt) | 13.5 to 14.5 dB | 13.90 dB | tt | extracted leaves |
 | Gain error, 6 to 20 dB | within 0.5 dB | -0.14 dB | ff_cold_highrc, 20 dB | extracted leaves |
 | Tracking error, 0.35 V to VDD - 0.35 V | at most 20 mV | 0.33 mV | ss_hot_lowrc | extracted leaves |
-| Input offset sigma, 30 samples | at most 5 mV | 3.3 mV | ss_hot_lowrc | extracted leaves |
+| Input offset sigma, 30 samples | at most 5 mV | 3.7 mV | ss_hot_lowrc | extracted leaves |
 | Inverting-input bias current, nominal devices | within 0.5 uA | 0.020 uA | ff_cold_highrc, 20 dB | extracted leaves |
-| Supply rejection, as above | at most -40 dB | -43.9 dB | ss_hot | extracted leaves |
+| Supply rejection, as above | at most -40 dB | -43.8 dB | ss_hot | extracted leaves |
 | THD, 400 mVpp at 1 MHz, 14 dB | at most -50 dBc | -54.4 dBc | ss_hot | extracted leaves |
-| THD at ff, 1.14 V, 70 C, high R and C | at most -50 dBc | -50.64 dBc | that crossing | extracted leaves |
+| THD at ff, 1.14 V, 70 C, high R and C | at most -50 dBc | -50.67 dBc | that crossing | extracted leaves |
 | Input noise at 1 MHz (stretch) | at most 25 nV/rtHz | 31.6 nV/rtHz, unmet | ss_hot | extracted leaves |
-| Model against transistors, bandwidth at 14 dB | at most 10% | 4.3% | ss_hot | model and extracted leaves |
-| Peaking of the model, 6 to 20 dB | at most 1 dB | 0.93 dB | ss_hot_lowrc, 6 dB | model |
+| Model against transistors, bandwidth at 14 dB | at most 10% | 4.4% | ss_hot | model and extracted leaves |
+| Peaking of the model, 6 to 20 dB | at most 1 dB | 0.97 dB | ss_hot_lowrc, 6 dB | model |
+| Supply current with PD high, bias source included | at most 1 uA | 0.0076 uA | ss_hot | extracted leaves |
+| Wake-up, PD falling to OUT and every QFG gate settled | at most 10 us | 1.45 us | ss_cold | extracted leaves |
 
 The tracking row ramps INP at 0.2 mV/us from 0.35 V to VDD - 0.35 V, held at both ends, and
 reads V(INM) - V(INP) at a solution point at least every 1 mV of input. Each run prints its
 largest input step (`step_mv`) and the ramp's own error (`lag_mv`, under 0.001 mV).
 
-The power-down pin and its two rows (current in power-down, wake-up time) are not built yet;
-they stand in `signoff/pending`, so `signoff run signoff/cfoa.toml` ends SIGNOFF OPEN and
-`signoff run signoff/cfoa_core.toml` SIGNOFF PASS. One figure is missed outside the locked
-corners: at ff, 1.14 V, 70 C with low R and C the closed loop peaks by 1.25 dB at 6 dB
+Both `signoff run signoff/cfoa.toml` and `signoff run signoff/cfoa_core.toml` end SIGNOFF PASS.
+The stretch noise row is missed and printed, and it gates nothing. One figure is missed outside
+the locked corners: at ff, 1.14 V, 70 C with low R and C the closed loop peaks by 1.33 dB at 6 dB
 (`make crossings`, extracted leaves, outside CI). It is listed in `signoff/pending` too, and
 `doc/design_notes.rst` holds its three attempts.
 
 The amplifier is specified for gains of 6 to 20 dB. Below that it peaks more (see
 `doc/datasheet.rst`, "Setting the gain"). The inverting-input bias current from mismatch has a
-sigma of 1.68 to 1.84 uA over the five corners (`ib_ua` in the offset runs of the same leaf
-run), so expect an output offset sigma of about R_F times that, about 16 mV at any gain, on top
+sigma of 1.45 to 1.56 uA over the five corners (`ib_ua` in the offset runs of the same leaf
+run), so expect an output offset sigma of about R_F times that, about 11 to 16 mV at any gain, on top
 of the input offset times the gain. The two parts are nearly uncorrelated here, and `doc/records.rst` gives
 the split from 30 mismatch samples at 6 and 20 dB.
 
@@ -116,9 +118,29 @@ and the review of the plan with the block benches and the crossings in `doc/desi
 | INP | input | non-inverting input, 0.35 V to VDD - 0.35 V |
 | INM | inout | inverting input, low impedance; R_G connects here |
 | OUT | output | drives 2 pF plus R_F + R_G |
-| IBIAS | input | 10 uA bias current sunk by the IP, from a source on the supply |
+| IBIAS | input | 10 uA bias current sunk by the IP, from a source on the supply; the pin sits at 0.68 V to 0.78 V while the amplifier runs and rises to the source's compliance in power-down |
+| PD | input | power-down, CMOS levels on VDD, high turns the amplifier off; it has no pull resistor, so drive it |
 | VDD | supply | 1.14 V to 1.26 V |
 | VSS | ground | |
+
+## Power-down
+
+With PD high the IBIAS pin is cut off from the reference diode by a PMOS switch, the bias lines
+are pulled to the rails, and the driven class-AB gates go to VSS while the quasi-floating gates
+follow VQP to VDD, so both devices of every class-AB pair are off. OUT is not driven and rests at
+VREF through R_F and R_G. The supply current, the bias source's output device included, is at
+most 0.0076 uA over the five corners and 0.52 uA at ff, 1.26 V, 70 C (mostly the output PMOS).
+
+A transmission gate across each QFG resistor holds the gate at VQP in power-down and for about
+2 us after PD falls (a ramp discharged by a copy of the bias current), so the gates do not
+have to settle through their 0.8 MOhm resistors. The wake-up time, from PD falling to the last
+time that OUT is more than 10 mV or a QFG gate more than 5 mV from its settled value, is at most
+1.45 us. Released from power-down after a supply ramp with PD high, the amplifier reaches the
+idle point of a ramp with PD low within 0.01 mV (`benches/modes.sp`, `make blocks`). PD has no
+pull resistor, because one within the current budget would be about 12 MOhm, so a floating PD
+leaves the amplifier in an undefined state.
+
+## Gain network
 
 Size R_G as the same kit resistor as R_F (`sky130_fd_pr__res_high_po`, w = 1.41 um) and solve
 its length from the kit model, whose head adds about 221 Ohm at this width:
@@ -128,7 +150,7 @@ R = 221 + 325 (l + 0.247)/1.409 Ohm. `benches/feedback.inc` does this for a gain
 
 The core is drawn by `layout/cfoa_layout.py`, which reads every device size, resistor length and
 capacitor size from the netlists in `cells/` and writes one GDS cell per leaf and the top cell
-`cfoa` into `build/gds`. The core is 151.63 um x 97.09 um (14,722 um2): the four leaves stand
+`cfoa` into `build/gds`. The core is 152.32 um x 97.09 um (14,789 um2): the four leaves stand
 side by side between a VSS rail along the bottom and a VDD rail along the top, each 3.5 um wide
 in metal 1 and metal 2 with via arrays, and R_S and R_F lie under VSS. In each leaf the NMOS
 arrays stack up from VSS and the PMOS arrays down from VDD, with the MIM capacitors between them
@@ -144,8 +166,7 @@ class-AB PMOS arrays inside p+ guard rings as well. The ports are PD, IBIAS and 
 at the left edge, INM and OUT on metal 3 at the bottom edge, and VDD and VSS on the rails; the
 only substrate net is VSS. In `signoff run signoff/cfoa_core.toml` DRC (KLayout and Magic)
 reports no violation; density and antenna rules were not run (no cell is marked for density),
-and LVS matches 72 devices and 7 ports. The extraction includes wire resistance (2283 fF and
-11637 resistors of wiring).
+and LVS matches 72 devices and 7 ports. The extraction includes wire resistance (2287 fF and 11126 resistors of wiring).
 
 ![Layout of the core](doc/layout.png)
 
@@ -171,18 +192,22 @@ Other targets:
 | Command | What it does |
 |---|---|
 | `make layout` | draws the core into `build/gds` |
-| `make blocks` | runs the block benches that no row reads: Z_X, Z_0, each follower's own loop, and the headroom of every device over the input range (on the schematic) |
+| `make blocks` | runs the block benches that no row reads: Z_X, Z_0, each follower's own loop, the mode changes through power-down, and the headroom of every device over the input range (on the schematic) |
 | `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and R, C ranges that the locked corners do not hold (`benches/crossings.toml`), outside CI |
 | `make tables` | regenerates the gm/ID tables in `sizing/tables` from the project's own ngspice sweeps |
 | `make plots` | fits the model, runs the record benches of `benches/records.toml` and draws the typical curves with the model dashed into `doc/plot_*.png` (needs matplotlib), outside CI |
 | `make records` | runs bandwidth and peaking at 0 to 26 dB at every corner, the noise spectrum and the mismatch split of the output offset into `doc/records.rst`, then fits the model at every corner and writes its records and its comparison with those runs into `doc/model_records.rst`, outside CI |
 | `make layout-png` | redraws `doc/layout.png` (needs KLayout) |
 
-On a clean clone, `.ci/run` took 39 and 44 minutes in two runs of this revision on a machine
-shared with other runs: the spec rows of `signoff/cfoa.toml` took 17 to 21 minutes and its
-planted faults under 3, the spec rows of `signoff/cfoa_core.toml` about 6, and the rest went to
-package installs, `make` and its tests. It used 215 to 246 minutes of processor time, as its
-runs spread over the cores.
+On a fresh clone on 8 cores, `make` took 54 s after the layout was drawn (293 s of processor
+time). On a clean clone, `.ci/run` took 7.6 minutes on 8 cores and 42 minutes of processor time
+(`time bash .ci/run` with an empty HOME): the spec rows of `signoff/cfoa.toml` took 3.5 minutes
+and its planted faults 1.9, the spec rows of `signoff/cfoa_core.toml` 1.0, and the rest went to
+package installs, `make` and the unit tests. A machine with 2 cores needs at least 21 minutes,
+its processor time spread over two cores (no such run was made). The row decks solve with KLU,
+which is about four times faster than ngspice's default solver on the extracted netlists. The
+`noise` bench and the model's block deck keep the default solver, because `.noise` prints nothing
+with KLU.
 
 `signoff` judges the benches at every corner, with mismatch where a row asks for it, and
 against the locked limits. For the drawn core it also requires zero DRC errors and an LVS
