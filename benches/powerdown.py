@@ -41,19 +41,12 @@ def last_exit(time, signal, band, start, quiet):
     return moment
 
 
-def parse_pairs(text):
-    pairs = [item.split(":") for item in text.split(",")]
-    if not all(len(pair) == 2 and all(pair) for pair in pairs):
-        raise argparse.ArgumentTypeError(f"expected gate:bias,gate:bias,... but got {text!r}")
-    return pairs
-
-
 def main():
     parser = argparse.ArgumentParser(description="Time from PD falling until OUT and every QFG gate stay settled")
     parser.add_argument("--file", required=True, help="wrdata output with a header line, relative to SIGNOFF_DIR")
     parser.add_argument("--pd", required=True, help="node of the PD pin")
     parser.add_argument("--out", required=True, help="node of the output")
-    parser.add_argument("--pairs", type=parse_pairs, required=True, help="gate:bias,gate:bias,...")
+    parser.add_argument("--pairs", type=waveform.parse_pairs, required=True, help="gate:bias,gate:bias,...")
     parser.add_argument("--out-band", type=float, default=10e-3, help="band around OUT's final value in V")
     parser.add_argument("--gate-band", type=float, default=5e-3, help="band around each gate's final value in V")
     parser.add_argument("--quiet", type=float, default=5e-6,

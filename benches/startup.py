@@ -44,18 +44,11 @@ def decay_tau(time, error, gate, start=0.0):
     return -1 / slope
 
 
-def parse_pairs(text):
-    pairs = [item.split(":") for item in text.split(",")]
-    if not all(len(pair) == 2 and all(pair) for pair in pairs):
-        raise argparse.ArgumentTypeError(f"expected gate:bias,gate:bias,... but got {text!r}")
-    return pairs
-
-
 def main():
     parser = argparse.ArgumentParser(description="Settling of quasi-floating gates to their bias nodes")
     parser.add_argument("--file", required=True, help="wrdata output, relative to SIGNOFF_DIR")
     parser.add_argument("--at", type=float, required=True, help="time of the error reading in s")
-    parser.add_argument("--pairs", type=parse_pairs, required=True, help="gate:bias,gate:bias,...")
+    parser.add_argument("--pairs", type=waveform.parse_pairs, required=True, help="gate:bias,gate:bias,...")
     parser.add_argument("--fit-after", type=float, default=0.0,
                         help="start of the time-constant fit in s, after the supply ramp (default 0)")
     parser.add_argument("--names", help="column names in file order, when the file has no header "

@@ -1,5 +1,6 @@
 # ngspice wrdata reader
 
+import argparse
 import math
 import os
 import re
@@ -16,6 +17,14 @@ def figure_name(node):
     if match:
         node = match.group(1)
     return re.sub(r"\W", "_", node)
+
+
+def parse_pairs(text):
+    """Gate and bias node pairs from gate:bias,gate:bias,..."""
+    pairs = [item.split(":") for item in text.split(",")]
+    if not all(len(pair) == 2 and all(pair) for pair in pairs):
+        raise argparse.ArgumentTypeError(f"expected gate:bias,gate:bias,... but got {text!r}")
+    return pairs
 
 
 def input_path(name):
