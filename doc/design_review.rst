@@ -391,7 +391,7 @@ resistance, under the schematic top).
        analyses the last four periods of a 5 us run at 2 ns. Offset keeps its 30 samples at
        every corner (design notes, "Run time").
      - ``make`` on a fresh clone: 54 s after the layout on 8 cores (293 s of processor
-       time). ``.ci/run`` on a clean clone: 7.6 minutes on 8 cores and 42 minutes of processor
+       time). ``.ci/run`` on a clean clone: 7.1 minutes on 8 cores and 39 minutes of processor
        time (README, "Using the project").
 
 Mode changes were run with ``benches/modes.sp`` (``CORNER=CORNER make blocks`` at each of the

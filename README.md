@@ -200,11 +200,14 @@ Other targets:
 | `make layout-png` | redraws `doc/layout.png` (needs KLayout) |
 
 On a fresh clone on 8 cores, `make` took 54 s after the layout was drawn (293 s of processor
-time). On a clean clone, `.ci/run` took 7.6 minutes on 8 cores and 42 minutes of processor time
-(`time bash .ci/run` with an empty HOME): the spec rows of `signoff/cfoa.toml` took 3.5 minutes
-and its planted faults 1.9, the spec rows of `signoff/cfoa_core.toml` 1.0, and the rest went to
-package installs, `make` and the unit tests. A machine with 2 cores needs at least 21 minutes,
-its processor time spread over two cores (no such run was made). The row decks solve with KLU,
+time). On a clean clone of this revision in `/tmp/ci-check`, `time bash .ci/run` with an empty
+HOME took 7.1 minutes on 8 cores and 39 minutes of processor time: the spec rows of
+`signoff/cfoa.toml` took 3.3 minutes and its planted faults 1.7, the spec rows of
+`signoff/cfoa_core.toml` 0.9, and the rest went to package installs, `make` and the unit tests.
+Both configurations ended SIGNOFF PASS (the lock check is N/A there, since no `../shared` sits
+beside that clone), and the pending list printed one row, the crossing above. A machine with
+2 cores needs at least 20 minutes, its processor time spread over two cores (no such run was
+made). The row decks solve with KLU,
 which is about four times faster than ngspice's default solver on the extracted netlists. The
 `noise` bench and the model's block deck keep the default solver, because `.noise` prints nothing
 with KLU.
