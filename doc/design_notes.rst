@@ -372,6 +372,15 @@ each other through C_Z, and a compensation whose zero does not follow the R and 
 the next thing to try.
 
 
+**No room for the hold delay in the bias column.** The power-down devices were meant for the
+empty room between the NMOS and PMOS stacks of ``cfoa_bias``, about 9.6 um x 11.2 um, but the
+8 um x 8 um MOS capacitor of the hold delay draws an array 11.0 um wide and 11.8 um tall. The
+leaf now has a second column for the PD inverter, the bias switches and the hold delay, and the
+four PMOS pull-ups sit in the old room under the diodes that they short. The core grew from
+137.25 um to 152.32 um wide (14,789 um2). The two 8 um long devices of the delay are drawn
+without dummies, since they match nothing, and short gates get a wider poly pad under their
+contact, because the minimum pad left too little poly spacing between neighbours.
+
 Power-down
 ----------
 
