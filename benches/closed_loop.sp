@@ -1,12 +1,13 @@
 * CFOA closed-loop response
 .param gain_db = 14
+.param ibias_ua = 10
 .param gain_set = {gain_db}
 .csparam gain_nominal = {gain_set}
 .include cells/cfoa.sp
 .include benches/feedback.inc
 
 vdd VDD 0 {vdd}
-ibias VDD IBIAS 10u
+ibias VDD IBIAS {ibias_ua*1e-6}
 vsrc SRC 0 dc {vdd/2} ac 1
 rsrc SRC INP 1k
 xdut INP INM OUT IBIAS 0 VDD 0 cfoa
@@ -32,11 +33,19 @@ meas ac ofol_lf_db find ofol at=1e5
 meas ac ofol_max_db max ofol
 let ofol_peaking_db = ofol_max_db - ofol_lf_db
 let gain_err_db = gain_lf_db - gain_nominal
+let worst_peaking_db = peaking_db
+if xfol_peaking_db > worst_peaking_db
+  let worst_peaking_db = xfol_peaking_db
+end
+if ofol_peaking_db > worst_peaking_db
+  let worst_peaking_db = ofol_peaking_db
+end
 echo "gain_db = $&gain_lf_db"
 echo "gain_err_db = $&gain_err_db"
 echo "bw_mhz = $&bw_mhz"
 echo "peaking_db = $&peaking_db"
 echo "xfol_peaking_db = $&xfol_peaking_db"
 echo "ofol_peaking_db = $&ofol_peaking_db"
+echo "worst_peaking_db = $&worst_peaking_db"
 .endc
 .end

@@ -10,5 +10,6 @@
 vref VREF 0 {vdd/2}
 xrg INM VREF 0 sky130_fd_pr__res_high_po w=1.41 l={l_gain}
 
-* load
-cload OUT 0 2p
+* load, 2 pF unless a row sets another
+.param cload_pf = 2
+cload OUT 0 {cload_pf*1e-12}

@@ -1,8 +1,10 @@
 * Output follower loop
 .include cells/cfoa.sp
+.param ibias_ua = 10
+.param cload_pf = 2
 
 vdd VDD 0 {vdd}
-ibias VDD IBIAS 10u
+ibias VDD IBIAS {ibias_ua*1e-6}
 xbias IBIAS 0 VTN VBP VCP VCPO VCN VQP HOLD HOLD_B VDD 0 cfoa_bias
 xofol Z OUT VTN VBP VCP VQP 0 HOLD HOLD_B VDD 0 cfoa_ofol
 
@@ -10,7 +12,7 @@ xofol Z OUT VTN VBP VCP VQP 0 HOLD HOLD_B VDD 0 cfoa_ofol
 vz Z 0 dc {vdd/2} ac 1
 rload OUT LOAD 12.2k
 vload LOAD 0 {vdd/2}
-cload OUT 0 2p
+cload OUT 0 {cload_pf*1e-12}
 
 .control
 ac dec 40 1e5 2e9
@@ -23,5 +25,10 @@ meas ac bw_hz when bw=0 fall=1
 let bw_mhz = bw_hz/1e6
 echo "peak_db = $&peak_db"
 echo "bw_mhz = $&bw_mhz"
+
+* Read the phase lag where the 6 dB loop crosses over
+let lag = -180/pi*cph(v(out))
+meas ac lag_50mhz_deg find lag at=5e7
+meas ac lag_100mhz_deg find lag at=1e8
 .endc
 .end

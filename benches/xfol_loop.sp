@@ -1,8 +1,9 @@
 * Input follower loop with its copies
 .include cells/cfoa.sp
+.param ibias_ua = 10
 
 vdd VDD 0 {vdd}
-ibias VDD IBIAS 10u
+ibias VDD IBIAS {ibias_ua*1e-6}
 vsrc SRC 0 dc {vdd/2} ac 1
 rsrc SRC INP 1k
 

@@ -94,36 +94,44 @@ gain and peaking. Every other limit is the specification's.
    :header: Figure, Limit, Worst value, Corner, Source, Run
    :widths: 26 12 12 16 10 24
 
-   "Closed-loop bandwidth, 14 dB", at least 15 MHz, 15.7 MHz, ss_hot, extracted core, ``signoff run signoff/cfoa_core.toml``
-   "Peaking, 6 to 20 dB", at most 1 dB, 0.77 dB, "ss_hot_lowrc, 6 dB", extracted core, ``signoff run signoff/cfoa_core.toml``
-   "Input follower peaking in place, V(INM)/V(INP)", at most 1 dB, 0.36 dB, "ss_hot_lowrc, 6 dB", extracted core, ``signoff run signoff/cfoa_core.toml``
-   "Output follower peaking in place, V(OUT)/V(Z)", at most 1 dB, 0.0001 dB, "ss_hot, 20 dB", extracted core, ``signoff run signoff/cfoa_core.toml``
+   "Closed-loop bandwidth, 14 dB", at least 15 MHz, 15.6 MHz, ss_hot, extracted core, ``signoff run signoff/cfoa_core.toml``
+   "Bandwidth margin, 14 dB (project row)", at least 16.5 MHz, "15.6 MHz, unmet", ss_hot, extracted core, ``signoff run signoff/cfoa_core.toml``
+   "Peaking, 6 to 20 dB", at most 1 dB, 0.72 dB, "ss_hot_lowrc, 6 dB", extracted core, ``signoff run signoff/cfoa_core.toml``
+   "Input follower peaking in place, V(INM)/V(INP)", at most 1 dB, 0.33 dB, "ss_hot_lowrc, 6 dB", extracted core, ``signoff run signoff/cfoa_core.toml``
+   "Output follower peaking in place, V(OUT)/V(Z)", at most 1 dB, 0.0003 dB, "ss_hot_lowrc, 20 dB", extracted core, ``signoff run signoff/cfoa_core.toml``
    "Gain, 80 mVpp at 100 kHz, 14 dB", 13.5 to 14.5 dB, 13.89 dB, ss_hot, extracted core, ``signoff run signoff/cfoa_core.toml``
-   "Slew rate, 0.37 V to 0.77 V step, 14 dB", at least 20 V/us, 24.3 V/us, ss_cold, extracted core, ``signoff run signoff/cfoa_core.toml``
-   "Power, mid-supply input, with the feedback network", at most 0.72 mW, 0.49 mW, tt, extracted core, ``signoff run signoff/cfoa_core.toml``
-   "QFG settling, 20 us after power-up", at most 5 mV, 0.021 mV, ff_cold_highrc, extracted core, ``signoff run signoff/cfoa_core.toml``
-   "Supply rejection, VDD to OUT at 100 kHz and 1 MHz, 14 dB, INP and VREF at AC ground", at most -40 dB, -43.8 dB, ff_cold_highrc, extracted core, ``signoff run signoff/cfoa_core.toml``
-   "IR drop from the VDD pin to any piece of VDD, quiescent", at most 5 mV, 1.88 mV, ff_cold_highrc, extracted core, ``signoff run signoff/cfoa_core.toml``
-   "IR rise from the VSS pin to any piece of VSS, quiescent", at most 5 mV, 1.42 mV, ff_cold_highrc, extracted core, ``signoff run signoff/cfoa_core.toml``
+   "Slew rate, 0.37 V to 0.77 V step, 14 dB", at least 20 V/us, 23.3 V/us, ss_hot, extracted core, ``signoff run signoff/cfoa_core.toml``
+   "Power, mid-supply input, with the feedback network", at most 0.72 mW, 0.54 mW, tt, extracted core, ``signoff run signoff/cfoa_core.toml``
+   "QFG settling, 20 us after power-up", at most 5 mV, 0.042 mV, ff_cold_highrc, extracted core, ``signoff run signoff/cfoa_core.toml``
+   "Supply rejection, VDD to OUT at 100 kHz and 1 MHz, 14 dB, INP and VREF at AC ground", at most -40 dB, -44.1 dB, ss_hot, extracted core, ``signoff run signoff/cfoa_core.toml``
+   "IR drop from the VDD pin to any piece of VDD, quiescent", at most 5 mV, 1.89 mV, ff_cold_highrc, extracted core, ``signoff run signoff/cfoa_core.toml``
+   "IR rise from the VSS pin to any piece of VSS, quiescent", at most 5 mV, 1.67 mV, ff_cold_highrc, extracted core, ``signoff run signoff/cfoa_core.toml``
    "Gain, 80 mVpp at 100 kHz, 14 dB", 13.5 to 14.5 dB, 13.90 dB, tt, extracted leaves, ``signoff run signoff/cfoa.toml``
    "Gain error, 6 to 20 dB", within 0.5 dB, -0.14 dB, "ff_cold_highrc, 20 dB", extracted leaves, ``signoff run signoff/cfoa.toml``
    "Tracking error of INM, 0.35 V to VDD - 0.35 V, nominal devices", at most 20 mV, 0.33 mV, ss_hot_lowrc, extracted leaves, ``signoff run signoff/cfoa.toml``
-   "Input offset sigma, 30 mismatch samples, untrimmed", at most 5 mV, 3.7 mV, ss_hot_lowrc, extracted leaves, ``signoff run signoff/cfoa.toml``
+   "Input offset sigma, 30 mismatch samples, untrimmed", at most 5 mV, 3.75 mV, ss_hot, extracted leaves, ``signoff run signoff/cfoa.toml``
    "Inverting-input bias current, nominal devices", within 0.5 uA, 0.020 uA, "ff_cold_highrc, 20 dB", extracted leaves, ``signoff run signoff/cfoa.toml``
-   "Supply rejection, as above", at most -40 dB, -43.8 dB, ss_hot, extracted leaves, ``signoff run signoff/cfoa.toml``
+   "Supply rejection, as above", at most -40 dB, -44.1 dB, ss_hot, extracted leaves, ``signoff run signoff/cfoa.toml``
    "THD, 400 mVpp at 1 MHz, 14 dB", at most -50 dBc, -54.4 dBc, ss_hot, extracted leaves, ``signoff run signoff/cfoa.toml``
-   "THD at the fast, hot, low-supply crossing", at most -50 dBc, -50.67 dBc, "ff, 1.14 V, 70 C, high R and C", extracted leaves, ``signoff run signoff/cfoa.toml``
+   "THD at the fast, hot, low-supply crossing", at most -50 dBc, -50.63 dBc, "ff, 1.14 V, 70 C, high R and C", extracted leaves, ``signoff run signoff/cfoa.toml``
    "Input-referred noise at 1 MHz, 14 dB (stretch)", at most 25 nV/rtHz, "31.6 nV/rtHz, unmet", ss_hot, extracted leaves, ``signoff run signoff/cfoa.toml``
-   "Model against transistors, closed-loop bandwidth at 14 dB", at most 10%, 4.4%, ss_hot, model and extracted leaves, ``signoff run signoff/cfoa.toml``
-   "Peaking of the model, 6 to 20 dB", at most 1 dB, 0.97 dB, "ss_hot_lowrc, 6 dB", model, ``signoff run signoff/cfoa.toml``
-   "Supply current with PD high, bias source's output device included", at most 1 uA, 0.0076 uA, ss_hot, extracted leaves, ``signoff run signoff/cfoa.toml``
-   "Wake-up, PD falling to OUT within 10 mV and every QFG gate within 5 mV of its settled value", at most 10 us, 1.45 us, ss_cold, extracted leaves, ``signoff run signoff/cfoa.toml``
+   "Model against transistors, closed-loop bandwidth at 14 dB", at most 10%, 4.2%, ss_hot, model and extracted leaves, ``signoff run signoff/cfoa.toml``
+   "Peaking of the model, 6 to 20 dB", at most 1 dB, 0.89 dB, "ss_hot_lowrc, 6 dB", model, ``signoff run signoff/cfoa.toml``
+   "Supply current with PD high, bias source's output device included", at most 1 uA, 0.0080 uA, ss_hot, extracted leaves, ``signoff run signoff/cfoa.toml``
+   "Wake-up, PD falling to OUT within 10 mV and every QFG gate within 5 mV of its settled value", at most 10 us, 1.44 us, ss_cold, extracted leaves, ``signoff run signoff/cfoa.toml``
+   "Largest of the closed-loop, V(INM) and V(OUT)/V(Z) peaking, 6 to 20 dB, IBIAS 8 and 12 uA (project row)", at most 1 dB, "1.45 dB, unmet", "ss_hot_lowrc, 6 dB, 8 uA", extracted leaves, ``signoff run signoff/cfoa.toml``
+   "The same with 3 pF at OUT (project row)", at most 1 dB, "1.29 dB, unmet", "ss_hot_lowrc, 6 dB", extracted leaves, ``signoff run signoff/cfoa.toml``
+   "Bandwidth at 14 dB, IBIAS 8 and 12 uA (project row)", at least 15 MHz, 15.7 MHz, "ss_hot, 12 uA", extracted leaves, ``signoff run signoff/cfoa.toml``
 
 The noise row is a stretch goal and is not met. It is printed by every run and gates nothing.
-Outside the locked corners one figure is missed: at ff,
-1.14 V, 70 C with low R and C the closed loop peaks by 1.33 dB at 6 dB (``make crossings``,
-extracted leaves), also listed in ``signoff/pending``; ``doc/design_review.rst``, "Crossings",
-gives every figure at the three crossings.
+Three project rows are not met and stand in ``signoff/pending``. With IBIAS at 8 uA (20% low)
+the closed loop peaks by 1.45 dB at ss_hot_lowrc and 6 dB, and with 3 pF at OUT by 1.29 dB
+there. Every other corner and gain holds 1 dB in both cases (0.85 dB at most). The 14 dB
+bandwidth on the extracted core is 15.6 MHz at ss_hot against the project's 16.5 MHz margin.
+Keep IBIAS within 10 uA +-20% and the load at 2 pF if the 6 dB connection must run at slow, hot
+transistors with low R and C. Outside the locked corners the crossing at ff, 1.14 V, 70 C with
+low R and C is run by ``make crossings`` (extracted leaves). ``doc/design_review.rst``,
+"Crossings", gives every figure at the three crossings.
 
 With nominal devices the inverting input draws at most 0.020 uA, because the copies are
 exact twins of the pair at X. Mismatch gives it a sigma of 1.45 to 1.56 uA over the five
@@ -296,15 +304,16 @@ every corner (``doc/model_records.rst``, ``make records``). It reads low where t
 is faster than its 50 MHz fitting band: -15.9% at 8 dB and -29.6% at 6 dB at ss_hot_lowrc
 (83.3 MHz), and -22% to -53% at 0 dB. Its peaking is within 0.14 dB of the transistors' from
 6 to 26 dB at every corner (0.97 dB against 0.83 dB at 6 dB, ss_hot_lowrc), within 0.21 dB at
-4 dB, and up to 1.31 dB low at 0 dB.
+4 dB, and up to 1.31 dB low at 0 dB. These records are of the revision before the output
+follower's replica bias and were not rerun on this one.
 
 The copies' current noise is the largest source. At tt it is about 8.3 pA/rtHz at 1 MHz, which
 refers to about 19 nV/rtHz at INP through (R_F + G Z_INM)/G, against about 17.5 nV/rtHz from the
 follower itself (the fitted noise parameters of the same run at tt).
 
 The model also prints the largest closed-loop peaking it predicts at 6, 10, 14 and 20 dB. Its
-row ``model_peaking`` holds that to the peaking limit of 1 dB (worst 0.97 dB, ss_hot_lowrc at
-6 dB, where the extracted leaves peak by 0.83 dB: the model reads high there). A C_Z drawn at
+row ``model_peaking`` holds that to the peaking limit of 1 dB (worst 0.89 dB, ss_hot_lowrc at
+6 dB, where the extracted leaves peak by 0.78 dB: the model reads high there). A C_Z drawn at
 half its area makes the fitted model peak by 2.2 dB to 5.1 dB (the fault run of the same
 ``signoff run``), and the planted fault ``tests/faults/cz_half_size.patch`` checks that the row
 catches it.
@@ -369,7 +378,7 @@ Layout
 ------
 
 ``make layout`` draws the core with ``layout/cfoa_layout.py`` into ``build/gds``, one cell per
-block and the top cell ``cfoa``, 152.32 um x 97.09 um (14,789 um2). The script reads every
+block and the top cell ``cfoa``, 153.72 um x 101.89 um (15,663 um2). The script reads every
 device size, resistor length and capacitor size from ``cells/``. The blocks stand side by side,
 from left to right ``cfoa_bias``, ``cfoa_xfol``, ``cfoa_cfol`` and ``cfoa_ofol``, between a VSS
 rail along the bottom and a VDD rail along the top, each 3.5 um wide in metal 1 and metal 2 with
@@ -381,7 +390,7 @@ with KLayout.
 Layout of the drawn core (from ``make layout-png``).
 
 The positions below are those of ``make layout``, in the coordinates of the cell ``cfoa``,
-whose bounding box runs from (0, -2.81) to (152.32, 94.28) um. The labels are on the pin
+whose bounding box runs from (0, -2.81) to (153.72, 99.08) um. The labels are on the pin
 layers' label purposes (met1 68/5, met3 70/5, met4 71/5).
 
 .. csv-table::
@@ -391,10 +400,10 @@ layers' label purposes (met1 68/5, met3 70/5, met4 71/5).
    PD, met4, "0.3, 4.4", left
    IBIAS, met4, "0.3, 5.4", left
    INP, met4, "0.3, 12.4", left
-   INM, met3, "71.4, -1.9", bottom
-   OUT, met3, "114.0, -1.9", bottom
-   VSS, met1, "75.8, 1.8", "rail along the bottom, 3.5 um"
-   VDD, met1, "75.8, 92.5", "rail along the top, 3.5 um"
+   INM, met3, "72.1, -1.9", bottom
+   OUT, met3, "114.7, -1.9", bottom
+   VSS, met1, "76.9, 1.8", "rail along the bottom, 3.5 um"
+   VDD, met1, "76.9, 97.3", "rail along the top, 3.5 um"
 
 The core draws nothing above met4, which carries the MIM top plates. The substrate is tapped to
 VSS only. Every block taps it to its own VSS, which lets each block match when it is extracted
@@ -465,18 +474,18 @@ the mirrors use, so the native device is kept for the input pairs and the nullin
 and C_C1 to C_C3, Section III.A). coqfoa uses four elements:
 
 - A Miller capacitor in each follower, about 1.07 pF (22.75 um square) in the input follower and
-  about 0.53 pF (16 um square) in the output follower. Without it the INM pole of the input follower falls near its loop crossover.
-- A nulling device in series with each Miller capacitor. It is a native NMOS in triode with its
-  gate on VDD. Its conductance tracks the class-AB g_m over process and temperature and
-  ignores the resistor corner. Poly nulling resistors failed at ff_cold_highrc, where the high R
-  corner put the output follower's zero below its output pole and let the input follower alone
-  peak by 5.9 dB (schematic, ``xfol_loop`` bench). Scaled by width from the schematic operating points of
-  earlier, wider devices (not simulated at the present widths), the input follower's 4.5 um
-  device acts as about 1.3 kOhm at ff_cold_highrc to 2.5 kOhm at ss_hot, and the output
-  follower's 2.6 um device as about 2.5 to 4.6 kOhm. The output follower's device was narrowed
-  from 3.2 um so that its zero gives the CFOA loop more lead: the 6 dB peaking at ss_hot_lowrc
-  fell from 0.98 to 0.76 dB on the extracted leaves at that stage (design notes, "The model's fit of the
-  output follower and its peaking above 1 dB").
+  about 0.82 pF (20 um square) in the output follower. Without it the INM pole of the input follower falls near its loop crossover.
+- A nulling device in series with each Miller capacitor, a native NMOS in triode. Its
+  conductance tracks the class-AB g_m over process and temperature and ignores the resistor
+  corner. Poly nulling resistors failed at ff_cold_highrc, where the high R corner put the
+  output follower's zero below its output pole and let the input follower alone peak by 5.9 dB
+  (schematic, ``xfol_loop`` bench). In the input follower the gate is on VDD. In the output
+  follower the gate is one replica gate-source voltage above GNO: a 10 uA PMOS source feeds a
+  wide native diode stacked on an NMOS diode at the density of the output NMOS, so the device's
+  conductance also follows the output stage's g_m over IBIAS. Its ratio to g_m,out moves by
+  2.6% at ss_cold and 1.4% at ff_cold_highrc over IBIAS 8 to 12 uA (schematic operating
+  point), against 30% with the gate on VDD, and V(OUT)/V(Z) stays below 0.001 dB with IBIAS at
+  12 uA on the extracted leaves.
 - R_S = 0.5 kOhm between X and INM, outside the input follower's loop. The follower's output is
   inductive, Z_X = R_X + sL, and the loop current raises V(INM) by about G L C_Z w^2 at high
   gain. R_S gives Z_X the real part that keeps V(INM) flat. Without it V(INM) peaked by 1.63 dB

@@ -413,6 +413,87 @@ output PMOS at l = 0.5 um leaks 3.4 nA per um. Every PMOS switch and inverter de
 limit.
 
 
+Stability over the bias current and the load
+---------------------------------------------
+
+Figures in this section are from the extracted leaves, at ss_hot_lowrc and 6 dB unless stated,
+from ``signoff sim signoff/cfoa.toml closed_loop --at ibias_ua=...`` or ``--at cload_pf=3``, and
+from scratch sweeps that ran the same bench on copies of the project with changed sizes. The
+locked rows run at IBIAS = 10 uA and 2 pF.
+
+**Closed-loop peaking of 2.12 dB with IBIAS at 8 uA.** Every current in the amplifier is a copy
+of IBIAS, while the loop's crossover is set by R_F and C_Z, so at 8 uA both followers are slower
+at the same crossover. The input follower's inductance grows faster than the current falls:
+``zx`` reads 7.58, 5.35 and 4.09 uH at 8, 10 and 12 uA, because L is about
+1/(g_m,AB g_m1/C_c). With R_F = 7.78 kOhm and C_Z = 0.96 pF (the model's fit), L/(R_F C_Z) is
+1.02 kOhm at 8 uA against an R_X of 0.98 kOhm (R_S plus the real part of Z_X at 35 MHz), so
+the follower's own test is missed by 4% there and met at 10 uA (0.72 against 0.75 kOhm).
+
+**V(OUT)/V(Z) peaking of 1.37 dB with IBIAS at 12 uA.** The output follower's nulling device
+had its gate on VDD. Its conductance over g_m,out fell from 0.093 to 0.065 between 8 and 12 uA
+at ss_cold (operating point, schematic), so the zero fell below the output pole as the current
+rose. The device is now biased by a replica: a PMOS source from VBP feeds a native diode
+stacked on an NMOS diode at the density of the output NMOS, and the nulling device's gate is
+the top of that stack. Steps on the way, all on the schematic at ss_cold and ff_cold_highrc:
+
+- A 5 uA replica with a 1 um native diode put VZG at 0.98 V, and the PMOS source fell into
+  triode at 1.14 V, so the conductance ratio still moved 20% over IBIAS.
+- A 4 um native diode kept the source saturated, but the NMOS diode (1.5 um) sat 16 mV above
+  GNO at 8 uA and 12 mV at 12 uA, since it was in another width bin, and the ratio moved 13%.
+- A 10 uA replica (PMOS 8/1 um, NMOS diode 3/0.5 um) with a 16 um native diode holds the
+  NMOS diode within 4 mV of GNO, and the ratio moves 2.6% at ss_cold and 1.4% at
+  ff_cold_highrc over IBIAS 8 to 12 uA. It leaves the PMOS source 0.28 V of V_SD at ss_cold,
+  12 uA, against 0.19 V of V_DSAT. This is the kept bias.
+
+With the replica alone (nulling device 11 um, 4 um diode, C_c unchanged) V(OUT)/V(Z) stayed
+below 0.8 dB at 12 uA, but the 6 dB closed loop peaked 1.98 dB at 8 uA, 2.16 dB with 3 pF and
+0.95 dB at 10 uA, more than the 0.83 dB before.
+
+**Speed of the output follower.** Attempts to raise it within the power budget:
+
+- Output devices 1.3 and 1.6 times wider (130/39 um and 160/48 um), with the nulling device
+  scaled: worst peaking over the cases 1.86 to 3.15 dB. The wider gates load GNO, and with
+  Miller compensation the output pole is about g_m,out C_c/(C_1 C_2 + C_c (C_1 + C_2)), so it
+  barely moved.
+- A smaller C_c (0.24 to 0.35 pF) for a higher g_m1/C_c: 5 to 20 dB with 3 pF, where the
+  output pole falls below the follower's crossover.
+- A larger C_c (0.97 to 1.35 pF) with the old first stage: the zero moved above g_m1/C_c and
+  the follower's response sagged by 4 dB between 5 and 60 MHz (``ofol_loop`` on the schematic,
+  ss_cold, 12 uA).
+- A first stage with 1.5 times the current (30 uA a side, 45 uA sources) and C_c of 0.65 to
+  0.97 pF, with the nulling device from 26 to 34 um. C_c of 20 um square and a 30 um device is
+  the kept point: 1.51 dB at 8 uA, 1.38 dB with 3 pF, 0.80 dB at 10 uA, and V(OUT)/V(Z) below
+  0.001 dB at every case. With the layout changes of the DRC note below, the leaf run gives
+  1.45, 1.29 and 0.78 dB. At 32 um the transistors gave 0.90 dB at 10 uA but the Python model
+  1.045 dB (``model_peaking``), and at 28 um V(OUT)/V(Z) peaked 1.07 to 1.20 dB at 12 uA.
+- The whole bias raised 1.25 times (reference diode at l = 1.25 um), a quarter more current: 1.30 dB
+  at 8 uA, but V(INM) peaked 1.61 dB at ss_cold, 6 dB, with IBIAS at 12 uA.
+
+The follower now draws 30 uA more in its first stage and 10 uA in the replica, and the core
+draws 0.536 mW at tt (0.492 mW before). The rows ``peaking_bias`` and ``peaking_load`` stay
+open with these figures. What is left is the input follower's L at 8 uA and the output pole
+with 3 pF. Both need more transconductance at the same capacitance, and the attempts above
+show that neither output width, C_c nor the whole bias buys it here.
+
+**The crossing at ff, 1.14 V, 70 C, low R and C.** With the kept output follower the 6 dB closed
+loop there peaks by 0.87 dB (``make crossings``, extracted leaves), so the row that stood open at
+1.33 dB since the power-down devices is met. With IBIAS at 8 uA or 3 pF of load the same
+crossing peaks by 1.56 and 1.51 dB, which stand open with the rows above.
+
+**Bandwidth margin.** The row ``bw_margin`` asks 16.5 MHz at 14 dB on the extracted core. Core
+runs at ss_hot: 15.73 MHz before this change, 15.84 MHz with the 32 um nulling device and
+15.58 MHz with the kept 30 um device. On the leaves, C_c of 21 and 22 um square gave 15.5 to
+16.2 MHz. A smaller C_Z is the remaining lever, and it raises the peaking that is already open
+at 8 uA and 3 pF, so it was not taken.
+
+**DRC at the boundary of the output follower.** With the replica's PMOS in the top row, that
+row became the widest part of the leaf and its guard ring came 0.25 um from the current
+follower's ring (difftap.3, 0.27 um). With the PMOS beside the resistor in its own block, its
+n-well came 1.2 um from the hold switch's well (nwell.2a, 1.27 um). The PMOS now shares the hold
+switch's block and well. The core is 153.72 um x 101.89 um, 15,663 um2, over the 15,000 um2
+that the earlier drawing kept, because of the 0.82 pF C_c, the 30 um nulling device and the
+wider first stage.
+
 Model
 -----
 

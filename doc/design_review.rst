@@ -403,6 +403,90 @@ returns to mid-supply OUT is within 10 mV of its idle value after at most 0.91 u
 0.05 to 0.08 us at the other corners), and every figure is within 0.02 mV of the idle point 20 us later. The start-up row is met with PD low at every
 corner (leaf run 0.021 mV, worst).
 
+Review of the stability and bandwidth margins
+---------------------------------------------
+
+A review of the redrawn core ran the closed loop with IBIAS at 8 and 12 uA and with 3 pF of
+load (findings 40 to 45), and an independent reviewer of the plan's answer added findings 46 to
+49. "Leaf run" and "core run" are ``signoff run signoff/cfoa.toml`` and ``signoff run
+signoff/cfoa_core.toml`` on this revision, with wire resistance. The closed-loop bench now takes
+IBIAS (``ibias_ua``) and the load (``cload_pf``) as parameters and prints the largest of its
+three peaking figures (``worst_peaking_db``), which the project rows ``peaking_bias`` and
+``peaking_load`` read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - (40) The output follower's nulling device does not follow the bias, and V(OUT)/V(Z)
+       peaks by up to 2.2 dB with IBIAS at 12 uA.
+     - serious
+     - The device's gate is now one replica gate-source voltage above GNO (a 10 uA PMOS source,
+       a 16 um native diode and an NMOS diode at the density of the output NMOS). Its
+       conductance over g_m,out moves by 2.6% over IBIAS 8 to 12 uA at ss_cold, against 30%
+       before. The replica's PMOS keeps 0.28 V of V_SD against 0.19 V of V_DSAT at ss_cold and
+       12 uA, and the stack of two gate-source voltages is recorded in the design notes.
+     - Leaf run, ``peaking_bias``: V(OUT)/V(Z) at most 0.001 dB at every corner and gain with
+       IBIAS at 8 and 12 uA.
+   * - (41) The followers are too slow for the fastest loop crossover at IBIAS 8 uA and with
+       3 pF.
+     - serious
+     - Not closed. The output follower's first stage carries 1.5 times the current (30 uA a
+       side) with a 0.82 pF Miller capacitor, which brings the 6 dB peaking at ss_hot_lowrc
+       from 2.12 to 1.45 dB at 8 uA. The attempts (wider output devices, other Miller
+       capacitors, a 1.25 times larger bias) are in the design notes, "Stability over the bias
+       current and the load".
+     - Leaf run: ``peaking_bias`` 1.45 dB and ``peaking_load`` 1.29 dB at ss_hot_lowrc, 6 dB,
+       both in ``signoff/pending``; every other corner and gain at most 0.85 dB.
+   * - (42) Bandwidth at 14 dB is 4.5% above the limit on the extracted core.
+     - serious
+     - Not closed. A smaller C_Z would buy it, but it raises the peaking that finding 41 leaves
+       open.
+     - Core run: ``bw_margin`` 15.58 MHz at ss_hot against 16.5 MHz, in ``signoff/pending``;
+       ``bw_bias`` 15.69 MHz at ss_hot with IBIAS at 12 uA (leaf run).
+   * - (43) The class-AB PMOS pair keeps 3 mV above V_DSAT at ss_hot.
+     - minor
+     - Not changed here. The 25 mV aim would need a lower VQP or a shorter cascode, which
+       moves the copies' twin match and THD at the fast, hot crossing; it was not tried.
+     - ``headroom`` bench at the five corners, "Block benches" below.
+   * - (45) THD at ff, 1.14 V, 70 C, high R and C is -50.64 dBc.
+     - minor
+     - Not changed. The output follower's changes leave it at -50.63 dBc, short of the
+       -52 dBc aim.
+     - Leaf run, ``thd_fast_hot``.
+   * - (46) A rule of follower bandwidth at 5 times the closed-loop bandwidth is unreachable.
+     - serious
+     - The rows judge the effect (peaking with IBIAS at 8 and 12 uA and with 3 pF) rather
+       than a bandwidth rule. ``ofol_loop`` now prints the phase lag at 50 and 100 MHz and
+       takes IBIAS and the load as parameters.
+     - ``peaking_bias``, ``peaking_load``; ``ofol_loop``.
+   * - (47) First-stage current cannot buy the output follower's speed alone; the current
+       table was stale.
+     - serious
+     - Confirmed: 1.5 times the first-stage current with the old Miller capacitor peaked 3 to
+       11 dB in ``ofol_loop``. Wider output devices did not help either, because their gates
+       load GNO. The kept point raises both the first-stage current and C_c. The core draws
+       0.536 mW at tt, within the 0.62 mW budget.
+     - Core run, ``power``; design notes.
+   * - (48) A replica-biased nulling device stacks two gate-source voltages at ss_cold.
+     - serious
+     - Tried on the schematic at IBIAS 8 and 12 uA, ss_cold and ff_cold_highrc first. A 1 um
+       native diode left its source in triode, and a narrow NMOS diode tracked GNO poorly.
+       The kept replica is described under finding 40. The input follower's device is left
+       alone.
+     - Design notes; ``peaking_bias``.
+   * - (49) Speeding up the input follower collides with THD and V(INM) at the crossings.
+     - serious
+     - The input follower is unchanged. ``zx`` reads L = 7.58 uH at 8 uA and 5.35 uH at 10 uA
+       (ss_hot_lowrc), so its test R_X >= L/(R_F C_Z) is met at 10 uA (0.75 against 0.72 kOhm)
+       and missed by 4% at 8 uA (0.98 against 1.02 kOhm). This is one of the two causes
+       left behind ``peaking_bias``.
+     - ``signoff sim signoff/cfoa.toml zx --corner ss_hot_lowrc --at ibias_ua=8,10,12``.
+
 Block benches
 -------------
 

@@ -1098,17 +1098,17 @@ PLANS = {
     }], "exits": ["X"]},
     "cfoa_ofol": {"columns": [{
         "bottom": [
-            {"groups": [["xm1", "xm2"], ["xmnull"]], "order": ["comp", "fold_p", "tail", "fold_m", "GNO"]},
-            {"groups": [["xmtail"], {"devices": ["xmm1", "xmm2"], "style": "list"}, ["xmn"]]},
+            {"groups": [["xm1", "xm2"], ["xmnull"], ["xmzdio"]], "finger": 8, "order": ["comp", "fold_p", "tail", "fold_m", "GNO"]},
+            {"groups": [["xmtail"], {"devices": ["xmm1", "xmm2"], "style": "list"}, ["xmn"], ["xmzrep"]], "finger": 8},
         ],
         "top": [
             {"groups": [{"devices": ["xms1", "xms2", "xmc1", "xmc2"], "style": "stack"}, ["xmp"]], "guard": True,
              "order": ["GNO", "fold_p", "VDD", "fold_m", "mirror", "OUT"]},
         ],
         "middle": {"resistor": ("xrqfg", 26), "mims": ["xcc", "xcqfg"]},
-        "beside": [{"groups": [["xmoff"]]}, {"groups": [["xmholdn"]]}, {"groups": [["xmholdp"]]}],
+        "beside": [{"groups": [["xmoff"]]}, {"groups": [["xmholdn"]]}, {"groups": [["xmholdp"], ["xmzsrc"]]}],
         "spines": ["|", "OUT", ("comp", "GPO"), "GNO", None, "fold_p", "VDD", "fold_m", None, "mirror", ("Z", "VQP"), "VSS",
-                   ("PD", "HOLD"), "HOLD_B", ("tail", "VBP"), ("VTN", "VCP")],
+                   ("PD", "HOLD"), "HOLD_B", ("tail", "VBP"), ("VTN", "VCP"), "VZG", "rep"],
     }], "exits": ["OUT"]},
 }
 

@@ -45,40 +45,49 @@ those two runs on this revision of the circuit and layout.
 
 | Row | Limit | Worst value | Where | Source |
 |---|---|---|---|---|
-| Closed-loop bandwidth, 14 dB | at least 15 MHz | 15.7 MHz | ss_hot | extracted core |
-| Peaking, 6 to 20 dB | at most 1 dB | 0.77 dB | ss_hot_lowrc, 6 dB | extracted core |
-| Input follower peaking in place | at most 1 dB | 0.36 dB | ss_hot_lowrc, 6 dB | extracted core |
-| Output follower peaking in place | at most 1 dB | 0.0001 dB | ss_hot, 20 dB | extracted core |
+| Closed-loop bandwidth, 14 dB | at least 15 MHz | 15.6 MHz | ss_hot | extracted core |
+| Bandwidth margin, 14 dB (project row) | at least 16.5 MHz | 15.6 MHz, unmet | ss_hot | extracted core |
+| Peaking, 6 to 20 dB | at most 1 dB | 0.72 dB | ss_hot_lowrc, 6 dB | extracted core |
+| Input follower peaking in place | at most 1 dB | 0.33 dB | ss_hot_lowrc, 6 dB | extracted core |
+| Output follower peaking in place | at most 1 dB | 0.0003 dB | ss_hot_lowrc, 20 dB | extracted core |
 | Gain, 80 mVpp at 100 kHz, 14 dB | 13.5 to 14.5 dB | 13.89 dB | ss_hot | extracted core |
-| Slew rate, 0.37 V to 0.77 V | at least 20 V/us | 24.3 V/us | ss_cold | extracted core |
-| Power, mid-supply input | at most 0.72 mW | 0.49 mW | tt | extracted core |
-| QFG settling 20 us after power-up | at most 5 mV | 0.021 mV | ff_cold_highrc | extracted core |
-| Supply rejection, VDD to OUT at 100 kHz and 1 MHz, 14 dB | at most -40 dB | -43.8 dB | ff_cold_highrc | extracted core |
-| IR drop, VDD pin to any device | at most 5 mV | 1.88 mV | ff_cold_highrc | extracted core |
-| IR rise, VSS pin to any device | at most 5 mV | 1.42 mV | ff_cold_highrc | extracted core |
+| Slew rate, 0.37 V to 0.77 V | at least 20 V/us | 23.3 V/us | ss_hot | extracted core |
+| Power, mid-supply input | at most 0.72 mW | 0.54 mW | tt | extracted core |
+| QFG settling 20 us after power-up | at most 5 mV | 0.042 mV | ff_cold_highrc | extracted core |
+| Supply rejection, VDD to OUT at 100 kHz and 1 MHz, 14 dB | at most -40 dB | -44.1 dB | ss_hot | extracted core |
+| IR drop, VDD pin to any device | at most 5 mV | 1.89 mV | ff_cold_highrc | extracted core |
+| IR rise, VSS pin to any device | at most 5 mV | 1.67 mV | ff_cold_highrc | extracted core |
 | Gain, 80 mVpp at 100 kHz, 14 dB (tt) | 13.5 to 14.5 dB | 13.90 dB | tt | extracted leaves |
 | Gain error, 6 to 20 dB | within 0.5 dB | -0.14 dB | ff_cold_highrc, 20 dB | extracted leaves |
 | Tracking error, 0.35 V to VDD - 0.35 V | at most 20 mV | 0.33 mV | ss_hot_lowrc | extracted leaves |
-| Input offset sigma, 30 samples | at most 5 mV | 3.7 mV | ss_hot_lowrc | extracted leaves |
+| Input offset sigma, 30 samples | at most 5 mV | 3.75 mV | ss_hot | extracted leaves |
 | Inverting-input bias current, nominal devices | within 0.5 uA | 0.020 uA | ff_cold_highrc, 20 dB | extracted leaves |
-| Supply rejection, as above | at most -40 dB | -43.8 dB | ss_hot | extracted leaves |
+| Supply rejection, as above | at most -40 dB | -44.1 dB | ss_hot | extracted leaves |
 | THD, 400 mVpp at 1 MHz, 14 dB | at most -50 dBc | -54.4 dBc | ss_hot | extracted leaves |
-| THD at ff, 1.14 V, 70 C, high R and C | at most -50 dBc | -50.67 dBc | that crossing | extracted leaves |
+| THD at ff, 1.14 V, 70 C, high R and C | at most -50 dBc | -50.63 dBc | that crossing | extracted leaves |
 | Input noise at 1 MHz (stretch) | at most 25 nV/rtHz | 31.6 nV/rtHz, unmet | ss_hot | extracted leaves |
-| Model against transistors, bandwidth at 14 dB | at most 10% | 4.4% | ss_hot | model and extracted leaves |
-| Peaking of the model, 6 to 20 dB | at most 1 dB | 0.97 dB | ss_hot_lowrc, 6 dB | model |
-| Supply current with PD high, bias source included | at most 1 uA | 0.0076 uA | ss_hot | extracted leaves |
-| Wake-up, PD falling to OUT and every QFG gate settled | at most 10 us | 1.45 us | ss_cold | extracted leaves |
+| Model against transistors, bandwidth at 14 dB | at most 10% | 4.2% | ss_hot | model and extracted leaves |
+| Peaking of the model, 6 to 20 dB | at most 1 dB | 0.89 dB | ss_hot_lowrc, 6 dB | model |
+| Supply current with PD high, bias source included | at most 1 uA | 0.0080 uA | ss_hot | extracted leaves |
+| Wake-up, PD falling to OUT and every QFG gate settled | at most 10 us | 1.44 us | ss_cold | extracted leaves |
+| Peaking with IBIAS at 8 and 12 uA (project row) | at most 1 dB | 1.45 dB, unmet | ss_hot_lowrc, 6 dB, 8 uA | extracted leaves |
+| Peaking with 3 pF at OUT (project row) | at most 1 dB | 1.29 dB, unmet | ss_hot_lowrc, 6 dB | extracted leaves |
+| Bandwidth at 14 dB with IBIAS at 8 and 12 uA (project row) | at least 15 MHz | 15.7 MHz | ss_hot, 12 uA | extracted leaves |
 
 The tracking row ramps INP at 0.2 mV/us from 0.35 V to VDD - 0.35 V, held at both ends, and
 reads V(INM) - V(INP) at a solution point at least every 1 mV of input. Each run prints its
 largest input step (`step_mv`) and the ramp's own error (`lag_mv`, under 0.001 mV).
 
-Both `signoff run signoff/cfoa.toml` and `signoff run signoff/cfoa_core.toml` end SIGNOFF PASS.
-The stretch noise row is missed and printed, and it gates nothing. One figure is missed outside
-the locked corners: at ff, 1.14 V, 70 C with low R and C the closed loop peaks by 1.33 dB at 6 dB
-(`make crossings`, extracted leaves, outside CI). It is listed in `signoff/pending` too, and
-`doc/design_notes.rst` holds its three attempts.
+Both `signoff run signoff/cfoa.toml` and `signoff run signoff/cfoa_core.toml` end SIGNOFF OPEN:
+every locked row is met, and three project rows are missed and listed in `signoff/pending`
+with their best figures. The peaking rows with IBIAS at 8 uA and with 3 pF of load miss only at
+ss_hot_lowrc and 6 dB, and the bandwidth margin of 16.5 MHz misses at ss_hot. The output
+follower's compensation zero now follows its g_m over IBIAS, so V(OUT)/V(Z) stays flat at
+12 uA. What limits the two peaking rows is the input follower's inductance at 8 uA and the
+output pole with 3 pF, and `doc/design_notes.rst` ("Stability over the bias current and the
+load") holds the attempts. The stretch noise row is missed and printed, and it gates nothing.
+The crossing at ff, 1.14 V, 70 C with low R and C is run by `make crossings` (extracted leaves,
+outside CI) and is listed in `signoff/pending` until it is met.
 
 The amplifier is specified for gains of 6 to 20 dB. Below that it peaks more (see
 `doc/datasheet.rst`, "Setting the gain"). The inverting-input bias current from mismatch has a
@@ -135,7 +144,7 @@ A transmission gate across each QFG resistor holds the gate at VQP in power-down
 2 us after PD falls (a ramp discharged by a copy of the bias current), so the gates do not
 have to settle through their 0.8 MOhm resistors. The wake-up time, from PD falling to the last
 time that OUT is more than 10 mV or a QFG gate more than 5 mV from its settled value, is at most
-1.45 us. Released from power-down after a supply ramp with PD high, the amplifier reaches the
+1.44 us. Released from power-down after a supply ramp with PD high, the amplifier reaches the
 idle point of a ramp with PD low within 0.01 mV (`benches/modes.sp`, `make blocks`). PD has no
 pull resistor, because one within the current budget would be about 12 MOhm, so a floating PD
 leaves the amplifier in an undefined state.
@@ -150,7 +159,7 @@ R = 221 + 325 (l + 0.247)/1.409 Ohm. `benches/feedback.inc` does this for a gain
 
 The core is drawn by `layout/cfoa_layout.py`, which reads every device size, resistor length and
 capacitor size from the netlists in `cells/` and writes one GDS cell per leaf and the top cell
-`cfoa` into `build/gds`. The core is 152.32 um x 97.09 um (14,789 um2): the four leaves stand
+`cfoa` into `build/gds`. The core is 153.72 um x 101.89 um (15,663 um2): the four leaves stand
 side by side between a VSS rail along the bottom and a VDD rail along the top, each 3.5 um wide
 in metal 1 and metal 2 with via arrays, and R_S and R_F lie under VSS. In each leaf the NMOS
 arrays stack up from VSS and the PMOS arrays down from VDD, with the MIM capacitors between them
