@@ -469,6 +469,21 @@ below 0.8 dB at 12 uA, but the 6 dB closed loop peaked 1.98 dB at 8 uA, 2.16 dB 
 - The whole bias raised 1.25 times (reference diode at l = 1.25 um), a quarter more current: 1.30 dB
   at 8 uA, but V(INM) peaked 1.61 dB at ss_cold, 6 dB, with IBIAS at 12 uA.
 
+**The input follower at 8 uA.** Attempts on the input follower, with the kept output follower
+(scratch sweeps of ``closed_loop`` on the extracted leaves):
+
+- A narrower nulling device (3.5 um instead of 4.5 um, Miller capacitor 21.5 um square) for
+  more lead: 1.21 dB at 8 uA and 0.95 dB with 3 pF, but V(INM) peaked by 4.97 dB at ss_cold,
+  6 dB, with IBIAS at 12 uA. At 6 um: 1.74 to 2.27 dB at 8 uA.
+- Its Miller capacitor at 21.5 or 24 um square with the 4.5 um device: 1.50 to 1.53 dB at
+  8 uA and 1.22 to 1.37 dB with 3 pF.
+- A replica bias like the output follower's (10 uA from VBP, a 16 um native diode and an 8/0.8 um
+  NMOS diode at the density of the class-AB NMOS at X), with nulling devices of 18 to 36 um:
+  0.96 to 3.62 dB at 8 uA, and 3.4 to 17.9 dB of V(INM) peaking at ss_cold with IBIAS at
+  12 uA. The NMOS diode moved from 3 mV to 7 mV below GN over IBIAS, because the class-AB
+  current at X grows faster than IBIAS, and a source gated from VQP instead tracked worse.
+  The input follower keeps its device with the gate on VDD.
+
 The follower now draws 30 uA more in its first stage and 10 uA in the replica, and the core
 draws 0.536 mW at tt (0.492 mW before). The rows ``peaking_bias`` and ``peaking_load`` stay
 open with these figures. What is left is the input follower's L at 8 uA and the output pole

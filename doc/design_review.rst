@@ -541,7 +541,7 @@ current follower over the tracking sweep. ``modes`` is summed up in the section 
    * - Input follower peaking, 12.2 / 6.1 / 1.22 kOhm (dB)
      - 1.28 / 0.00 / 0.00
      - 3.21 / 0.41 / 0.00
-     - 2.47 / 0.00 / 0.00
+     - 2.46 / 0.00 / 0.00
      - 3.73 / 0.71 / 0.00
      - 0.00 / 0.00 / 0.00
    * - Input follower bandwidth at 1.22 kOhm (MHz)
@@ -551,11 +551,17 @@ current follower over the tracking sweep. ``modes`` is summed up in the section 
      - 34
      - 39
    * - Output follower peaking (dB), bandwidth (MHz)
-     - 0.00, 134
-     - 0.45, 162
-     - 0.00, 144
-     - 0.59, 142
-     - 0.00, 97
+     - 0.00, 168
+     - 0.41, 171
+     - 0.00, 146
+     - 0.00, 145
+     - 0.20, 189
+   * - Output follower phase lag at 50 MHz (degrees)
+     - 42
+     - 40
+     - 47
+     - 47
+     - 39
    * - Smallest headroom (mV, device)
      - 7 (xmp)
      - 16 (xmp)
@@ -566,15 +572,16 @@ current follower over the tracking sweep. ``modes`` is summed up in the section 
 Two figures here are worse than in the first circuit, and no row reads either. Since the input
 follower was recompensated for the larger gates of the twin copies, the follower alone with a
 light load (12.2 kOhm, and 6.1 kOhm at two corners) peaks by up to 3.7 dB; in the amplifier
-the CFOA loop loads INM through R_G and R_F, and V(INM) in place peaks by at most 0.39 dB
-(``xfol_stability``, leaf run) and 0.36 dB on the extracted core. The class-AB PMOS pair and
+the CFOA loop loads INM through R_G and R_F, and V(INM) in place peaks by at most 0.35 dB
+(``xfol_stability``, leaf run) and 0.33 dB on the extracted core. The class-AB PMOS pair and
 its copies, twins at l = 0.6 um, keep only 3 mV above V_DSAT at ss_hot at the top of the input
 range; they sit at the same V_SD, so the copy error stays at 0.020 uA (``bias_current``), and
 tracking, THD, slew and gain error are met at every corner, but this is the smallest margin in
 the amplifier.
 
 Below 6 dB the amplifier is outside the specified range. ``signoff sim signoff/cfoa.toml
-closed_loop --corner CORNERS --at gain_db=1,3`` on the extracted leaves, this revision, gave
+closed_loop --corner CORNERS --at gain_db=1,3`` on the extracted leaves, on the revision before
+the output follower's replica bias (not rerun on this one), gave
 closed-loop peaking of 2.5 to 4.9 dB at 1 dB gain and 1.2 to 2.3 dB at 3 dB gain over the five
 corners (ss_hot_lowrc worst), with V(INM) peaking at most 2.8 dB. These are higher than the
 1.2 to 2.7 dB and 0.2 to 1.6 dB of the circuit before the twin copies and the redrawn core.
@@ -582,19 +589,21 @@ corners (ss_hot_lowrc worst), with V(INM) peaking at most 2.8 dB. These are high
 Crossings
 ---------
 
-``make crossings`` runs ``closed_loop`` (6, 10, 14 and 20 dB), ``tracking``, ``slew``,
-``startup``, ``powerdown``, ``thd``, ``xfol_loop``, ``ofol_loop``, ``z0``, ``zx`` and
-``headroom`` at the three crossings that the locked corners do not hold, from
-``benches/crossings.toml``, on the extracted leaves with wire resistance, on this revision. One
-row figure is missed: the closed-loop peaking at 6 dB at ff, 1.14 V, 70 C, low R and C, 1.33 dB
-against 1 dB (1.25 dB before the power-down devices loaded GP, GPO, GN and GNO). It stands open in
-``signoff/pending`` with its attempts in the design notes. The input follower alone at a light
-load and the output follower alone peak by up to 4.7 dB and 1.2 dB at ss, 0 C, low R and C; no
-row reads either, and both are met in place (``xfol_stability`` 0.78 dB, ``ofol_stability``
-0.45 dB there). The power-down current is at most 0.49 uA (ff, 1.14 V, 70 C) and the wake-up
-time at most 1.18 us (ss, 0 C, low R and C) at the three crossings. At the other two crossings
-the power-down current is below 0.001 uA, which ``signoff sim`` flagged as a figure that might lack
-its unit's prefix, so the bench lists ``idd_pd_ua`` under ``as_printed``.
+``make crossings`` runs ``closed_loop`` (6, 10, 14 and 20 dB, and the project rows with IBIAS
+at 8 and 12 uA and with 3 pF), ``tracking``, ``slew``, ``startup``, ``powerdown``, ``thd``,
+``xfol_loop``, ``ofol_loop``, ``z0``, ``zx`` and ``headroom`` at the three crossings that the
+locked corners do not hold, from ``benches/crossings.toml``, on the extracted leaves with wire
+resistance, on this revision. Every figure of a locked row is met. The closed loop at 6 dB at ff,
+1.14 V, 70 C, low R and C now peaks by 0.87 dB (1.33 dB on the revision before the output
+follower's replica bias). The project rows with IBIAS at 8 uA and with 3 pF are missed at the
+two low-R crossings, as at ss_hot_lowrc, and stand in ``signoff/pending``. The input follower
+alone at a light load and the output follower alone peak by up to 4.7 dB and 1.05 dB at ss,
+0 C, low R and C; no row reads either, and both are met in place (``xfol_stability`` 0.69 dB,
+``ofol_stability`` 0.38 dB there). The power-down current is at most 0.50 uA (ff, 1.14 V, 70 C)
+and the wake-up time at most 1.18 us (ss, 0 C, low R and C) at the three crossings. At the other
+two crossings the power-down current is below 0.001 uA, which ``signoff sim`` flagged as a
+figure that might lack its unit's prefix, so the bench lists ``idd_pd_ua`` under
+``as_printed``.
 
 .. list-table::
    :header-rows: 1
@@ -604,13 +613,25 @@ its unit's prefix, so the bench lists ``idd_pd_ua`` under ``as_printed``.
      - ff, 1.14 V, 70 C, low R and C
      - ss, 1.26 V, 0 C, high R and C
    * - Bandwidth at 14 dB (MHz)
-     - 32.7
-     - 32.6
-     - 17.6
+     - 31.0
+     - 30.0
+     - 16.6
    * - Worst peaking, closed loop / V(INM) / V(OUT)/V(Z) (dB)
-     - 0.67 / 0.78 / 0.45
-     - 1.33 (missed) / 0.85 / 0.00
-     - 0.04 / 0.00 / 0.00
+     - 0.54 / 0.69 / 0.38
+     - 0.87 / 0.63 / 0.00
+     - 0.03 / 0.00 / 0.00
+   * - Largest peaking with IBIAS at 8 and 12 uA (dB)
+     - 1.44 (missed)
+     - 1.56 (missed)
+     - 0.14
+   * - Largest peaking with 3 pF at OUT (dB)
+     - 1.06 (missed)
+     - 1.51 (missed)
+     - 0.04
+   * - Bandwidth at 14 dB, IBIAS 8 and 12 uA, lowest (MHz)
+     - 29.7
+     - 28.9
+     - 16.1
    * - Gain error, worst (dB)
      - -0.17
      - -0.14
@@ -620,9 +641,9 @@ its unit's prefix, so the bench lists ``idd_pd_ua`` under ``as_printed``.
      - 0.45
      - 0.22
    * - Slew rate (V/us)
-     - 30.6
-     - 31.6
-     - 23.8
+     - 30.2
+     - 29.6
+     - 26.6
    * - QFG error at 20 us (mV)
      - 0.0004
      - 0.0013
@@ -630,20 +651,20 @@ its unit's prefix, so the bench lists ``idd_pd_ua`` under ``as_printed``.
    * - THD (dBc)
      - -62.8
      - -52.9
-     - -64.7
+     - -64.8
    * - Input follower peaking, 12.2 kOhm (dB)
-     - 4.69
-     - 1.09
+     - 4.68
+     - 1.10
      - 1.05
    * - Output follower peaking (dB)
-     - 1.18
+     - 1.05
      - 0.00
-     - 0.00
+     - 0.14
    * - Power-down current (uA)
-     - 0.0004
-     - 0.49
-     - 0.0004
+     - 0.0005
+     - 0.50
+     - 0.0005
    * - Wake-up time (us)
      - 1.18
-     - 0.39
+     - 0.37
      - 0.95
