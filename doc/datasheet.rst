@@ -111,13 +111,13 @@ gain and peaking. Every other limit is the specification's.
    "Tracking error of INM, 0.35 V to VDD - 0.35 V, nominal devices", at most 20 mV, 0.33 mV, ss_hot_lowrc, extracted leaves, ``signoff run signoff/cfoa.toml``
    "Input offset sigma, 30 mismatch samples, untrimmed", at most 5 mV, 3.75 mV, ss_hot, extracted leaves, ``signoff run signoff/cfoa.toml``
    "Inverting-input bias current, nominal devices", within 0.5 uA, 0.020 uA, "ff_cold_highrc, 20 dB", extracted leaves, ``signoff run signoff/cfoa.toml``
-   "Supply rejection, as above", at most -40 dB, -44.1 dB, ss_hot, extracted leaves, ``signoff run signoff/cfoa.toml``
+   "Supply rejection, as above", at most -40 dB, -44.0 dB, ss_hot, extracted leaves, ``signoff run signoff/cfoa.toml``
    "THD, 400 mVpp at 1 MHz, 14 dB", at most -50 dBc, -54.4 dBc, ss_hot, extracted leaves, ``signoff run signoff/cfoa.toml``
    "THD at the fast, hot, low-supply crossing", at most -50 dBc, -50.63 dBc, "ff, 1.14 V, 70 C, high R and C", extracted leaves, ``signoff run signoff/cfoa.toml``
    "Input-referred noise at 1 MHz, 14 dB (stretch)", at most 25 nV/rtHz, "31.6 nV/rtHz, unmet", ss_hot, extracted leaves, ``signoff run signoff/cfoa.toml``
    "Model against transistors, closed-loop bandwidth at 14 dB", at most 10%, 4.2%, ss_hot, model and extracted leaves, ``signoff run signoff/cfoa.toml``
    "Peaking of the model, 6 to 20 dB", at most 1 dB, 0.89 dB, "ss_hot_lowrc, 6 dB", model, ``signoff run signoff/cfoa.toml``
-   "Supply current with PD high, bias source's output device included", at most 1 uA, 0.0080 uA, ss_hot, extracted leaves, ``signoff run signoff/cfoa.toml``
+   "Supply current with PD high, bias source's output device included", at most 1 uA, 0.0081 uA, ss_hot, extracted leaves, ``signoff run signoff/cfoa.toml``
    "Wake-up, PD falling to OUT within 10 mV and every QFG gate within 5 mV of its settled value", at most 10 us, 1.44 us, ss_cold, extracted leaves, ``signoff run signoff/cfoa.toml``
    "Largest of the closed-loop, V(INM) and V(OUT)/V(Z) peaking, 6 to 20 dB, IBIAS 8 and 12 uA (project row)", at most 1 dB, "1.45 dB, unmet", "ss_hot_lowrc, 6 dB, 8 uA", extracted leaves, ``signoff run signoff/cfoa.toml``
    "The same with 3 pF at OUT (project row)", at most 1 dB, "1.29 dB, unmet", "ss_hot_lowrc, 6 dB", extracted leaves, ``signoff run signoff/cfoa.toml``
@@ -128,8 +128,10 @@ Three project rows are not met and stand in ``signoff/pending``. With IBIAS at 8
 the closed loop peaks by 1.45 dB at ss_hot_lowrc and 6 dB, and with 3 pF at OUT by 1.29 dB
 there. Every other corner and gain holds 1 dB in both cases (0.85 dB at most). The 14 dB
 bandwidth on the extracted core is 15.6 MHz at ss_hot against the project's 16.5 MHz margin.
-Keep IBIAS within 10 uA +-20% and the load at 2 pF if the 6 dB connection must run at slow, hot
-transistors with low R and C. Outside the locked corners the crossing at ff, 1.14 V, 70 C with
+If the 6 dB connection must hold 1 dB of peaking with slow, hot transistors and low R and C,
+keep IBIAS at its nominal 10 uA and the load at 2 pF. From 10 dB up, every case with IBIAS at 8
+or 12 uA or with 3 pF holds 1 dB at the locked corners and at the three crossings (0.97 dB at
+most, ``make crossings``). Outside the locked corners the crossing at ff, 1.14 V, 70 C with
 low R and C is run by ``make crossings`` (extracted leaves). ``doc/design_review.rst``,
 "Crossings", gives every figure at the three crossings.
 
@@ -170,16 +172,16 @@ switches open, so they do not settle through their 0.8 MOhm resistors (tau about
    :header: Figure, tt, Worst, Corner, Source
    :widths: 40 12 12 18 14
 
-   "Supply current with PD high, bias source's output device included (``idd_pd_ua``)", 0.0041 uA, 0.0076 uA, ss_hot, extracted leaves
-   "Wake-up time from PD falling (``wake_us``)", 0.51 us, 1.45 us, ss_cold, extracted leaves
-   "Hold delay, PD falling to the hold switches opening (``hold_us``)", 1.96 us, 2.24 us, ss_cold, extracted leaves
+   "Supply current with PD high, bias source's output device included (``idd_pd_ua``)", 0.0043 uA, 0.0081 uA, ss_hot, extracted leaves
+   "Wake-up time from PD falling (``wake_us``)", 0.51 us, 1.44 us, ss_cold, extracted leaves
+   "Hold delay, PD falling to the hold switches opening (``hold_us``)", 1.97 us, 2.26 us, ss_cold, extracted leaves
    "IBIAS pin voltage while running, bench PMOS mirror (``ibias_pin_v``)", 0.70 V, 0.78 V, ss_cold, extracted leaves
 
 The figures are from ``signoff run signoff/cfoa.toml``, whose ``powerdown`` bench ramps the
 supply with PD high, reads the supply current averaged over 4 us to 6 us, and releases PD with a
 10 ns edge through 1 kOhm at 6 us. IBIAS comes from a kit PMOS mirror whose reference leg has a
 supply of its own, so that only its output device is counted. At ff, 1.26 V, 70 C, which no
-locked corner holds, the power-down current is 0.52 uA (``signoff sim signoff/cfoa.toml
+locked corner holds, the power-down current is 0.53 uA (``signoff sim signoff/cfoa.toml
 powerdown --corner ff_cold_highrc --at temp=70``), mostly the 100 um output PMOS.
 
 ``benches/modes.sp`` (run by ``make blocks``) shows the mode changes at every corner. A supply ramp

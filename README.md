@@ -62,13 +62,13 @@ those two runs on this revision of the circuit and layout.
 | Tracking error, 0.35 V to VDD - 0.35 V | at most 20 mV | 0.33 mV | ss_hot_lowrc | extracted leaves |
 | Input offset sigma, 30 samples | at most 5 mV | 3.75 mV | ss_hot | extracted leaves |
 | Inverting-input bias current, nominal devices | within 0.5 uA | 0.020 uA | ff_cold_highrc, 20 dB | extracted leaves |
-| Supply rejection, as above | at most -40 dB | -44.1 dB | ss_hot | extracted leaves |
+| Supply rejection, as above | at most -40 dB | -44.0 dB | ss_hot | extracted leaves |
 | THD, 400 mVpp at 1 MHz, 14 dB | at most -50 dBc | -54.4 dBc | ss_hot | extracted leaves |
 | THD at ff, 1.14 V, 70 C, high R and C | at most -50 dBc | -50.63 dBc | that crossing | extracted leaves |
 | Input noise at 1 MHz (stretch) | at most 25 nV/rtHz | 31.6 nV/rtHz, unmet | ss_hot | extracted leaves |
 | Model against transistors, bandwidth at 14 dB | at most 10% | 4.2% | ss_hot | model and extracted leaves |
 | Peaking of the model, 6 to 20 dB | at most 1 dB | 0.89 dB | ss_hot_lowrc, 6 dB | model |
-| Supply current with PD high, bias source included | at most 1 uA | 0.0080 uA | ss_hot | extracted leaves |
+| Supply current with PD high, bias source included | at most 1 uA | 0.0081 uA | ss_hot | extracted leaves |
 | Wake-up, PD falling to OUT and every QFG gate settled | at most 10 us | 1.44 us | ss_cold | extracted leaves |
 | Peaking with IBIAS at 8 and 12 uA (project row) | at most 1 dB | 1.45 dB, unmet | ss_hot_lowrc, 6 dB, 8 uA | extracted leaves |
 | Peaking with 3 pF at OUT (project row) | at most 1 dB | 1.29 dB, unmet | ss_hot_lowrc, 6 dB | extracted leaves |
@@ -138,7 +138,7 @@ With PD high the IBIAS pin is cut off from the reference diode by a PMOS switch,
 are pulled to the rails, and the driven class-AB gates go to VSS while the quasi-floating gates
 follow VQP to VDD, so both devices of every class-AB pair are off. OUT is not driven and rests at
 VREF through R_F and R_G. The supply current, the bias source's output device included, is at
-most 0.0076 uA over the five corners and 0.52 uA at ff, 1.26 V, 70 C (mostly the output PMOS).
+most 0.0081 uA over the five corners and 0.53 uA at ff, 1.26 V, 70 C (mostly the output PMOS).
 
 A transmission gate across each QFG resistor holds the gate at VQP in power-down and for about
 2 us after PD falls (a ramp discharged by a copy of the bias current), so the gates do not
