@@ -391,8 +391,9 @@ resistance, under the schematic top).
        analyses the last four periods of a 5 us run at 2 ns. Offset keeps its 30 samples at
        every corner (design notes, "Run time").
      - ``make`` on a fresh clone: 54 s after the layout on 8 cores (293 s of processor
-       time). ``.ci/run`` on a clean clone: 7.1 minutes on 8 cores and 39 minutes of processor
-       time (README, "Using the project").
+       time) on the power-down revision, 51 s (306 s) on the revision with the margin rows.
+       ``.ci/run`` on a clean clone: 7.1 minutes on 8 cores and 39 minutes of processor time,
+       then 7.8 minutes and 47 minutes with the margin rows (README, "Using the project").
 
 Mode changes were run with ``benches/modes.sp`` (``CORNER=CORNER make blocks`` at each of the
 five corners, extracted leaves, this revision), which no row reads. A supply ramp with PD held high leaves OUT at VREF and GP and GPO at VDD.

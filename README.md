@@ -86,8 +86,9 @@ follower's compensation zero now follows its g_m over IBIAS, so V(OUT)/V(Z) stay
 12 uA. What limits the two peaking rows is the input follower's inductance at 8 uA and the
 output pole with 3 pF, and `doc/design_notes.rst` ("Stability over the bias current and the
 load") holds the attempts. The stretch noise row is missed and printed, and it gates nothing.
-The crossing at ff, 1.14 V, 70 C with low R and C is run by `make crossings` (extracted leaves,
-outside CI) and is listed in `signoff/pending` until it is met.
+`make crossings` (extracted leaves, outside CI) meets every locked row at the three crossings,
+including the 6 dB peaking at ff, 1.14 V, 70 C with low R and C (0.87 dB), and misses the same
+two project rows at the two low-R crossings, which `signoff/pending` lists as well.
 
 The amplifier is specified for gains of 6 to 20 dB. Below that it peaks more (see
 `doc/datasheet.rst`, "Setting the gain"). The inverting-input bias current from mismatch has a
@@ -208,14 +209,14 @@ Other targets:
 | `make records` | runs bandwidth and peaking at 0 to 26 dB at every corner, the noise spectrum and the mismatch split of the output offset into `doc/records.rst`, then fits the model at every corner and writes its records and its comparison with those runs into `doc/model_records.rst`, outside CI |
 | `make layout-png` | redraws `doc/layout.png` (needs KLayout) |
 
-On a fresh clone on 8 cores, `make` took 54 s after the layout was drawn (293 s of processor
+On a fresh clone on 8 cores, `make` took 51 s after the layout was drawn (306 s of processor
 time). On a clean clone of this revision in `/tmp/ci-check`, `time bash .ci/run` with an empty
-HOME took 7.1 minutes on 8 cores and 39 minutes of processor time: the spec rows of
-`signoff/cfoa.toml` took 3.3 minutes and its planted faults 1.7, the spec rows of
-`signoff/cfoa_core.toml` 0.9, and the rest went to package installs, `make` and the unit tests.
-Both configurations ended SIGNOFF PASS (the lock check is N/A there, since no `../shared` sits
-beside that clone), and the pending list printed one row, the crossing above. A machine with
-2 cores needs at least 20 minutes, its processor time spread over two cores (no such run was
+HOME took 7.8 minutes on 8 cores and 47 minutes of processor time: the spec rows of
+`signoff/cfoa.toml` took 3.4 minutes and its planted faults 1.8, the spec rows of
+`signoff/cfoa_core.toml` 1.4, and the rest went to package installs, `make` and the unit tests.
+Both configurations ended SIGNOFF OPEN (the lock check is N/A there, since no `../shared` sits
+beside that clone), and the pending list printed the five rows named above. A machine with
+2 cores needs at least 24 minutes, its processor time spread over two cores (no such run was
 made). The row decks solve with KLU,
 which is about four times faster than ngspice's default solver on the extracted netlists. The
 `noise` bench and the model's block deck keep the default solver, because `.noise` prints nothing
