@@ -136,10 +136,10 @@ low R and C is run by ``make crossings`` (extracted leaves). ``doc/design_review
 "Crossings", gives every figure at the three crossings.
 
 With nominal devices the inverting input draws at most 0.020 uA, because the copies are
-exact twins of the pair at X. Mismatch gives it a sigma of 1.45 to 1.56 uA over the five
+exact twins of the pair at X. Mismatch gives it a sigma of 1.48 to 1.60 uA over the five
 corners (``ib_ua`` in the offset runs of ``signoff run signoff/cfoa.toml``, extracted leaves).
-R_F times that current adds about 11 to 16 mV of output offset sigma at any gain. In this revision
-the two causes of the output offset are nearly uncorrelated (correlation -0.07 to -0.11), and
+R_F times that current adds about 12 to 16 mV of output offset sigma at any gain. In this revision
+the two causes of the output offset add with a correlation of 0.31 to 0.35, and
 the measured totals below are what to budget (30 mismatch samples, extracted leaves, ``make
 records``, ``doc/records.rst``).
 
@@ -147,10 +147,10 @@ records``, ``doc/records.rst``).
    :header: Gain, Corner, Mean (mV), Sigma (mV), Sigma of G vos (mV), Sigma of R_F ib (mV)
    :widths: 10 14 14 14 18 18
 
-   6 dB, tt, -3.6, 14.8, 7.2, 13.6
-   6 dB, ss_hot, -3.9, 16.2, 7.3, 15.0
-   20 dB, tt, -8.2, 37.2, 36.1, 13.6
-   20 dB, ss_hot, -8.9, 38.4, 36.5, 15.0
+   6 dB, tt, 1.4, 18.1, 7.4, 14.2
+   6 dB, ss_hot, 1.6, 19.6, 7.5, 15.7
+   20 dB, tt, 2.4, 43.4, 36.8, 14.1
+   20 dB, ss_hot, 2.4, 45.2, 37.4, 15.6
 
 Power-down
 ----------
@@ -264,7 +264,7 @@ the fitted poles give, so do not use the model there.
 Fitted parameters at each corner, extracted leaves (``signoff run signoff/cfoa.toml``, model
 bench). Q_x and Q_o are held at 0.707, because the band cannot tell them from the split
 between the pair and the real pole. Where the pair lies far above the band (the output
-follower at ss_cold and ss_hot) the real pole alone carries the response.
+follower at every corner but ss_hot_lowrc) the real pole alone carries the response.
 
 .. csv-table::
    :header: Parameter, tt, ss_cold, ss_hot, ss_hot_lowrc, ff_cold_highrc
@@ -272,16 +272,16 @@ follower at ss_cold and ss_hot) the real pole alone carries the response.
 
    "R_X (Ohm)", 7.7, 7.7, 9.9, 9.7, 6.8
    "R_S (Ohm)", 508, 567, 579, 441, 576
-   "L (uH)", 4.86, 4.89, 5.91, 5.33, 4.61
-   "tau_X (ns)", 1.35, 1.46, 1.59, 1.22, 1.48
-   "kappa_X (ns^2)", 1.34, 3.28, 4.04, 1.44, 1.36
-   "Input follower pair f_x (MHz), real pole (MHz)", "137, 105", "288, 63", "308, 53", "172, 92", "115, 117"
+   "L (uH)", 4.86, 4.89, 5.92, 5.33, 4.61
+   "tau_X (ns)", 1.35, 1.46, 1.58, 1.22, 1.48
+   "kappa_X (ns^2)", 1.32, 3.27, 4.03, 1.43, 1.34
+   "Input follower pair f_x (MHz), real pole (MHz)", "136, 105", "288, 63", "308, 53", "171, 93", "114, 118"
    "Copy gain k", 0.9996, 0.9996, 0.9996, 0.9996, 0.9995
-   "C_m, C_k (pF)", "1.35, 1.31", "1.46, 1.45", "1.45, 1.39", "1.23, 1.22", "1.47, 1.40"
+   "C_m, C_k (pF)", "1.35, 1.32", "1.46, 1.45", "1.45, 1.39", "1.23, 1.22", "1.47, 1.40"
    "tau_k (ns)", 0.71, 0.68, 0.64, 0.59, 0.81
    "Z_0 (kOhm)", 866, 882, 817, 817, 887
-   "C_Z (pF)", 1.02, 1.12, 1.13, 0.95, 1.10
-   "Output follower pair f_o (MHz), real pole (MHz)", "250, 73", "2228, 54", "1143, 48", "281, 71", "228, 72"
+   "C_Z (pF)", 1.03, 1.13, 1.13, 0.96, 1.10
+   "Output follower pair f_o (MHz), real pole (MHz)", "1043, 57", "2805, 53", "2725, 45", "358, 64", "2128, 55"
    "R_F (kOhm)", 8.99, 10.02, 10.39, 7.78, 10.18
 
 C_Z is the whole capacitance at Z: the 0.7 pF MIM capacitor, the copies' drains and the output
@@ -291,23 +291,22 @@ follower's input. The model against the transistors at 14 dB, the same run:
    :header: Figure, tt, ss_cold, ss_hot, ss_hot_lowrc, ff_cold_highrc
    :widths: 30 12 12 12 14 14
 
-   "Bandwidth, model (MHz)", 24.4, 17.2, 16.9, 31.3, 18.3
-   "Bandwidth, transistors (MHz)", 23.6, 16.8, 16.2, 30.3, 18.1
-   "Bandwidth error (%)", 3.1, 2.4, 4.4, 3.3, 1.4
+   "Bandwidth, model (MHz)", 22.5, 17.1, 16.7, 30.4, 17.0
+   "Bandwidth, transistors (MHz)", 21.8, 16.4, 16.0, 29.5, 16.5
+   "Bandwidth error (%)", 3.5, 3.8, 4.2, 3.2, 2.8
    "Gain error, model (dB)", -0.092, -0.101, -0.095, -0.086, -0.102
    "Gain error, transistors (dB)", -0.092, -0.101, -0.094, -0.086, -0.102
    "Noise at 1 MHz, model (nV/rtHz)", 26.8, 26.2, 31.6, 27.5, 27.2
    "Noise at 1 MHz, transistors (nV/rtHz)", 26.8, 26.2, 31.6, 27.4, 27.2
-   "Transimpedance (kOhm)", 865, 881, 816, 815, 886
+   "Transimpedance (kOhm)", 865, 881, 816, 815, 885
    "Inverting-input resistance (Ohm)", 516, 575, 589, 450, 582
 
-Over gain the model's bandwidth stays within 5.4% of the extracted leaves' from 10 to 26 dB at
+Over gain the model's bandwidth stays within 6.3% of the extracted leaves' from 10 to 26 dB at
 every corner (``doc/model_records.rst``, ``make records``). It reads low where the closed loop
-is faster than its 50 MHz fitting band: -15.9% at 8 dB and -29.6% at 6 dB at ss_hot_lowrc
-(83.3 MHz), and -22% to -53% at 0 dB. Its peaking is within 0.14 dB of the transistors' from
-6 to 26 dB at every corner (0.97 dB against 0.83 dB at 6 dB, ss_hot_lowrc), within 0.21 dB at
-4 dB, and up to 1.31 dB low at 0 dB. These records are of the revision before the output
-follower's replica bias and were not rerun on this one.
+is faster than its 50 MHz fitting band: -10.6% at 8 dB and -27.2% at 6 dB at ss_hot_lowrc,
+and -29% to -57% at 0 and 2 dB. Its peaking is within 0.11 dB of the transistors' from 6 to
+26 dB at every corner (0.89 dB against 0.78 dB at 6 dB, ss_hot_lowrc), within 0.17 dB at 4 dB,
+and up to 0.51 dB low at 0 dB.
 
 The copies' current noise is the largest source. At tt it is about 8.3 pA/rtHz at 1 MHz, which
 refers to about 19 nV/rtHz at INP through (R_F + G Z_INM)/G, against about 17.5 nV/rtHz from the
@@ -369,10 +368,10 @@ because they are the same type at the same width, and the head and the sheet res
 model move by nearly the same fraction between the high and low R corners. The gain error row
 holds the result at every corner from 6 to 20 dB.
 
-The IP is specified for gains of 6 to 20 dB. Below 6 dB the loop peaks more, by 2.5 to 4.9 dB at
-1 dB gain and by 1.2 to 2.3 dB at 3 dB gain over the five corners (ss_hot_lowrc worst,
+The IP is specified for gains of 6 to 20 dB. Below 6 dB the loop peaks more, by 2.3 to 3.9 dB at
+1 dB gain and by 1.1 to 2.1 dB at 3 dB gain over the five corners (ss_hot_lowrc worst,
 extracted leaves, ``signoff sim signoff/cfoa.toml closed_loop --corner CORNERS --at
-gain_db=1,3``). At 0 dB, with R_G left out, it peaks by up to 5.9 dB (ss_hot_lowrc), and at
+gain_db=1,3``). At 0 dB, with R_G left out, it peaks by up to 4.8 dB (ss_hot_lowrc), and at
 26 dB the bandwidth falls to 8.5 MHz at ss_hot (``make records``, ``doc/records.rst``,
 extracted leaves).
 

@@ -501,6 +501,17 @@ runs at ss_hot: 15.73 MHz before this change, 15.84 MHz with the 32 um nulling d
 16.2 MHz. A smaller C_Z is the remaining lever, and it raises the peaking that is already open
 at 8 uA and 3 pF, so it was not taken.
 
+**Class-AB PMOS headroom against THD.** The class-AB PMOS pair at X and its copies keep 3 mV
+above V_DSAT at ss_hot at the top of the input range (``headroom``, schematic), against an aim
+of 25 mV. A lower VCPO gives them more V_SD. With the VCPO diode at 4.5 um instead of 5.5 um the
+margin is 19 mV at ss_hot, and at 3.8 um 35 mV (the NMOS cascodes at 22 mV then become the
+smallest). THD at ff, 1.14 V, 70 C, high R and C fell from -50.63 to -48.90 and -47.31 dBc
+(``signoff sim signoff/cfoa.toml thd --corner ff_cold_highrc --at vdd=1.14 --at temp=70`` on the
+extracted leaves, against the locked -50 dBc), and supply rejection at ss_hot from -44.0 to
+-42.9 and -42.0 dB, because the PMOS cascodes at Z then run short of V_SD at the top of the Z
+swing. The diode stays at 5.5 um, and the headroom aim and the THD aim of -52 dBc at that
+crossing are both unmet.
+
 **DRC at the boundary of the output follower.** With the replica's PMOS in the top row, that
 row became the widest part of the leaf and its guard ring came 0.25 um from the current
 follower's ring (difftap.3, 0.27 um). With the PMOS beside the resistor in its own block, its

@@ -451,8 +451,9 @@ three peaking figures (``worst_peaking_db``), which the project rows ``peaking_b
        ``bw_bias`` 15.69 MHz at ss_hot with IBIAS at 12 uA (leaf run).
    * - (43) The class-AB PMOS pair keeps 3 mV above V_DSAT at ss_hot.
      - minor
-     - Not changed here. The 25 mV aim would need a lower VQP or a shorter cascode, which
-       moves the copies' twin match and THD at the fast, hot crossing; it was not tried.
+     - Not changed. A lower VCPO gives 19 to 35 mV at ss_hot, but THD at the fast, hot
+       crossing falls to -48.9 to -47.3 dBc, below the locked -50 dBc (design notes,
+       "Class-AB PMOS headroom against THD").
      - ``headroom`` bench at the five corners, "Block benches" below.
    * - (45) THD at ff, 1.14 V, 70 C, high R and C is -50.64 dBc.
      - minor
@@ -581,11 +582,11 @@ tracking, THD, slew and gain error are met at every corner, but this is the smal
 the amplifier.
 
 Below 6 dB the amplifier is outside the specified range. ``signoff sim signoff/cfoa.toml
-closed_loop --corner CORNERS --at gain_db=1,3`` on the extracted leaves, on the revision before
-the output follower's replica bias (not rerun on this one), gave
-closed-loop peaking of 2.5 to 4.9 dB at 1 dB gain and 1.2 to 2.3 dB at 3 dB gain over the five
-corners (ss_hot_lowrc worst), with V(INM) peaking at most 2.8 dB. These are higher than the
-1.2 to 2.7 dB and 0.2 to 1.6 dB of the circuit before the twin copies and the redrawn core.
+closed_loop --corner CORNERS --at gain_db=1,3`` on the extracted leaves, this revision, gave
+closed-loop peaking of 2.3 to 3.9 dB at 1 dB gain and 1.1 to 2.1 dB at 3 dB gain over the five
+corners (ss_hot_lowrc worst), with V(INM) peaking at most 2.3 dB. The revision before the
+output follower's replica bias gave 2.5 to 4.9 dB and 1.2 to 2.3 dB, and the circuit before the
+twin copies and the redrawn core 1.2 to 2.7 dB and 0.2 to 1.6 dB.
 
 Crossings
 ---------

@@ -15,20 +15,20 @@ Bandwidth (MHz)
 =========  ====  =======  ======  ============  ==============
 Gain (dB)  tt    ss_cold  ss_hot  ss_hot_lowrc  ff_cold_highrc
 =========  ====  =======  ======  ============  ==============
-0          86.2  62.9     55.4    86.2          83.7
-2          76.3  54.2     47.9    77.1          73.6
-4          65.9  45.5     40.4    67.9          62.6
-6          55.1  36.9     33.3    58.7          50.6
-8          44.4  29.1     27.0    49.9          38.0
-10         35.1  23.3     22.2    42.1          27.6
-12         28.6  19.6     19.0    35.9          21.6
-14         24.4  17.2     16.9    31.3          18.3
-16         21.5  15.5     15.2    27.6          16.2
-18         19.2  14.0     13.9    24.7          14.6
-20         17.2  12.7     12.6    22.0          13.1
-22         15.4  11.5     11.4    19.7          11.7
-24         13.6  10.2     10.2    17.4          10.4
-26         11.9  9.0      9.0     15.3          9.1
+0          79.0  62.4     53.7    83.3          75.7
+2          68.3  53.7     46.3    74.1          64.6
+4          57.6  44.9     39.1    64.8          53.1
+6          47.2  36.4     32.2    55.8          41.4
+8          37.8  28.7     26.3    47.4          30.9
+10         30.6  23.0     21.8    40.3          23.6
+12         25.7  19.4     18.8    34.7          19.4
+14         22.5  17.1     16.7    30.4          17.0
+16         20.2  15.3     15.1    27.1          15.2
+18         18.2  13.9     13.8    24.3          13.8
+20         16.5  12.7     12.5    21.8          12.6
+22         14.8  11.4     11.3    19.4          11.3
+24         13.2  10.2     10.1    17.3          10.1
+26         11.6  9.0      8.9     15.2          8.9
 =========  ====  =======  ======  ============  ==============
 
 Peaking (dB)
@@ -36,23 +36,23 @@ Peaking (dB)
 =========  ====  =======  ======  ============  ==============
 Gain (dB)  tt    ss_cold  ss_hot  ss_hot_lowrc  ff_cold_highrc
 =========  ====  =======  ======  ============  ==============
-0          4.16  2.99     2.99    4.57          3.89
-2          2.63  1.63     1.67    3.16          2.29
-4          1.29  0.54     0.61    1.94          0.88
-6          0.29  0.00     0.03    0.97          0.00
-8          0.00  0.00     0.00    0.35          0.00
-10         0.00  0.00     0.00    0.08          0.00
-12         0.00  0.00     0.00    0.02          0.00
-14         0.00  0.00     0.00    0.01          0.00
-16         0.00  0.00     0.00    0.02          0.00
+0          3.48  2.95     2.94    4.31          3.22
+2          2.06  1.60     1.63    2.95          1.73
+4          0.89  0.52     0.60    1.78          0.52
+6          0.12  0.00     0.03    0.89          0.00
+8          0.00  0.00     0.00    0.33          0.00
+10         0.00  0.00     0.00    0.09          0.00
+12         0.00  0.00     0.00    0.03          0.00
+14         0.00  0.00     0.00    0.02          0.00
+16         0.00  0.00     0.00    0.03          0.00
 18         0.00  0.00     0.00    0.04          0.00
 20         0.00  0.00     0.00    0.05          0.00
 22         0.00  0.00     0.00    0.05          0.00
 24         0.00  0.00     0.00    0.04          0.00
-26         0.00  0.00     0.00    0.01          0.00
+26         0.00  0.00     0.00    0.02          0.00
 =========  ====  =======  ======  ============  ==============
 
-Within 6 to 20 dB the model peaks by at most 0.97 dB.
+Within 6 to 20 dB the model peaks by at most 0.89 dB.
 
 Model against the transistors
 -----------------------------
@@ -65,20 +65,20 @@ is faster than that.
 =========  ==================  ==================  ==================  ==================  ==================
 Gain (dB)  tt                  ss_cold             ss_hot              ss_hot_lowrc        ff_cold_highrc
 =========  ==================  ==================  ==================  ==================  ==================
-0          -25.3% (4.16/3.99)  -52.9% (2.99/3.02)  -53.3% (2.99/3.00)  -26.9% (4.57/5.88)  -21.6% (3.89/3.79)
-2          -26.4% (2.63/2.55)  -56.0% (1.63/1.76)  -55.4% (1.67/1.78)  -29.0% (3.16/3.52)  -20.0% (2.29/2.29)
-4          -24.2% (1.29/1.23)  -56.3% (0.54/0.69)  -6.9% (0.61/0.76)   -30.6% (1.94/1.73)  -12.6% (0.88/0.90)
-6          -12.7% (0.29/0.30)  -0.7% (0.00/0.06)   +2.7% (0.03/0.14)   -29.6% (0.97/0.83)  -2.6% (0.00/0.02)
-8          -1.1% (0.00/0.00)   +2.9% (0.00/0.00)   +5.1% (0.00/0.00)   -15.9% (0.35/0.30)  +3.1% (0.00/0.00)
-10         +2.9% (0.00/0.00)   +2.7% (0.00/0.00)   +4.7% (0.00/0.00)   -3.2% (0.08/0.08)   +2.7% (0.00/0.00)
-12         +3.2% (0.00/0.00)   +2.2% (0.00/0.00)   +4.2% (0.00/0.00)   +1.3% (0.02/0.02)   +1.7% (0.00/0.00)
-14         +3.1% (0.00/0.00)   +2.2% (0.00/0.00)   +4.2% (0.00/0.00)   +3.0% (0.01/0.01)   +1.6% (0.00/0.00)
-16         +3.1% (0.00/0.00)   +2.5% (0.00/0.00)   +4.5% (0.00/0.00)   +3.7% (0.02/0.02)   +1.7% (0.00/0.00)
-18         +3.3% (0.00/0.00)   +2.8% (0.00/0.00)   +4.7% (0.00/0.00)   +4.2% (0.04/0.03)   +1.9% (0.00/0.00)
-20         +3.4% (0.00/0.00)   +3.0% (0.00/0.00)   +5.0% (0.00/0.00)   +4.6% (0.05/0.03)   +2.1% (0.00/0.00)
-22         +3.6% (0.00/0.00)   +3.1% (0.00/0.00)   +5.1% (0.00/0.00)   +4.9% (0.05/0.03)   +2.2% (0.00/0.00)
-24         +3.7% (0.00/0.00)   +3.1% (0.00/0.00)   +5.2% (0.00/0.00)   +5.2% (0.04/0.03)   +2.3% (0.00/0.00)
-26         +3.7% (0.00/0.00)   +3.0% (0.00/0.00)   +5.2% (0.00/0.00)   +5.4% (0.01/0.01)   +2.3% (0.00/0.00)
+0          -37.2% (3.48/3.34)  -53.8% (2.95/2.90)  -53.8% (2.94/2.95)  -29.0% (4.31/4.82)  -41.1% (3.22/3.04)
+2          -40.1% (2.06/2.03)  -56.8% (1.60/1.67)  -54.7% (1.63/1.76)  -31.1% (2.95/2.78)  -43.0% (1.73/1.70)
+4          -40.4% (0.89/0.91)  -7.1% (0.52/0.64)   -4.4% (0.60/0.75)   -32.0% (1.78/1.61)  -22.7% (0.52/0.58)
+6          -10.9% (0.12/0.20)  +5.1% (0.00/0.06)   +3.0% (0.03/0.14)   -27.2% (0.89/0.78)  +5.8% (0.00/0.01)
+8          +1.7% (0.00/0.00)   +7.3% (0.00/0.00)   +4.8% (0.00/0.00)   -10.6% (0.33/0.29)  +9.6% (0.00/0.00)
+10         +4.0% (0.00/0.00)   +5.7% (0.00/0.00)   +4.5% (0.00/0.00)   -1.6% (0.09/0.08)   +6.3% (0.00/0.00)
+12         +3.8% (0.00/0.00)   +4.3% (0.00/0.00)   +4.1% (0.00/0.00)   +1.7% (0.03/0.03)   +3.9% (0.00/0.00)
+14         +3.5% (0.00/0.00)   +3.7% (0.00/0.00)   +4.1% (0.00/0.00)   +3.1% (0.02/0.02)   +2.8% (0.00/0.00)
+16         +3.3% (0.00/0.00)   +3.5% (0.00/0.00)   +4.4% (0.00/0.00)   +3.8% (0.03/0.02)   +2.3% (0.00/0.00)
+18         +3.3% (0.00/0.00)   +3.5% (0.00/0.00)   +4.7% (0.00/0.00)   +4.2% (0.04/0.03)   +2.1% (0.00/0.00)
+20         +3.3% (0.00/0.00)   +3.5% (0.00/0.00)   +4.9% (0.00/0.00)   +4.6% (0.05/0.04)   +2.0% (0.00/0.00)
+22         +3.4% (0.00/0.00)   +3.5% (0.00/0.00)   +5.1% (0.00/0.00)   +4.9% (0.05/0.04)   +1.9% (0.00/0.00)
+24         +3.4% (0.00/0.00)   +3.3% (0.00/0.00)   +5.2% (0.00/0.00)   +5.2% (0.04/0.03)   +1.8% (0.00/0.00)
+26         +3.3% (0.00/0.00)   +3.1% (0.00/0.00)   +5.2% (0.00/0.00)   +5.4% (0.02/0.01)   +1.7% (0.00/0.00)
 =========  ==================  ==================  ==================  ==================  ==================
 
 Input-referred noise
@@ -95,9 +95,9 @@ Frequency (Hz)  tt    ss_cold  ss_hot  ss_hot_lowrc  ff_cold_highrc
 3e+05           28.9  28.3     33.7    29.5          29.3
 1e+06           26.8  26.2     31.6    27.5          27.2
 3e+06           26.2  25.5     31.0    26.9          26.5
-1e+07           26.0  25.2     30.9    27.0          26.0
-3e+07           26.6  25.5     33.5    29.4          25.2
-1e+08           64.3  100.5    201.6   71.9          64.2
+1e+07           25.9  25.1     30.8    26.9          25.9
+3e+07           26.2  24.7     32.3    28.8          24.7
+1e+08           62.6  85.1     175.7   65.1          63.3
 ==============  ====  =======  ======  ============  ==============
 
 Terms of the model
@@ -110,9 +110,9 @@ the Miller terms of the copies and their lead.
 ==============  =====  =========  ======  ======================  ======
 Corner          Model  Without L  Change  Without Miller current  Change
 ==============  =====  =========  ======  ======================  ======
-tt              24.36  20.16      -17.3%  20.86                   -14.4%
-ss_cold         17.20  14.93      -13.2%  15.19                   -11.7%
-ss_hot          16.86  14.53      -13.8%  14.90                   -11.6%
-ss_hot_lowrc    31.25  26.00      -16.8%  26.07                   -16.6%
-ff_cold_highrc  18.33  15.83      -13.6%  16.30                   -11.1%
+tt              22.51  18.96      -15.8%  19.89                   -11.7%
+ss_cold         17.05  14.82      -13.1%  15.09                   -11.5%
+ss_hot          16.68  14.42      -13.6%  14.79                   -11.3%
+ss_hot_lowrc    30.42  25.43      -16.4%  25.68                   -15.6%
+ff_cold_highrc  16.97  14.91      -12.1%  15.47                   -8.8%
 ==============  =====  =========  ======  ======================  ======

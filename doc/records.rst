@@ -7,7 +7,7 @@ runs split into its two causes. Every figure is simulated by ``signoff sim`` on 
 leaves, which are the drawn leaves extracted by Magic under the schematic top that holds R_F
 and R_S. The runs are defined in ``benches/records.toml``, which CI never reads.
 
-You can make them again with ``make records``, which took 9.4 minutes on three cores.
+You can make them again with ``make records``, which took 13.2 minutes on three cores.
 The file is written by ``doc/records.py``, so edit the script and not the file.
 
 Bandwidth and peaking
@@ -38,102 +38,102 @@ The table was made on the extracted leaves by::
      - ff_cold_highrc
      - Worst
    * - 0
-     - 115.4
-     - 133.7
-     - 118.6
-     - 118.0
-     - 106.7
-     - 106.7 (ff_cold_highrc)
+     - 125.7
+     - 135.1
+     - 116.3
+     - 117.3
+     - 128.6
+     - 116.3 (ss_hot)
    * - 2
-     - 103.7
-     - 123.2
-     - 107.3
-     - 108.7
-     - 91.9
-     - 91.9 (ff_cold_highrc)
+     - 114.0
+     - 124.2
+     - 102.3
+     - 107.4
+     - 113.4
+     - 102.3 (ss_hot)
    * - 4
-     - 86.9
-     - 104.1
-     - 43.4
-     - 97.9
-     - 71.6
-     - 43.4 (ss_hot)
+     - 96.6
+     - 48.4
+     - 40.9
+     - 95.2
+     - 68.7
+     - 40.9 (ss_hot)
    * - 6
-     - 63.2
-     - 37.2
-     - 32.4
-     - 83.3
-     - 51.9
-     - 32.4 (ss_hot)
+     - 53.0
+     - 34.6
+     - 31.3
+     - 76.6
+     - 39.2
+     - 31.3 (ss_hot)
    * - 8
-     - 44.9
-     - 28.3
-     - 25.7
-     - 59.2
-     - 36.9
-     - 25.7 (ss_hot)
-   * - 10
-     - 34.2
-     - 22.7
-     - 21.2
-     - 43.5
+     - 37.2
      - 26.8
-     - 21.2 (ss_hot)
+     - 25.1
+     - 53.0
+     - 28.2
+     - 25.1 (ss_hot)
+   * - 10
+     - 29.4
+     - 21.8
+     - 20.9
+     - 41.0
+     - 22.2
+     - 20.9 (ss_hot)
    * - 12
-     - 27.7
-     - 19.2
-     - 18.3
-     - 35.5
-     - 21.2
-     - 18.3 (ss_hot)
-   * - 14
-     - 23.6
-     - 16.8
-     - 16.2
-     - 30.3
-     - 18.0
-     - 16.2 (ss_hot)
-   * - 16
-     - 20.8
-     - 15.1
-     - 14.6
-     - 26.6
-     - 15.9
-     - 14.6 (ss_hot)
-   * - 18
+     - 24.8
      - 18.6
-     - 13.7
-     - 13.3
-     - 23.7
-     - 14.3
-     - 13.3 (ss_hot)
+     - 18.0
+     - 34.1
+     - 18.7
+     - 18.0 (ss_hot)
+   * - 14
+     - 21.8
+     - 16.4
+     - 16.0
+     - 29.5
+     - 16.5
+     - 16.0 (ss_hot)
+   * - 16
+     - 19.5
+     - 14.8
+     - 14.5
+     - 26.1
+     - 14.9
+     - 14.5 (ss_hot)
+   * - 18
+     - 17.7
+     - 13.5
+     - 13.2
+     - 23.3
+     - 13.5
+     - 13.2 (ss_hot)
    * - 20
-     - 16.6
-     - 12.4
+     - 16.0
+     - 12.2
      - 12.0
-     - 21.1
-     - 12.8
+     - 20.8
+     - 12.3
      - 12.0 (ss_hot)
    * - 22
-     - 14.8
-     - 11.1
+     - 14.4
+     - 11.0
      - 10.8
-     - 18.7
-     - 11.5
+     - 18.5
+     - 11.1
      - 10.8 (ss_hot)
    * - 24
-     - 13.1
+     - 12.8
      - 9.9
-     - 9.7
-     - 16.6
-     - 10.2
-     - 9.7 (ss_hot)
+     - 9.6
+     - 16.4
+     - 9.9
+     - 9.6 (ss_hot)
    * - 26
-     - 11.5
-     - 8.8
+     - 11.2
+     - 8.7
      - 8.5
-     - 14.5
-     - 8.9
+     - 14.4
+     - 8.7
      - 8.5 (ss_hot)
 
 .. list-table:: Closed-loop peaking (dB), extracted leaves
@@ -147,103 +147,103 @@ The table was made on the extracted leaves by::
      - ff_cold_highrc
      - Worst
    * - 0
-     - 3.989
-     - 3.022
-     - 2.996
-     - 5.878
-     - 3.793
-     - 5.878 (ss_hot_lowrc)
+     - 3.338
+     - 2.900
+     - 2.954
+     - 4.824
+     - 3.043
+     - 4.824 (ss_hot_lowrc)
    * - 2
-     - 2.551
-     - 1.758
-     - 1.783
-     - 3.516
-     - 2.293
-     - 3.516 (ss_hot_lowrc)
+     - 2.028
+     - 1.667
+     - 1.756
+     - 2.776
+     - 1.701
+     - 2.776 (ss_hot_lowrc)
    * - 4
-     - 1.231
-     - 0.685
-     - 0.759
-     - 1.729
-     - 0.901
-     - 1.729 (ss_hot_lowrc)
+     - 0.906
+     - 0.640
+     - 0.752
+     - 1.607
+     - 0.575
+     - 1.607 (ss_hot_lowrc)
    * - 6
-     - 0.302
-     - 0.062
-     - 0.136
-     - 0.830
-     - 0.021
-     - 0.830 (ss_hot_lowrc)
+     - 0.198
+     - 0.061
+     - 0.141
+     - 0.779
+     - 0.011
+     - 0.779 (ss_hot_lowrc)
    * - 8
      - 0.000
      - 0.000
      - 0.000
-     - 0.299
+     - 0.292
      - 0.000
-     - 0.299 (ss_hot_lowrc)
+     - 0.292 (ss_hot_lowrc)
    * - 10
      - 0.000
      - 0.000
      - 0.000
-     - 0.076
+     - 0.085
      - 0.000
-     - 0.076 (ss_hot_lowrc)
+     - 0.085 (ss_hot_lowrc)
    * - 12
      - 0.000
      - 0.000
      - 0.000
-     - 0.020
+     - 0.028
      - 0.000
-     - 0.020 (ss_hot_lowrc)
+     - 0.028 (ss_hot_lowrc)
    * - 14
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.018
+     - 0.000
+     - 0.018 (ss_hot_lowrc)
+   * - 16
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.023
+     - 0.000
+     - 0.023 (ss_hot_lowrc)
+   * - 18
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.031
+     - 0.000
+     - 0.031 (ss_hot_lowrc)
+   * - 20
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.039
+     - 0.000
+     - 0.039 (ss_hot_lowrc)
+   * - 22
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.039
+     - 0.000
+     - 0.039 (ss_hot_lowrc)
+   * - 24
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.029
+     - 0.000
+     - 0.029 (ss_hot_lowrc)
+   * - 26
      - 0.000
      - 0.000
      - 0.000
      - 0.013
      - 0.000
      - 0.013 (ss_hot_lowrc)
-   * - 16
-     - 0.000
-     - 0.000
-     - 0.000
-     - 0.017
-     - 0.000
-     - 0.017 (ss_hot_lowrc)
-   * - 18
-     - 0.000
-     - 0.000
-     - 0.000
-     - 0.026
-     - 0.000
-     - 0.026 (ss_hot_lowrc)
-   * - 20
-     - 0.000
-     - 0.000
-     - 0.000
-     - 0.034
-     - 0.000
-     - 0.034 (ss_hot_lowrc)
-   * - 22
-     - 0.000
-     - 0.000
-     - 0.000
-     - 0.035
-     - 0.000
-     - 0.035 (ss_hot_lowrc)
-   * - 24
-     - 0.000
-     - 0.000
-     - 0.000
-     - 0.026
-     - 0.000
-     - 0.026 (ss_hot_lowrc)
-   * - 26
-     - 0.000
-     - 0.000
-     - 0.000
-     - 0.012
-     - 0.000
-     - 0.012 (ss_hot_lowrc)
 
 Noise
 -----
@@ -263,7 +263,7 @@ The table was made on the extracted leaves by::
      - tt
      - ss_hot
    * - 10 kHz
-     - 76.7
+     - 76.6
      - 83.4
    * - 100 kHz
      - 34.1
@@ -272,11 +272,11 @@ The table was made on the extracted leaves by::
      - 26.8
      - 31.6
    * - 10 MHz
-     - 26.1
-     - 31.1
+     - 26.0
+     - 30.9
    * - 100 MHz
-     - 44.2
-     - 56.3
+     - 39.1
+     - 49.8
 
 Output offset
 -------------
@@ -312,39 +312,39 @@ The table was made on the extracted leaves by::
    * - 6
      - tt
      - 30 of 30
-     - -3.6
-     - 14.8
-     - 7.2
-     - 13.6
-     - -0.09
+     - 1.4
+     - 18.1
+     - 7.4
+     - 14.2
+     - 0.33
      - 0.06
    * - 6
      - ss_hot
      - 30 of 30
-     - -3.9
-     - 16.2
-     - 7.3
-     - 15.0
-     - -0.07
+     - 1.6
+     - 19.6
+     - 7.5
+     - 15.7
+     - 0.35
      - 0.06
    * - 20
      - tt
      - 30 of 30
-     - -8.2
-     - 37.2
-     - 36.1
-     - 13.6
-     - -0.11
-     - 1.83
+     - 2.4
+     - 43.4
+     - 36.8
+     - 14.1
+     - 0.31
+     - 2.02
    * - 20
      - ss_hot
      - 30 of 30
-     - -8.9
-     - 38.4
-     - 36.5
-     - 15.0
-     - -0.10
-     - 2.13
+     - 2.4
+     - 45.2
+     - 37.4
+     - 15.6
+     - 0.33
+     - 2.33
 
 Failed runs and missed limits
 -----------------------------

@@ -92,9 +92,9 @@ two project rows at the two low-R crossings, which `signoff/pending` lists as we
 
 The amplifier is specified for gains of 6 to 20 dB. Below that it peaks more (see
 `doc/datasheet.rst`, "Setting the gain"). The inverting-input bias current from mismatch has a
-sigma of 1.45 to 1.56 uA over the five corners (`ib_ua` in the offset runs of the same leaf
-run), so expect an output offset sigma of about R_F times that, about 11 to 16 mV at any gain, on top
-of the input offset times the gain. The two parts are nearly uncorrelated here, and `doc/records.rst` gives
+sigma of 1.48 to 1.60 uA over the five corners (`ib_ua` in the offset runs of the same leaf
+run), so expect an output offset sigma of about R_F times that, about 12 to 16 mV at any gain, on top
+of the input offset times the gain. The two parts add with a correlation of 0.31 to 0.35 here, and `doc/records.rst` gives
 the split from 30 mismatch samples at 6 and 20 dB.
 
 ## Typical curves
