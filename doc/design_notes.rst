@@ -470,7 +470,7 @@ below 0.8 dB at 12 uA, but the 6 dB closed loop peaked 1.98 dB at 8 uA, 2.16 dB 
   nulling device 1.22 dB at 8 uA and 0.93 dB with 3 pF, but V(OUT)/V(Z) peaked by 1.44 dB at
   ss_cold and 1.29 dB at ff_cold_highrc with IBIAS at 12 uA, and the 14 dB bandwidth at ss_hot
   fell to 15.77 MHz (leaves). With a 36 um device: 1.61 dB at 8 uA, 1.33 dB with 3 pF. A C_c of
-  23 um square gave 1.26 to 1.91 dB at 8 uA over 30 to 42 um devices.
+  23 um square gave 1.26 to 2.20 dB at 8 uA over both output widths and 30 to 42 um devices.
 - The whole bias raised 1.25 times (reference diode at l = 1.25 um), a quarter more current: 1.30 dB
   at 8 uA, but V(INM) peaked 1.61 dB at ss_cold, 6 dB, with IBIAS at 12 uA.
 
