@@ -393,7 +393,7 @@ resistance, under the schematic top).
      - ``make`` on a fresh clone: 54 s after the layout on 8 cores (293 s of processor
        time) on the power-down revision, 51 s (306 s) on the revision with the margin rows.
        ``.ci/run`` on a clean clone: 7.1 minutes on 8 cores and 39 minutes of processor time,
-       then 7.8 minutes and 47 minutes with the margin rows (README, "Using the project").
+       then 8.8 minutes and 54 minutes with the margin rows (README, "Using the project").
 
 Mode changes were run with ``benches/modes.sp`` (``CORNER=CORNER make blocks`` at each of the
 five corners, extracted leaves, this revision), which no row reads. A supply ramp with PD held high leaves OUT at VREF and GP and GPO at VDD.

@@ -211,12 +211,12 @@ Other targets:
 
 On a fresh clone on 8 cores, `make` took 51 s after the layout was drawn (306 s of processor
 time). On a clean clone of this revision in `/tmp/ci-check`, `time bash .ci/run` with an empty
-HOME took 7.8 minutes on 8 cores and 47 minutes of processor time: the spec rows of
-`signoff/cfoa.toml` took 3.4 minutes and its planted faults 1.8, the spec rows of
-`signoff/cfoa_core.toml` 1.4, and the rest went to package installs, `make` and the unit tests.
+HOME took 8.8 minutes on 8 cores and 54 minutes of processor time: the spec rows of
+`signoff/cfoa.toml` took 4.1 minutes and its planted faults 1.9, the spec rows of
+`signoff/cfoa_core.toml` 1.5, and the rest went to package installs, `make` and the unit tests.
 Both configurations ended SIGNOFF OPEN (the lock check is N/A there, since no `../shared` sits
 beside that clone), and the pending list printed the five rows named above. A machine with
-2 cores needs at least 24 minutes, its processor time spread over two cores (no such run was
+2 cores needs at least 27 minutes, its processor time spread over two cores (no such run was
 made). The row decks solve with KLU,
 which is about four times faster than ngspice's default solver on the extracted netlists. The
 `noise` bench and the model's block deck keep the default solver, because `.noise` prints nothing
