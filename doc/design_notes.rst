@@ -517,6 +517,12 @@ extracted leaves, against the locked -50 dBc), and supply rejection at ss_hot fr
 swing. The diode stays at 5.5 um, and the headroom aim and the THD aim of -52 dBc at that
 crossing are both unmet.
 
+**Results from a stale layout.** A trial that narrowed the reference diode (w = 3.2 um) stopped
+the layout script, because the diode and the VCPO sink it shares an array with must have equal
+fingers, and ``signoff sim`` then extracted the GDS of the previous trial and printed its figures
+again. The scratch sweeps now delete ``build/gds`` before drawing and skip a trial whose drawing
+fails, and the 1.25 times bias was tried as a diode of l = 1.25 um instead.
+
 **DRC at the boundary of the output follower.** With the replica's PMOS in the top row, that
 row became the widest part of the leaf and its guard ring came 0.25 um from the current
 follower's ring (difftap.3, 0.27 um). With the PMOS beside the resistor in its own block, its
