@@ -139,10 +139,11 @@ def write(fitted, command, output, transistors=None):
     # Model against the transistors over gain
     if transistors is not None:
         text += ["Model against the transistors", "-----------------------------", "",
-                 "Bandwidth of the model less that of the extracted leaves, in percent of the latter, and the",
-                 "transistors' peaking in dB beside the model's, from the bandwidth table of ``doc/records.rst``",
-                 "(``make records``). The model is fitted up to 50 MHz, so it reads low where the closed loop",
-                 "is faster than that.", ""]
+                 "Each cell gives the bandwidth of the model less that of the extracted leaves, in percent of",
+                 "the latter, and then the peaking of the model and of the transistors in dB (model/transistors).",
+                 'The transistor figures come from the records, "Bandwidth and peaking" (``make records``).',
+                 "The model is fitted up to 50 MHz, so it reads low where the closed loop is faster than that.",
+                 ""]
         rows = []
         for index, gain_db in enumerate(GAINS_DB):
             row = [str(gain_db)]
@@ -155,7 +156,8 @@ def write(fitted, command, output, transistors=None):
 
     # Noise spectrum
     text += ["Input-referred noise", "--------------------", "",
-             "At 14 dB with the 1 kOhm source of the benches included, in nV/rtHz.", ""]
+             "The noise is referred to the input at 14 dB, with the 1 kOhm source of the benches included,",
+             "in nV/rtHz.", ""]
     header = ["Frequency (Hz)"] + corners
     rows = [[f"{frequency:.0e}"] + [f"{1e9 * float(cfoa_model.input_noise(p, frequency, rg)):.1f}"
                                      for p, rg in fitted.values()] for frequency in NOISE_HZ]
@@ -163,9 +165,9 @@ def write(fitted, command, output, transistors=None):
 
     # Terms of the model
     text += ["Terms of the model", "------------------", "",
-             "Bandwidth at 14 dB in MHz with each term of the model taken out in turn. Leaving out the",
-             "follower's inductance drops the s^2 G L C_Z term, and leaving out the copied Miller current drops",
-             "the Miller terms of the copies and their lead.", ""]
+             "The table gives the bandwidth at 14 dB in MHz with each term of the model taken out in turn.",
+             "Leaving out the follower's inductance drops the s^2 G L C_Z term, and leaving out the copied",
+             "Miller current drops the Miller terms of the copies and their lead.", ""]
     header = ["Corner", "Model", "Without L", "Change", "Without Miller current", "Change"]
     rows = []
     for corner, (p, rg) in fitted.items():

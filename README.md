@@ -2,8 +2,8 @@
 
 coqfoa is a low-voltage current-feedback op-amp (CFOA) for SKY130, designed as hard IP for a
 1.2 V rail (1.14 V to 1.26 V, 0 C to 70 C). It drives 2 pF plus its feedback network with at
-least 15 MHz of closed-loop bandwidth at 14 dB, and it is built with quasi-floating gates
-(QFG): the idle device of every class-AB pair has its gate coupled to the driven gate by a MIM
+least 15 MHz of closed-loop bandwidth at 14 dB. It is built with quasi-floating gates
+(QFG). The idle device of each class-AB pair has its gate coupled to the driven gate by a MIM
 capacitor and biased through a poly resistor. A power-down pin (PD) turns every branch off, and
 the amplifier is settled again within about 1.5 us of PD falling.
 
@@ -27,18 +27,23 @@ the amplifier is settled again within about 1.5 us of PD falling.
 
 The input follower copies INP onto X, its own output, which its loop senses. The class-AB pair
 at X (NMOS driven, PMOS quasi-floating) supplies the current that the gain network draws from
-INM through R_S, and cascoded 1:1 copies of that pair, drawn in one array with it, deliver the
+INM through R_S. Cascoded 1:1 copies of that pair, drawn in one array with it, deliver the
 same current into Z. C_Z integrates it, and the output follower copies Z onto OUT. The gain is
 1 + R_F/R_G. R_S sits outside the follower loop and gives the follower's inductive output the
 real part that keeps V(INM) flat at high gain.
 
 ## Results
 
-Each figure is the worst over the five corners of `signoff/cfoa.limits.toml` (tt; ss 1.14 V
-0 C and 70 C with high R and C; ss 1.14 V 70 C with low R and C; ff 1.26 V 0 C with high R and
-C), and the crossing ff 1.14 V 70 C with high R and C where the row says so. Rows marked
-"extracted core" come from `signoff run signoff/cfoa_core.toml`, which simulates the extracted
-netlist of the whole drawn core. The others come from `signoff run signoff/cfoa.toml`, which
+Each figure is the worst over the five corners of `signoff/cfoa.limits.toml`, except where the
+row names the crossing ff, 1.14 V, 70 C with high R and C. The corners are:
+
+- tt, at 1.2 V, 27 C
+- ss_cold and ss_hot, ss at 1.14 V, 0 C and 70 C, with high R and C
+- ss_hot_lowrc, ss at 1.14 V, 70 C, with low R and C
+- ff_cold_highrc, ff at 1.26 V, 0 C, with high R and C
+
+Rows marked "extracted core" come from `signoff run signoff/cfoa_core.toml`, which simulates
+the extracted netlist of the whole drawn core. The others come from `signoff run signoff/cfoa.toml`, which
 simulates each drawn leaf extracted, under the schematic top, and fits the Python model to
 those leaves at each corner. Both extractions include wire resistance. The figures are from
 those two runs on this revision of the circuit and layout.
@@ -78,24 +83,24 @@ The tracking row ramps INP at 0.2 mV/us from 0.35 V to VDD - 0.35 V, held at bot
 reads V(INM) - V(INP) at a solution point at least every 1 mV of input. Each run prints its
 largest input step (`step_mv`) and the ramp's own error (`lag_mv`, under 0.001 mV).
 
-Both `signoff run signoff/cfoa.toml` and `signoff run signoff/cfoa_core.toml` end SIGNOFF OPEN:
-every locked row is met, and three project rows are missed and listed in `signoff/pending`
+Both `signoff run signoff/cfoa.toml` and `signoff run signoff/cfoa_core.toml` end SIGNOFF OPEN.
+Every locked row is met, and three project rows are missed and listed in `signoff/pending`
 with their best figures. The peaking rows with IBIAS at 8 uA and with 3 pF of load miss only at
-ss_hot_lowrc and 6 dB, and the bandwidth margin of 16.5 MHz misses at ss_hot. The output
-follower's compensation zero now follows its g_m over IBIAS, so V(OUT)/V(Z) stays flat at
-12 uA. What limits the two peaking rows is the input follower's inductance at 8 uA and the
-output pole with 3 pF, and `doc/design_notes.rst` ("Stability over the bias current and the
-load") holds the attempts. The stretch noise row is missed and printed, and it gates nothing.
-`make crossings` (extracted leaves, outside CI) meets every locked row at the three crossings,
-including the 6 dB peaking at ff, 1.14 V, 70 C with low R and C (0.87 dB), and misses the same
-two project rows at the two low-R crossings, which `signoff/pending` lists as well.
+ss_hot_lowrc and 6 dB, and the bandwidth margin misses at ss_hot. The output follower's
+compensation zero now follows its g_m over IBIAS, so V(OUT)/V(Z) stays flat at 12 uA. The two peaking rows are limited by the input follower's inductance at 8 uA and by the
+output pole with 3 pF. The attempts to close them are in the design notes, "Stability over the
+bias current and the load". The stretch noise row is missed and printed, and it gates nothing.
+`make crossings` (extracted leaves, outside CI) meets every locked row at the three crossings.
+This includes the 6 dB peaking at ff, 1.14 V, 70 C with low R and C (0.87 dB). It misses the
+same two project rows at the two low-R crossings, and `signoff/pending` lists those as well.
 
 The amplifier is specified for gains of 6 to 20 dB. Below that it peaks more (see
-`doc/datasheet.rst`, "Setting the gain"). The inverting-input bias current from mismatch has a
+the datasheet, "Setting the gain"). The inverting-input bias current from mismatch has a
 sigma of 1.48 to 1.60 uA over the five corners (`ib_ua` in the offset runs of the same leaf
-run), so expect an output offset sigma of about R_F times that, about 12 to 16 mV at any gain, on top
-of the input offset times the gain. The two parts add with a correlation of 0.31 to 0.35 here, and `doc/records.rst` gives
-the split from 30 mismatch samples at 6 and 20 dB.
+run). You can expect an output offset sigma of about R_F times that, about 12 to 16 mV at any
+gain, on top of the input offset times the gain. The records, "Output offset", give the split
+from 30 mismatch samples at 6 and 20 dB, in which the two parts add with a correlation of 0.31
+to 0.35.
 
 ## Typical curves
 
@@ -108,59 +113,69 @@ The curves below come from `make plots`, on the extracted leaves at the corners 
 
 ## Model
 
-`model/cfoa_model.py` is a small-signal model of the amplifier: the input follower as a
-real pole times a pair with its inductive output Z_X = R_X + sL (1 - s tau_X + s^2 kappa_X), R_S, the copies with the Miller
-current that they pass into Z, Z_0 in parallel with C_Z, the output follower (a real pole times a pair) and the gain
-network. It gives the closed-loop response, gain error, transimpedance, inverting-input
+`model/cfoa_model.py` is a small-signal model of the amplifier. It holds these parts:
+
+- the input follower as a real pole times a pair, with its inductive output
+  Z_X = R_X + sL (1 - s tau_X + s^2 kappa_X)
+- R_S
+- the copies, with the Miller current that they pass into Z
+- Z_0 in parallel with C_Z
+- the output follower, a real pole times a pair
+- the gain network
+
+It gives the closed-loop response, gain error, transimpedance, inverting-input
 resistance and input-referred noise. The `model` bench (`benches/model.py`) fits it at the run's
 corner to block runs of the extracted leaves (`benches/model_blocks.sp`) and compares it with
-the whole amplifier at 14 dB in the same run. `doc/datasheet.rst` is the user guide of the IP, with the model's equations, its fitted
-parameters and its agreement with the transistors at every corner.
+the whole amplifier at 14 dB in the same run. The datasheet is the user guide of the IP. It
+gives the model's equations, its fitted parameters and its agreement with the transistors at
+every corner.
 
 Every unmet row and every part not built yet is listed in `signoff/pending`, which CI prints.
-The design failures met so far, with their causes and fixes, are in `doc/design_notes.rst`,
-and the review of the plan with the block benches and the crossings in `doc/design_review.rst`.
+The design notes record the design failures met so far, with their causes and fixes. The
+design review records the review of the plan, with the block benches and the crossings.
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
 | INP | input | non-inverting input, 0.35 V to VDD - 0.35 V |
-| INM | inout | inverting input, low impedance; R_G connects here |
+| INM | inout | inverting input, low impedance, where R_G connects |
 | OUT | output | drives 2 pF plus R_F + R_G |
-| IBIAS | input | 10 uA bias current sunk by the IP, from a source on the supply; the pin sits at 0.68 V to 0.78 V while the amplifier runs and rises to the source's compliance in power-down |
-| PD | input | power-down, CMOS levels on VDD, high turns the amplifier off; it has no pull resistor, so drive it |
+| IBIAS | input | 10 uA bias current sunk by the IP from a source on the supply. The pin sits at 0.68 V to 0.78 V while the amplifier runs and rises to the source's compliance in power-down. |
+| PD | input | power-down at CMOS levels on VDD, high turns the amplifier off. You must drive it, because it has no pull resistor. |
 | VDD | supply | 1.14 V to 1.26 V |
 | VSS | ground | |
 
 ## Power-down
 
-With PD high the IBIAS pin is cut off from the reference diode by a PMOS switch, the bias lines
-are pulled to the rails, and the driven class-AB gates go to VSS while the quasi-floating gates
+With PD high the IBIAS pin is cut off from the reference diode by a PMOS switch, and the bias
+lines are pulled to the rails. The driven class-AB gates go to VSS while the quasi-floating gates
 follow VQP to VDD, so both devices of every class-AB pair are off. OUT is not driven and rests at
-VREF through R_F and R_G. The supply current, the bias source's output device included, is at
-most 0.0081 uA over the five corners and 0.53 uA at ff, 1.26 V, 70 C (mostly the output PMOS).
+VREF through R_F and R_G. The supply current over the five corners, the bias source's output
+device included, is in the results table. At ff, 1.26 V, 70 C it is 0.53 uA, mostly in the
+output PMOS.
 
 A transmission gate across each QFG resistor holds the gate at VQP in power-down and for about
 2 us after PD falls (a ramp discharged by a copy of the bias current), so the gates do not
-have to settle through their 0.8 MOhm resistors. The wake-up time, from PD falling to the last
-time that OUT is more than 10 mV or a QFG gate more than 5 mV from its settled value, is at most
-1.44 us. Released from power-down after a supply ramp with PD high, the amplifier reaches the
+have to settle through their 0.8 MOhm resistors. The wake-up time in the results table runs from
+PD falling to the last time that OUT is more than 10 mV or a QFG gate more than 5 mV from its
+settled value. Released from power-down after a supply ramp with PD high, the amplifier reaches the
 idle point of a ramp with PD low within 0.01 mV (`benches/modes.sp`, `make blocks`). PD has no
-pull resistor, because one within the current budget would be about 12 MOhm, so a floating PD
+pull resistor, because one within the current budget would be about 12 MOhm. A floating PD
 leaves the amplifier in an undefined state.
 
 ## Gain network
 
-Size R_G as the same kit resistor as R_F (`sky130_fd_pr__res_high_po`, w = 1.41 um) and solve
-its length from the kit model, whose head adds about 221 Ohm at this width:
-R = 221 + 325 (l + 0.247)/1.409 Ohm. `benches/feedback.inc` does this for a gain in dB.
+You should make R_G the same kit resistor as R_F (`sky130_fd_pr__res_high_po`, w = 1.41 um)
+and solve its length from the kit model. At this width the model gives
+R = 221 + 325 (l + 0.247)/1.409 Ohm (l in um), in which the 221 Ohm is the head of the resistor.
+`benches/feedback.inc` does this for a gain in dB.
 
 ## Layout
 
 The core is drawn by `layout/cfoa_layout.py`, which reads every device size, resistor length and
 capacitor size from the netlists in `cells/` and writes one GDS cell per leaf and the top cell
-`cfoa` into `build/gds`. The core is 153.72 um x 101.89 um (15,663 um2): the four leaves stand
+`cfoa` into `build/gds`. The core is 153.72 um x 101.89 um (15,663 um2). The four leaves stand
 side by side between a VSS rail along the bottom and a VDD rail along the top, each 3.5 um wide
 in metal 1 and metal 2 with via arrays, and R_S and R_F lie under VSS. In each leaf the NMOS
 arrays stack up from VSS and the PMOS arrays down from VDD, with the MIM capacitors between them
@@ -168,15 +183,15 @@ or over the arrays (C_Z over the class-AB PMOS array). The power-down devices of
 stand in a second column of that leaf, whose width the 8 um x 8 um MOS capacitor of the hold
 delay sets, and the hold switches and pull-downs of the followers beside their QFG resistors.
 The class-AB pair and its copies are interdigitated ABBA blocks with the rail, drain and cascode
-strips of each block stacked, the input pairs are common-centroid, and every island ends in a
-dummy in the same diffusion whose gate and strips are on the net of the island end (but for the
-hold delay's two 8 um long devices, which match nothing). Every array sits in a tap ring
+strips of each block stacked. The input pairs are common-centroid. Each island ends in a
+dummy in the same diffusion whose gate and strips are on the net of the island end, except for
+the hold delay's two 8 um long devices, which match nothing. Every array sits in a tap ring
 strapped in metal 1 with a contact every micron, the PMOS arrays in n-well rings, and the
 class-AB PMOS arrays inside p+ guard rings as well. The ports are PD, IBIAS and INP on metal 4
-at the left edge, INM and OUT on metal 3 at the bottom edge, and VDD and VSS on the rails; the
-only substrate net is VSS. In `signoff run signoff/cfoa_core.toml` DRC (KLayout and Magic)
-reports no violation; density and antenna rules were not run (no cell is marked for density),
-and LVS matches 72 devices and 7 ports. The extraction includes wire resistance (2287 fF and 11126 resistors of wiring).
+at the left edge, INM and OUT on metal 3 at the bottom edge, and VDD and VSS on the rails. The
+only substrate net is VSS. In `signoff run signoff/cfoa_core.toml`, DRC (KLayout and Magic)
+reports no violation and LVS matches 72 devices and 7 ports. Density and antenna rules were not
+run (no cell is marked for density). The extraction includes wire resistance (2287 fF and 11126 resistors of wiring).
 
 ![Layout of the core](doc/layout.png)
 
@@ -211,13 +226,13 @@ Other targets:
 
 On a fresh clone on 8 cores, `make` took 51 s after the layout was drawn (306 s of processor
 time). On a clean clone of this revision in `/tmp/ci-check`, `time bash .ci/run` with an empty
-HOME took 8.8 minutes on 8 cores and 54 minutes of processor time: the spec rows of
-`signoff/cfoa.toml` took 4.1 minutes and its planted faults 1.9, the spec rows of
-`signoff/cfoa_core.toml` 1.5, and the rest went to package installs, `make` and the unit tests.
+HOME took 8.8 minutes on 8 cores and 54 minutes of processor time. Within that run the spec rows of
+`signoff/cfoa.toml` took 4.1 minutes, its planted faults 1.9 minutes and the spec rows of
+`signoff/cfoa_core.toml` 1.5 minutes. The rest went to package installs, `make` and the unit tests.
 Both configurations ended SIGNOFF OPEN (the lock check is N/A there, since no `../shared` sits
 beside that clone), and the pending list printed the five rows named above. A machine with
-2 cores needs at least 27 minutes, its processor time spread over two cores (no such run was
-made). The row decks solve with KLU,
+2 cores needs at least 27 minutes, which is that processor time spread over two cores. No such
+run was made. The row decks solve with KLU,
 which is about four times faster than ngspice's default solver on the extracted netlists. The
 `noise` bench and the model's block deck keep the default solver, because `.noise` prints nothing
 with KLU.
