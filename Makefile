@@ -13,7 +13,7 @@ CROSSING_BENCHES := closed_loop tracking slew startup powerdown thd xfol_loop of
 MODEL_CORNERS := tt,ss_cold,ss_hot,ss_hot_lowrc,ff_cold_highrc
 MODEL_FIT := signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --out build/records/model -j 3
 
-.PHONY: all tools sim test unit signoff tables blocks crossings plots records layout layout-png clean
+.PHONY: all tools sim test unit signoff views views-check tables blocks crossings plots records layout layout-png clean
 
 all: sim
 
@@ -36,14 +36,26 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # Whole sign-off of both configurations, then the open items
-signoff: tools layout
+# The core's configuration checks the LEF of build/views, so the views come first.
+signoff: tools layout views
 	@status=0; \
 	echo "== signoff run $(CONFIG)"; signoff run $(CONFIG) || status=$$?; \
 	echo "== signoff run $(CORE_CONFIG)"; signoff run $(CORE_CONFIG) || status=$$?; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; \
 	exit $$status
 
-test: tools unit signoff
+test: tools unit views-check signoff
+
+# Views of the drawn core for integration
+views: tools layout
+	$(PYTHON) layout/cfoa_lef.py
+	signoff extract $(CORE_CONFIG) cfoa
+	cp build/gds/cfoa.gds build/views/cfoa.gds
+	cp build/extracted/cfoa.spice build/views/cfoa.spice
+
+# Port order of the committed symbol and stub against cells/cfoa.sp
+views-check:
+	$(PYTHON) views/check_views.py
 
 # Regenerate the gm/ID tables
 tables: tools

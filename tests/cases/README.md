@@ -30,3 +30,7 @@ deck's `.control` code is tested as it is. Mid-supply is V(VDD, VSS)/2.
 | `cfoa_supply_rising` | OUT = INP + 0.1 VDD through a 1 MHz high-pass | supply_100k_db -40.04, supply_1meg_db -23.01, supply_gain_db -23.01 |
 | `cfoa_supply_falling` | OUT = INP + 0.02 VDD through a 200 kHz low-pass | supply_100k_db -34.95, supply_1meg_db -48.13, supply_gain_db -34.95 |
 | `net_caps.spice` | a stand-in of an extraction with wire resistance: pieces named `net__piece`, a piece-to-piece capacitor inside one net, values in f, p and e-15 | `layout/net_caps.py` totals fold_p 15, fold_m 14, out 2, vss 27, bias 20 fF; fold_p and fold_m 6.9% apart |
+
+`cfoa_views.sch` places `views/cfoa.sym` as `x1`, with a schematic pin named after each port
+on each of its pins (input, output or inout as in `cells/cfoa.sp`). `views/check_views.py`
+netlists it with xschem.
