@@ -10,13 +10,13 @@ vsrc SRC 0 dc {vdd/2} sin({vdd/2} 40m 100k)
 rsrc SRC INP 1k
 xdut INP INM OUT IBIAS 0 VDD 0 cfoa
 
-* KLU solves the extracted netlists about four times faster than the default solver
+* Use KLU, which solves the extracted netlists about four times faster.
 .option klu
 
 .control
 save v(inp) v(out)
 
-* Run five periods and read the last two
+* Read the last two periods
 tran 20n 50u 0 20n
 meas tran out_vpp pp v(out) from=30u to=50u
 meas tran inp_vpp pp v(inp) from=30u to=50u

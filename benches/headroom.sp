@@ -11,14 +11,14 @@ xdut INP INM OUT IBIAS 0 VDD 0 cfoa
 cload OUT 0 2p
 
 .control
-* Group the devices by leaf and model
+* Group devices by leaf, model
 set xfol_native = ( xm1 xm2 )
 set xfol_nmos = ( xmtail xmm1 xmm2 )
 set xfol_pmos = ( xms1 xms2 xmc1 xmc2 )
 set cfol_nmos = ( xmn xmnx xmnc xmncc )
 set cfol_pmos = ( xmp xmpx xmpc xmpcc )
 
-* Save V_DS and V_DSAT of each device along the sweep
+* Save V_DS and V_DSAT
 save v(inp) v(inm)
 foreach device $xfol_native
   save @m.xdut.xxfol.{$device}.msky130_fd_pr__nfet_03v3_nvt[vds] @m.xdut.xxfol.{$device}.msky130_fd_pr__nfet_03v3_nvt[vdsat]
@@ -36,12 +36,12 @@ foreach device $cfol_pmos
   save @m.xdut.xcfol.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcfol.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 end
 
-* Sweep the unity-gain input over the range, as the tracking bench does
+* Sweep the input range
 dc vsrc $&input_low $&input_high 10m
 let last = length(v(inp)) - 1
 let margin_min_mv = 1e6
 
-* Print V_DS - V_DSAT at both ends, as magnitudes
+* Print margins at both ends
 foreach device $xfol_native
   let margin = 1e3*(abs(@m.xdut.xxfol.{$device}.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xdut.xxfol.{$device}.msky130_fd_pr__nfet_03v3_nvt[vdsat]))
   let low = margin[0]

@@ -48,11 +48,14 @@ def compose(deck, header, netlist):
 
 
 def simulate(name, deck, folder, header, netlist):
+    # Write and run the deck
     path = folder / f"{name}.sp"
     path.write_text(compose(deck, header, netlist))
     log(f"running {deck} as {path.name}")
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                             timeout=600)
+
+    # Check for errors, collect figures
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     errors = [line for line in (result.stdout + result.stderr).splitlines() if line.lstrip().startswith("Error")]
     if result.returncode != 0 or errors:
@@ -93,6 +96,7 @@ def noise_column(folder, file):
 
 def fit(folder, network, temp_c):
     """Model parameters from the block runs of benches/model_blocks.sp."""
+    # Read the block runs
     frequency, (follower, copied_source) = complex_columns(folder, "model_source.txt", "follower", "copied")
     frequency_inm, (inm, inner, copied_load) = complex_columns(folder, "model_inm.txt", "follower", "inner", "copied")
     frequency_z, (admittance, output) = complex_columns(folder, "model_z.txt", "admittance", "output")
@@ -100,18 +104,20 @@ def fit(folder, network, temp_c):
         if other.shape != frequency.shape or not np.allclose(other, frequency):
             raise BenchError("the block runs differ in their frequency points")
 
-    # Drive at INM is a current into the node, so the current drawn is its negative
+    # Split Z_X and R_S
+    # The INM drive is a current into the node, so the current a load draws is its negative.
     z_x = inner
     rs = inm - inner
     copy_load = -copied_load
 
+    # Fit follower and copies
     follower_gain, follower_hz, follower_q, follower_pole = fitting.fit_pole_pair(
         frequency, follower, "input follower")
     rx, lx, tau, kappa = fitting.fit_impedance(frequency, z_x, "Z_X")
     rs_ohm = fitting.low_frequency(frequency, rs, "R_S")
     copy_gain, load_miller, load_lead = fitting.fit_copy_from_load(frequency, copy_load, z_x, "copy gain")
 
-    # Fit the copied Miller current against the fitted follower, which is what the model multiplies it by
+    # Fit the copied Miller current against the fitted follower, because the model multiplies the two.
     fitted_follower = cfoa_model.pole_pair(follower_gain, follower_hz, follower_q, follower_pole,
                                            2j * np.pi * frequency)
     dc, miller, miller_tau = fitting.fit_copy_from_source(
@@ -119,6 +125,7 @@ def fit(folder, network, temp_c):
     z0, cz = fitting.fit_node(frequency, admittance, "Z node")
     output_gain, output_hz, output_q, output_pole = fitting.fit_pole_pair(frequency, output, "output follower")
 
+    # Fit each block's noise
     noise = {}
     for key, file in (("follower", "model_noise_follower.txt"), ("z", "model_noise_z.txt"),
                       ("output", "model_noise_output.txt")):
@@ -189,7 +196,7 @@ def main():
         temp_c = float(environment("SIGNOFF_TEMP"))
         (folder / ".spiceinit").write_text("set num_threads=1\n")
 
-        # Simulate the blocks, then the whole amplifier at the same corner
+        # Simulate blocks, then amplifier
         network = simulate("model_blocks", "benches/model_blocks.sp", folder, header, netlist)
         loop = simulate("closed_loop", "benches/closed_loop.sp", folder, header, netlist)
         noise = simulate("noise", "benches/noise.sp", folder, header, netlist)
@@ -198,7 +205,7 @@ def main():
                       "en_nv": figure(noise, "en_nv", "noise")}
         network = {name: figure(network, name, "model_blocks") for name in ("rf_ohm", "rg_ohm")}
 
-        # Fit, and compare on the 14 dB bandwidth
+        # Fit and compare
         log("fitting the block responses")
         parameters = fit(folder, network, temp_c)
         (folder / "parameters.json").write_text(

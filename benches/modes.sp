@@ -15,14 +15,14 @@ rsrc SRC INP 1k
 ibias VDD IBIAS pwl(0 0 1u 10u)
 xdut INP INM OUT IBIAS PD VDD 0 cfoa
 
-* KLU solves the extracted netlists about four times faster than the default solver
+* Use KLU, which solves the extracted netlists about four times faster.
 .option klu
 
 .control
 save v(pd) v(out) v(xdut.gp) v(xdut.vqp) v(xdut.xofol.gpo)
 alter @vref[pwl] = [ 0 0 1u $&mid_supply ]
 
-* Ramp the supply with PD low and keep the idle point
+* Ramp up with PD low
 tran 20n 30u 0 20n uic
 meas tran idle_out find v(out) at=30u
 meas tran idle_gp find v(xdut.gp) at=30u
@@ -32,7 +32,7 @@ set idle_gp = $&idle_gp
 set idle_gpo = $&idle_gpo
 echo "idle_out_v = $&idle_out"
 
-* Ramp with PD high, release it at 10 us and compare the idle point
+* Release PD at 10 us
 alter @vpd[pwl] = [ 0 0 1u $&supply 10u $&supply 10.01u 0 ]
 tran 20n 30u 0 20n uic
 meas tran off_out find v(out) at=9u
@@ -47,7 +47,7 @@ echo "off_gp_v = $&off_gp"
 echo "off_gpo_v = $&off_gpo"
 echo "released_diff_mv = $&released_diff_mv"
 
-* Clip OUT high, assert PD from 8 us to 14 us, bring the input back to mid-supply at 20 us
+* Power down while clipped
 alter @vpd[pwl] = [ 0 0 8u 0 8.01u $&supply 14u $&supply 14.01u 0 ]
 alter @vsrc[pwl] = [ 0 0 1u $&mid_supply 2u $&mid_supply 2.01u $&clip_input 20u $&clip_input 20.01u $&mid_supply ]
 tran 20n 40u 0 20n uic

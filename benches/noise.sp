@@ -11,25 +11,24 @@ rsrc SRC INP 1k
 xdut INP INM OUT IBIAS 0 VDD 0 cfoa
 
 .control
-* Read the gain that the network sets
+* Read the set gain
 ac lin 1 100k 100k
 let gain_db = db(v(out)/v(inp))
 echo "gain_db = $&gain_db"
 
-* Refer the output noise to vsrc, with the source resistor included
+* Input noise, rsrc included
 noise v(out) vsrc dec 10 1e5 1e7 1
 setplot noise1
 
-* Take 1 MHz as the eleventh point, because meas does not read noise plots
+* Index 1 MHz as the eleventh point, because meas cannot read noise plots.
 let point = 10
 let frequency_hz = frequency[point]
 let en_nv = 1e9*inoise_spectrum[point]
 echo "en_frequency_hz = $&frequency_hz"
 echo "en_nv = $&en_nv"
 
-* Print the output noise of the gain network, which must not be zero
-* xdut.xrf keeps its name only while the top is a schematic. An extracted top renames R_F, and
-* this line would void the run, so drop it before the bench is run on the whole core.
+* Print the gain network's noise
+* Drop the xdut.xrf line before a run on the extracted top, which renames R_F.
 let rf_onoise_nv = 1e9*onoise_r.xdut.xrf.rbody[point]
 let rg_onoise_nv = 1e9*onoise_r.xrg.rbody[point]
 echo "rf_onoise_nv = $&rf_onoise_nv"

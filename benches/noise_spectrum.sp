@@ -14,19 +14,19 @@ xdut INP INM OUT IBIAS 0 VDD 0 cfoa
 set wr_singlescale
 set wr_vecnames
 
-* Read the gain that the network sets
+* Read the set gain
 ac lin 1 100k 100k
 let gain_db = db(v(out)/v(inp))
 echo "gain_db = $&gain_db"
 
-* Refer the output noise to vsrc, with the source resistor included
+* Input noise, rsrc included
 noise v(out) vsrc dec 20 1e4 1e8 1
 setplot noise1
 let en_nv = 1e9*inoise_spectrum
 let onoise_nv = 1e9*onoise_spectrum
 wrdata noise.txt en_nv onoise_nv
 
-* Print 1 MHz, the 41st point, as a check of the record
+* Check 1 MHz, point 41
 let point = 40
 let frequency_hz = frequency[point]
 let en_1mhz_nv = en_nv[point]

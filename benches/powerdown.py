@@ -55,6 +55,7 @@ def main():
                         help="largest distance of a gate from its bias node at the end of the record in V")
     args = parser.parse_args()
 
+    # Read and check the record
     path = waveform.input_path(args.file)
     try:
         time, signals = waveform.read(path)
@@ -66,7 +67,7 @@ def main():
         release = falling_edge(time, signals[waveform.figure_name(args.pd)])
         log(f"PD falls at {release * 1e6:.4f} us")
 
-        # The final values stand for the settled ones only if every gate has reached its bias node
+        # Check gates, time the settling
         exits = {}
         residuals = {}
         for gate, bias in args.pairs:
@@ -83,7 +84,7 @@ def main():
     except waveform.WaveformError as error:
         sys.exit(f"powerdown: error: {error}")
 
-    # Report each signal's settling, then the last of them
+    # Report the settling times
     for gate, residual in residuals.items():
         print(f"end_{gate}_mv = {residual * 1e3:.4f}")
     for name, moment in exits.items():

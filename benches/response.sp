@@ -15,14 +15,14 @@ save v(inp) v(out)
 set wr_singlescale
 set wr_vecnames
 
-* Sweep the closed loop and write magnitude and phase
+* Write magnitude and phase
 ac dec 40 1e4 1e9
 let response = v(out)/v(inp)
 let magnitude_db = db(response)
 let phase_deg = 180/pi*cph(response)
 wrdata response.txt magnitude_db phase_deg
 
-* Print the low-frequency gain as a check of the record
+* Check the low-frequency gain
 meas ac gain_lf_db find magnitude_db at=1e5
 echo "gain_db = $&gain_lf_db"
 .endc

@@ -4,7 +4,7 @@
 .include cells/cfoa.sp
 .include benches/feedback.inc
 
-* Input step referred from the output levels through the set gain
+* input step from output levels
 .param out_start = 0.37
 .param out_stop = 0.77
 .param inp_low = {vdd/2 + (out_start - vdd/2)/gain_lin}
@@ -16,18 +16,18 @@ vsrc SRC 0 dc {inp_low} ac 1 pulse({inp_low} {inp_high} 200n 2n 2n 1u 2u)
 rsrc SRC INP 1k
 xdut INP INM OUT IBIAS 0 VDD 0 cfoa
 
-* KLU solves the extracted netlists about four times faster than the default solver
+* Use KLU, which solves the extracted netlists about four times faster.
 .option klu
 
 .control
 save v(inp) v(out)
 
-* Read the gain that the network sets
+* Read the set gain
 ac lin 1 100k 100k
 let gain_db = db(v(out)/v(inp))
 echo "gain_db = $&gain_db"
 
-* Step at 200 ns and take the peak slope of the rising edge
+* Take the peak rising slope
 tran 0.1n 600n 0 0.2n
 let slope = deriv(v(out))
 meas tran slope_max max slope from=190n to=500n

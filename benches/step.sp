@@ -4,7 +4,7 @@
 .include cells/cfoa.sp
 .include benches/feedback.inc
 
-* Input step referred from the output levels through the set gain
+* input step from output levels
 .param out_start = 0.37
 .param out_stop = 0.77
 .param inp_low = {vdd/2 + (out_start - vdd/2)/gain_lin}
@@ -21,11 +21,11 @@ save v(inp) v(out)
 set wr_singlescale
 set wr_vecnames
 
-* Step at 200 ns and write both sides
+* Write both sides
 tran 0.1n 600n 0 0.2n
 wrdata step.txt v(inp) v(out)
 
-* Print the step and its peak slope as a check of the record
+* Check step and slope
 meas tran out_low find v(out) at=190n
 meas tran out_high find v(out) at=600n
 let slope = deriv(v(out))

@@ -39,15 +39,17 @@ def main():
     parser.add_argument("--instance", default="xdut", help="instance of the cell in the deck")
     args = parser.parse_args()
 
+    # Read the operating point
     nodes = {plain(name): value for name, value in read_raw(waveform.input_path(args.file)).items()}
     supply = nodes["vdd"]
     inside = {name: value for name, value in nodes.items() if name.startswith(args.instance + ".")}
 
-    # Pieces of each supply net are named NET__* after extraction with wire resistance
+    # Collect the supply pieces
+    # Extraction with wire resistance names the pieces of each supply net NET__*.
     pieces = {net: {name: value for name, value in inside.items() if name.split(".", 1)[1].startswith(net + "__")}
               for net in ("vdd", "vss")}
     if not pieces["vdd"] or not pieces["vss"]:
-        log("no pieces of VDD or VSS: the netlist was extracted without wire resistance")
+        log("found no pieces of VDD or VSS, so the netlist has no wire resistance")
         return 1
     low = min(pieces["vdd"], key=pieces["vdd"].get)
     high = max(pieces["vss"], key=pieces["vss"].get)

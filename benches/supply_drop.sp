@@ -4,17 +4,18 @@
 .include cells/cfoa.sp
 .include benches/feedback.inc
 
-* Quiescent point with a mid-supply input, as in the power bench
+* mid-supply quiescent point
 vdd VDD 0 {vdd}
 ibias VDD IBIAS 10u
 vsrc SRC 0 dc {vdd/2}
 rsrc SRC INP 1k
 xdut INP INM OUT IBIAS 0 VDD 0 cfoa
 
-* KLU solves the extracted netlists about four times faster than the default solver
+* Use KLU, which solves the extracted netlists about four times faster.
 .option klu
 
 .control
+* Write the operating point
 set filetype=ascii
 op
 write supply_drop.raw

@@ -20,7 +20,7 @@ def harmonic_amplitudes(time, signal, freq, periods, harmonics):
     span = periods * period
     start = time[-1] - span
 
-    # Check the record holds the periods asked for
+    # Check the record length
     if start < time[0] - 1e-6 * period:
         raise waveform.WaveformError(
             f"record spans {(time[-1] - time[0]) / period:.3g} periods of {freq:g} Hz, {periods} are needed")
@@ -31,7 +31,7 @@ def harmonic_amplitudes(time, signal, freq, periods, harmonics):
             f"only {samples} samples in the last {periods} periods, too few for harmonic {harmonics}")
     log(f"using {samples} samples from {start:.6g} s to {time[-1]:.6g} s")
 
-    # Resample onto a uniform grid of whole periods
+    # Resample onto whole periods
     count = POINTS_PER_PERIOD * periods
     grid = start + np.arange(count) * (span / count)
     uniform = np.interp(grid, time, signal)
@@ -41,7 +41,7 @@ def harmonic_amplitudes(time, signal, freq, periods, harmonics):
     amplitudes = [2 / count * abs(np.dot(uniform, np.exp(-1j * order * phase)))
                   for order in range(1, harmonics + 1)]
 
-    # Stop on a missing fundamental, which a wrong --freq or a flat record gives
+    # Check for a fundamental
     swing = (uniform.max() - uniform.min()) / 2
     if swing <= 0 or amplitudes[0] <= 1e-3 * swing:
         raise waveform.WaveformError(f"no fundamental at {freq:g} Hz in the record (is --freq right?)")
@@ -49,7 +49,7 @@ def harmonic_amplitudes(time, signal, freq, periods, harmonics):
 
 
 def dbc(power_ratio):
-    # Floor the ratio so that a clean harmonic prints as a number and not -inf
+    # Floor the ratio, so that a clean harmonic prints a number rather than -inf.
     return 10 * np.log10(max(power_ratio, 1e-30))
 
 
@@ -63,6 +63,7 @@ def main():
     if args.freq <= 0 or args.periods < 1 or args.harmonics < 3:
         parser.error("--freq must be positive, --periods at least 1 and --harmonics at least 3")
 
+    # Read the record, find harmonics
     path = waveform.input_path(args.file)
     try:
         time, signals = waveform.read(path)
@@ -74,6 +75,7 @@ def main():
     except waveform.WaveformError as error:
         sys.exit(f"thd: error: {error}")
 
+    # Print THD and harmonics
     powers = (amplitudes / amplitudes[0]) ** 2
     print(f"thd_dbc = {dbc(powers[1:].sum()):.4f}")
     print(f"fund_mvpp = {2e3 * amplitudes[0]:.4f}")

@@ -12,26 +12,24 @@ vsrc SRC 0 dc {vdd/2} ac 1 sin({vdd/2} 40m 1meg)
 rsrc SRC INP 1k
 xdut INP INM OUT IBIAS 0 VDD 0 cfoa
 
-* KLU solves the extracted netlists about four times faster than the default solver
+* Use KLU, which solves the extracted netlists about four times faster.
 .option klu
 
 .control
 save v(inp) v(out)
 
-* Read the gain that the network sets
+* Read the set gain
 ac lin 1 100k 100k
 let gain_db = db(v(out)/v(inp))
 echo "gain_db = $&gain_db"
 
-* Scale the source by its gain to OUT at 1 MHz, so that OUT carries 400 mVpp
+* Scale OUT to 400 mVpp
 ac lin 1 1meg 1meg
 let amplitude = out_target_vpp/(2*mag(v(out)))
 set small_signal_amplitude = $&amplitude
 alter @vsrc[sin] = [ $&mid_supply $&amplitude 1e6 ]
 
-* Rescale once by the fundamental of a first run, because the output compresses at full swing
-* Its third period at a 4 ns step gives the rescaled input of four periods at 2 ns to 0.001 mV
-* (ff, 1.14 V, 70 C, extracted leaves).
+* Rescale once by the fundamental of a first run, because OUT compresses at full swing.
 tran 4n 3u 0 4n
 let in_phase = v(out)*sin(2*pi*1e6*time)
 let quadrature = v(out)*cos(2*pi*1e6*time)
@@ -43,8 +41,8 @@ let inp_vpp_mv = 2e3*amplitude
 alter @vsrc[sin] = [ $&mid_supply $&amplitude 1e6 ]
 echo "inp_vpp_mv = $&inp_vpp_mv"
 
-* Run five whole periods with a fixed step, the last four for the post script
-* One period settles THD to 0.001 dB; a 4 ns step here moved THD by 0.02 to 0.04 dB.
+* Run five periods for thd.py
+* Keep the 2 ns step, because a 4 ns step moves THD by up to 0.04 dB.
 tran 2n 5u 0 2n
 meas tran out_vpp pp v(out) from=1u to=5u
 let out_vpp_mv = 1e3*out_vpp

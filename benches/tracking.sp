@@ -1,10 +1,8 @@
 * CFOA input follower tracking
 .include cells/cfoa.sp
 
-* Quasi-static ramp over the input range, held at both ends
-* A DC sweep solved a full operating point at every step (up to 316 s a run on the extracted
-* leaves); the ramp is one transient. At 0.2 mV/us its dynamic error is below 0.001 mV, and
-* a solution point at least every 5 us samples the range at least every 1 mV.
+* input ramp with end holds
+* Ramp at 0.2 mV/us instead of a DC sweep, which solves an operating point at every step.
 .param input_low = 0.35
 .param input_high = {vdd - 0.35}
 .param ramp_slope = 200
@@ -23,14 +21,14 @@ rsrc SRC INP 1k
 xdut INP INM OUT IBIAS 0 VDD 0 cfoa
 cload OUT 0 2p
 
-* KLU solves the extracted netlists about four times faster than the default solver
+* Use KLU, which solves the extracted netlists about four times faster.
 .option klu
 
 .control
 save v(inp) v(inm)
 tran $&step_time $&run_end 0 $&step_time
 
-* Tracking error from the end of the first hold, so that the start settles first
+* Read the error after settling
 let offset_mv = 1e3*(v(inm) - v(inp))
 let error_mv = abs(offset_mv)
 let settled = time ge hold_end
@@ -42,8 +40,7 @@ echo "err_mv = $&err_mv"
 echo "err_low_mv = $&err_low_mv"
 echo "err_high_mv = $&err_high_mv"
 
-* The input range covered, the largest input step between solution points, and the ramp's own
-* error: the error at the end of the ramp less the error after the hold at the top
+* Check range, step and lag
 let inp_low_v = v(inp)[0]
 let inp_high_v = v(inp)[last]
 let input_step = abs(v(inp)[1,last] - v(inp)[0,last - 1])

@@ -1,8 +1,8 @@
 * CFOA closed-loop response at unity gain
 .include cells/cfoa.sp
 
-* At 0 dB the gain network solves R_G to an infinite length, so R_G is left out and R_F alone
-* closes the loop from OUT to INM.
+* 2 pF load, no R_G
+* R_G is left out, because its length is infinite at 0 dB.
 cload OUT 0 2p
 
 vdd VDD 0 {vdd}
@@ -12,6 +12,7 @@ rsrc SRC INP 1k
 xdut INP INM OUT IBIAS 0 VDD 0 cfoa
 
 .control
+* Sweep the closed loop
 ac dec 40 1e4 1e9
 let gain = db(v(out))
 meas ac gain_lf_db find gain at=1e5
@@ -20,6 +21,8 @@ let gain_3db = gain_lf_db - 3
 meas ac bw_hz when gain=gain_3db fall=last
 let bw_mhz = bw_hz/1e6
 let peaking_db = gain_max_db - gain_lf_db
+
+* Read the follower's peaking
 let xfol = db(v(inm)/v(inp))
 meas ac xfol_lf_db find xfol at=1e5
 meas ac xfol_max_db max xfol

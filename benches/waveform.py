@@ -50,7 +50,7 @@ def read(path, names=None):
     if not os.path.isfile(path):
         raise WaveformError(f"{path}: no such file")
 
-    # Read rows and the optional header
+    # Read header and rows
     header = None
     rows = []
     with open(path) as stream:
@@ -78,7 +78,7 @@ def read(path, names=None):
     if count < 2:
         raise WaveformError(f"{path}: one column only, time and a signal are needed")
 
-    # Tell the layouts apart by the repeated time column
+    # Detect the column layout
     time = data[:, 0]
     paired = count % 2 == 0 and all(np.array_equal(data[:, column], time) for column in range(0, count, 2))
     signals = data[:, 1::2] if paired else data[:, 1:]

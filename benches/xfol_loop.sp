@@ -7,22 +7,21 @@ ibias VDD IBIAS {ibias_ua*1e-6}
 vsrc SRC 0 dc {vdd/2} ac 1
 rsrc SRC INP 1k
 
-* input follower, class-AB pair and copies wired as in the top, Z held at mid-supply
+* follower as in the top
 xbias IBIAS 0 VTN VBP VCP VCPO VCN VQP HOLD HOLD_B VDD 0 cfoa_bias
 xxfol INP X GP GN VTN VBP VCP VQP 0 HOLD HOLD_B VDD 0 cfoa_xfol
 xcfol GP GN X Z VCPO VCN VDD 0 cfoa_cfol
 xrs X INM 0 sky130_fd_pr__res_high_po w=1.41 l={rs_length}
 vz Z 0 {vdd/2}
 
-
-* gain network seen from INM: R_F alone, and R_F || R_G at 6 dB and 20 dB
+* gain network load at INM
 .param r_load = 12.2k
 rload INM LOAD {r_load}
 vload LOAD 0 {vdd/2}
 
 .control
-* Sweep the load from light to heavy, printing each result before the next run replaces it
-* Read peaking and bandwidth against the response at 100 kHz, which R_S and the load divide below 0 dB.
+* Print each result before the next run replaces it.
+* Light load, R_F alone
 alterparam r_load = 12.2k
 reset
 ac dec 40 1e5 2e9
@@ -32,6 +31,7 @@ meas ac max_light_db max response
 let peak_light_db = max_light_db - lf_light_db
 echo "peak_light_db = $&peak_light_db"
 
+* Mid load, 6 dB network
 alterparam r_load = 6.1k
 reset
 ac dec 40 1e5 2e9
@@ -41,6 +41,7 @@ meas ac max_mid_db max response
 let peak_mid_db = max_mid_db - lf_mid_db
 echo "peak_mid_db = $&peak_mid_db"
 
+* Heavy load, 20 dB network
 alterparam r_load = 1.22k
 reset
 ac dec 40 1e5 2e9

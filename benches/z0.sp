@@ -6,7 +6,7 @@ ibias VDD IBIAS 10u
 vsrc SRC 0 {vdd/2}
 rsrc SRC INP 1k
 
-* input follower, class-AB pair and copies wired as in the top, at a mid-supply quiescent point
+* follower as in the top
 xbias IBIAS 0 VTN VBP VCP VCPO VCN VQP HOLD HOLD_B VDD 0 cfoa_bias
 xxfol INP X GP GN VTN VBP VCP VQP 0 HOLD HOLD_B VDD 0 cfoa_xfol
 xcfol GP GN X Z VCPO VCN VDD 0 cfoa_cfol
@@ -14,8 +14,7 @@ xrs X INM 0 sky130_fd_pr__res_high_po w=1.41 l={rs_length}
 rnet INM NET 2.4k
 vnet NET 0 {vdd/2}
 
-
-* Z driven by a test voltage at the ends and middle of the 0.37 V to 0.8 V output range
+* test voltage over Z's range
 vz Z 0 dc {vdd/2} ac 1
 
 .control

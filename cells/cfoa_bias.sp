@@ -2,37 +2,34 @@
 
 .subckt cfoa_bias IBIAS PD VTN VBP VCP VCPO VCN VQP HOLD HOLD_B VDD VSS
 
-* series switch from the pin, open in power-down
-* a PMOS, because an NMOS here has too little V_GS at ss, 0 C to pass the reference current
-* its source sits near 0.65 V, so it is wide to keep the pin within the bias source's compliance
+* IBIAS switch, open in power-down
+* An NMOS lacks V_GS here at ss, 0 C. The PMOS is wide to keep IBIAS within the source's compliance.
 xmpass VTN PD IBIAS VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* reference diode, 10 uA from the bench, also the NMOS tail gate of both followers
-* L = 1 um on every mirror device so that mirrors with unequal V_DS still copy within a few percent
+* reference diode, 10 uA
+* Every mirror device is 1 um long, so that copies at unequal V_DS agree within a few percent.
 xmref VTN VTN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* PMOS current-source gate
+* PMOS source gate
 xmsink1 VBP VTN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpdiode VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* PMOS cascode gate of the folded stages
-* narrow diode so that V_SG sits about 0.2 V above a cascode's, leaving V_SD for the sources below it
+* PMOS cascode gate, narrow diode
+* V_SG sits about 0.2 V above a cascode's, which leaves V_SD for the sources below.
 xmsink2 VCP VTN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpcas VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
-* PMOS cascode gate of the class-AB pair and its copies
-* wider than the one above, so that Z keeps its cascodes saturated up to VDD - 0.35 V
-* a higher VCPO squeezes V_SD of the class-AB PMOS, so this width trades THD against supply rejection at ff
+* class-AB cascode gate
+* Wider, to keep the Z cascodes saturated up to VDD - 0.35 V. The width trades THD against supply rejection at ff.
 xmsink4 VCPO VTN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpcaso VCPO VCPO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
 
 * NMOS cascode gate
-* sets drain_n near 0.2 V, the V_DSAT of the copies plus 0.1 V
+* The long diode sets drain_n near 0.2 V, the V_DSAT of the copies plus 0.1 V.
 xmsrc1 VCN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmncas VCN VCN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=2 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
-* QFG bias of the idle PMOS devices
-* near the current density of the class-AB PMOS devices, 10 and 11 times this diode's W/L
+* QFG bias at class-AB density
 xmsink3 VQP VTN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmqdiode VQP VQP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
@@ -49,8 +46,7 @@ xmoffcpo VCPO pd_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29
 xmoffqp VQP pd_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * hold delay after PD falls
-* ramp is charged in power-down and discharged by a copy of the reference current, about 1:80,
-* so the delay starts when the bias returns and follows the bias current rather than the process
+* A 1:80 copy of the reference current discharges the ramp, so the delay follows the bias current.
 xmrampup ramp pd_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrampdn ramp VTN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmrampcap VSS ramp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
