@@ -13,7 +13,7 @@ CROSSING_BENCHES := closed_loop tracking slew startup powerdown thd xfol_loop of
 MODEL_CORNERS := tt,ss_cold,ss_hot,ss_hot_lowrc,ff_cold_highrc
 MODEL_FIT := signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --out build/records/model -j 3
 
-.PHONY: all tools sim test unit signoff views views-check tables blocks crossings plots records layout layout-png clean
+.PHONY: all tools sim test unit signoff views views-check characterise tables blocks crossings plots records layout layout-png clean
 
 all: sim
 
@@ -96,6 +96,11 @@ records: tools layout
 	$(PYTHON) model/model_records.py --fits build/records/model/spec/model --corners $(MODEL_CORNERS) \
 	  --command "$(MODEL_FIT)" --transistor-runs build/signoff --output doc/model_records.rst || status=1; \
 	exit $$status
+
+# Integration figures of the extracted core and leaves, not run in CI
+characterise: tools layout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || { echo "error: $(PYTHON) has no matplotlib (python3 -m pip install matplotlib)"; exit 1; }
+	$(PYTHON) doc/characterise.py
 
 # Draw the core's GDS cells
 layout:

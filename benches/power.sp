@@ -11,21 +11,23 @@ vsrc SRC 0 dc {vdd/2} ac 1
 rsrc SRC INP 1k
 xdut INP INM OUT IBIAS 0 VDD 0 cfoa
 
-* KLU solves the extracted netlists about four times faster than the default solver
+* Use KLU, which solves the extracted netlists about four times faster.
 .option klu
 
 .control
 save v(inp) v(out) i(vdd)
 
-* Read the gain that the network sets
+* Read the set gain
 ac lin 1 100k 100k
 let gain_db = db(v(out)/v(inp))
 echo "gain_db = $&gain_db"
 
-* Average the supply current once settled
+* Average the settled supply current
 tran 100n 10u 0 100n
 meas tran supply_current avg i(vdd) from=6u to=10u
 let power_mw = -1e3*supply*supply_current
+let idd_ua = -1e6*supply_current
 echo "power_mw = $&power_mw"
+echo "idd_ua = $&idd_ua"
 .endc
 .end

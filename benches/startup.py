@@ -17,7 +17,7 @@ def log(message):
     print(f"startup: {message}", file=sys.stderr)
 
 
-def decay_tau(time, error, gate, start=0.0):
+def decay_tau(time, error, gate, start=0.0, low=FIT_LOW):
     size = np.abs(error)
 
     # Start after the ramp and the peak because |e| also crosses the band while the supply ramps
@@ -25,20 +25,20 @@ def decay_tau(time, error, gate, start=0.0):
     if not settling.any():
         log(f"no tau for {gate}: the record ends before {start:g} s")
         return None
-    inside = (size >= FIT_LOW) & (size <= FIT_HIGH) & settling
+    inside = (size >= low) & (size <= FIT_HIGH) & settling
     inside[:np.argmax(np.where(settling, size, -1.0))] = False
     first = int(np.argmax(inside))
     outside = np.nonzero(~inside[first:])[0]
     last = first + outside[0] if outside.size else size.size
     if last - first < FIT_MIN_POINTS:
         log(f"no tau for {gate}: {last - first} points with |e| between "
-            f"{FIT_LOW * 1e3:g} and {FIT_HIGH * 1e3:g} mV, {FIT_MIN_POINTS} are needed")
+            f"{low * 1e3:g} and {FIT_HIGH * 1e3:g} mV, {FIT_MIN_POINTS} are needed")
         return None
 
     # Fit ln|e| against time
     slope, _ = np.polyfit(time[first:last], np.log(size[first:last]), 1)
     if slope >= 0:
-        log(f"no tau for {gate}: |e| does not decay between {FIT_LOW * 1e3:g} and {FIT_HIGH * 1e3:g} mV")
+        log(f"no tau for {gate}: |e| does not decay between {low * 1e3:g} and {FIT_HIGH * 1e3:g} mV")
         return None
     log(f"{gate}: fitted {last - first} points from {time[first]:.4g} s to {time[last - 1]:.4g} s")
     return -1 / slope
@@ -51,6 +51,8 @@ def main():
     parser.add_argument("--pairs", type=waveform.parse_pairs, required=True, help="gate:bias,gate:bias,...")
     parser.add_argument("--fit-after", type=float, default=0.0,
                         help="start of the time-constant fit in s, after the supply ramp (default 0)")
+    parser.add_argument("--fit-low", type=float, default=FIT_LOW,
+                        help=f"smallest |error| in the time-constant fit in V (default {FIT_LOW:g})")
     parser.add_argument("--names", help="column names in file order, when the file has no header "
                         "(default: the nodes of --pairs in order)")
     args = parser.parse_args()
@@ -76,7 +78,7 @@ def main():
         gate = waveform.figure_name(gate)
         error = signals[gate] - signals[waveform.figure_name(bias)]
         errors[gate] = abs(np.interp(args.at, time, error))
-        taus[gate] = decay_tau(time, error, gate, args.fit_after)
+        taus[gate] = decay_tau(time, error, gate, args.fit_after, args.fit_low)
 
     for gate, value in errors.items():
         print(f"err_{gate}_mv = {value * 1e3:.4f}")

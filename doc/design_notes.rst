@@ -635,3 +635,19 @@ time. Of that, offset took 8.8 minutes, the model bench with its planted fault 8
 deck's seven operating points on the default solver), the other rows of the leaves 6.9, the core's
 rows 5.3, ``make`` 3.9, and about 2 for installs, unit tests, extraction, DRC and LVS. ``make``
 took 71 s after the layout on four cores.
+
+Characterisation
+----------------
+
+**No time constant for GP at ss_hot_lowrc.** The first ``make characterise`` run used the
+start-up row's post script as it stands, which fits the log of each gate's distance from VQP
+between 2 mV and 100 mV after 1.5 us. At ss_hot_lowrc the low R corner lets GP settle so fast
+that it is already within 2 mV of VQP at 1.5 us, so no point fell in the band and the QFG corner
+frequency of that corner was missing. The post script now takes ``--fit-low``, and the
+characterisation's own start-up bench (``power_on``) fits down to 0.2 mV. The row keeps its
+2 mV floor, so its figures do not change.
+
+**Figures of a post script not found.** The characterisation script first looked for the
+fitted time constants in ``run.log``, where the deck prints its figures, and listed every
+start-up run as failed. A post script prints into ``post.log`` beside it, so the script now
+reads the post figures from there and fails if that file or a figure is missing.

@@ -94,6 +94,18 @@ def test_no_tau_from_short_window(tmp_path):
     assert "qfg_err_mv" in values
 
 
+def test_lower_fit_band(tmp_path):
+    # A gate that starts within the default band's floor is fitted with a lower floor
+    time = record_time()
+    write_pairs(tmp_path / "startup.txt", time,
+                bias(time) + settling(time, 0.2, 1.5e-6), bias(time),
+                bias(time) + settling(time, 1e-3, 1.2e-6), bias(time))
+    values = figures(run_startup(tmp_path, "--file", "startup.txt", "--at", "20e-6",
+                                 "--pairs", "g1:b1,g2:b2", "--fit-low", "1e-5"))
+    assert values["tau_g1_us"] == pytest.approx(1.5, rel=0.02)
+    assert values["tau_g2_us"] == pytest.approx(1.2, rel=0.02)
+
+
 # Names and formats
 def test_header_names(tmp_path):
     time = record_time()

@@ -111,6 +111,12 @@ The curves below come from `make plots`, on the extracted leaves at the corners 
 ![Step response](doc/plot_step.png)
 ![Input-referred noise](doc/plot_noise.png)
 
+The supply rejection and output impedance curves come from `make characterise`, on the
+extracted core at every corner.
+
+![Supply to OUT](doc/plot_supply.png)
+![Output impedance](doc/plot_zout.png)
+
 ## Model
 
 `model/cfoa_model.py` is a small-signal model of the amplifier. It holds these parts:
@@ -253,6 +259,7 @@ Other targets:
 | `make tables` | regenerates the gm/ID tables in `sizing/tables` from the project's own ngspice sweeps |
 | `make plots` | fits the model, runs the record benches of `benches/records.toml` and draws the typical curves with the model dashed into `doc/plot_*.png` (needs matplotlib), outside CI |
 | `make records` | runs bandwidth and peaking at 0 to 26 dB at every corner, the noise spectrum and the mismatch split of the output offset into `doc/records.rst`, then fits the model at every corner and writes its records and its comparison with those runs into `doc/model_records.rst`, outside CI |
+| `make characterise` | runs the integration benches of `benches/characterisation.toml` on the extracted core at every corner (supply rejection and output impedance against frequency, output swing, supply current, power-on, recovery after clipping) and the peaking bench over bias current and load on the extracted leaves (`benches/margins.toml`), and writes `doc/characterisation.rst`, `doc/plot_supply.png` and `doc/plot_zout.png` (needs matplotlib), outside CI |
 | `make layout-png` | redraws `doc/layout.png` (needs KLayout) |
 | `make views` | draws the layout and writes the GDS, LEF and extracted netlist of the core into `build/views` |
 | `make views-check` | checks the port order of `views/cfoa.sym` and `views/cfoa.sv` against `cells/cfoa.sp` |
