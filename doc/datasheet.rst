@@ -18,7 +18,7 @@ capacitor and biased through a kit poly resistor.
                     ^                 +-----------+   VSS          ^         |
                     |                       | X                    |         |
                     +------- cfoa_bias -----|----------------------+         |
-                             (IBIAS)       R_S (0.5 kOhm)                    |
+                         (IBIAS, PD)       R_S (0.5 kOhm)                    |
                                             |                                |
     INM <-----------------------------------+---- R_F (9.0 kOhm) ------------+
      |
@@ -36,16 +36,16 @@ Ports
 -----
 
 .. csv-table::
-   :header: Port, Direction, Description
-   :widths: 12 12 60
+   :header: Port, Direction, Voltage range, Description
+   :widths: 10 10 22 48
 
-   INP, input, "Non-inverting input, 0.35 V to VDD - 0.35 V"
-   INM, inout, "Inverting input, low impedance. R_G connects here."
-   OUT, output, Drives 2 pF plus R_F + R_G
-   IBIAS, input, "10 uA bias current sunk by the IP, from a source on the supply"
-   PD, input, "Power-down, CMOS levels on VDD. High turns the amplifier off. Drive it, because it has no pull resistor."
-   VDD, supply, 1.14 V to 1.26 V
-   VSS, ground, Ground and substrate
+   INP, input, 0.35 V to VDD - 0.35 V, Non-inverting input
+   INM, inout, "VREF plus the input signal, within 0.35 V to VDD - 0.35 V", "Inverting input, low impedance. Connect R_G from here to VREF."
+   OUT, output, 0.37 V to 0.71 V for a gain within 1% (every corner), "Drives 2 pF plus R_F + R_G. Rests at VREF through R_F and R_G in power-down."
+   IBIAS, input, 0.68 V to 0.78 V while running, "Sinks 10 uA from a current source on VDD. Rises to the source's compliance in power-down."
+   PD, input, VSS or VDD, "Power-down, high turns the amplifier off. You must drive it, because it has no pull resistor and a floating PD leaves the amplifier in an undefined state."
+   VDD, supply, 1.14 V to 1.26 V, Supply
+   VSS, ground, 0 V, Ground and substrate
 
 Operating conditions
 --------------------
@@ -56,16 +56,16 @@ Operating conditions
 
    Supply VDD, 1.14 V to 1.26 V
    Temperature, 0 C to 70 C
-   Load at OUT, 2 pF plus the feedback network
-   Bias current into IBIAS, "10 uA, sunk by the IP"
+   Bias current into IBIAS, "10 uA nominal. Every peaking row holds from 9.25 uA to 12 uA."
+   Load at OUT, "2 pF plus the feedback network. Every peaking row holds up to 2.5 pF."
    Closed-loop gain, "6 dB to 20 dB, set by R_G with the fixed on-chip R_F"
    Input voltage at INP, 0.35 V to VDD - 0.35 V
 
 IBIAS reaches the drain and gate of an NMOS diode through a PMOS switch (8/0.5 um) that opens in
-power-down. Feed it from a current source tied to VDD. The pin sits at 0.68 V to 0.78 V while the
-amplifier runs (highest at ss_cold), so the source needs about 0.35 V of compliance below VDD.
-Return R_G to a quiet reference at mid-supply. The testbenches drive INP through 1 kOhm and
-return R_G to VDD/2.
+power-down. Feed it from a current source tied to VDD with about 0.35 V of compliance below VDD,
+because the pin sits at 0.68 V to 0.78 V while the amplifier runs (highest at ss_cold). Return
+R_G to a quiet reference at mid-supply. The testbenches drive INP through 1 kOhm and return R_G
+to VDD/2.
 
 The figures below hold at the five corners of the limits, which cover process, supply,
 temperature and the kit's resistor and capacitor corners.
@@ -83,65 +83,73 @@ temperature and the kit's resistor and capacitor corners.
 Electrical characteristics
 --------------------------
 
-Each value is the worst over the five corners, or at the corner or crossing that the row names.
-"Extracted core" is the extracted netlist of the whole drawn core. "Extracted leaves" is each
-drawn block extracted on its own, under the schematic top with R_F and R_S. Both extractions
-include wire resistance, and the figures are from the two runs named, on this revision. The gain error row
-and the model's peaking row are the project's own, and they hold the specification's limits on
-gain and peaking. Every other limit is the specification's.
+The figures come from three runs on this revision:
+
+- The core run, ``signoff run signoff/cfoa_core.toml``, simulates the extracted netlist of the
+  whole drawn core ("extracted core").
+- The leaf run, ``signoff run signoff/cfoa.toml``, simulates each drawn block extracted on its
+  own under the schematic top with R_F and R_S ("extracted leaves"), and fits the model to them.
+- The characterisation, ``make characterise``, runs the benches of ``benches/characterisation.toml``
+  on the extracted core and those of ``benches/margins.toml`` on the extracted leaves. Its tables
+  are in ``doc/characterisation.rst``.
+
+Both extractions include wire resistance. The typical column is the tt corner of the same run,
+and the worst column is the worst over the five corners, or at the crossing that the row names.
+Where a row covers several gains, both columns take the worst gain. The gain error row and the
+model's peaking row are the project's own and hold the specification's limits on gain and
+peaking. The rows marked "project row" are the project's own margins. Every other limit is the
+specification's.
 
 .. csv-table::
-   :header: Figure, Limit, Worst value, Corner, Source, Run
-   :widths: 26 12 12 16 10 24
+   :header: Figure, Limit, Typical (tt), Worst, Worst at, Source
+   :widths: 30 12 10 12 16 14
 
-   "Closed-loop bandwidth, 14 dB", at least 15 MHz, 15.6 MHz, ss_hot, extracted core, ``signoff run signoff/cfoa_core.toml``
-   "Bandwidth margin, 14 dB (project row)", at least 16.5 MHz, "15.6 MHz, unmet", ss_hot, extracted core, ``signoff run signoff/cfoa_core.toml``
-   "Peaking, 6 to 20 dB", at most 1 dB, 0.72 dB, "ss_hot_lowrc, 6 dB", extracted core, ``signoff run signoff/cfoa_core.toml``
-   "Input follower peaking in place, V(INM)/V(INP)", at most 1 dB, 0.33 dB, "ss_hot_lowrc, 6 dB", extracted core, ``signoff run signoff/cfoa_core.toml``
-   "Output follower peaking in place, V(OUT)/V(Z)", at most 1 dB, 0.0003 dB, "ss_hot_lowrc, 20 dB", extracted core, ``signoff run signoff/cfoa_core.toml``
-   "Gain, 80 mVpp at 100 kHz, 14 dB", 13.5 to 14.5 dB, 13.89 dB, ss_hot, extracted core, ``signoff run signoff/cfoa_core.toml``
-   "Slew rate, 0.37 V to 0.77 V step, 14 dB", at least 20 V/us, 23.3 V/us, ss_hot, extracted core, ``signoff run signoff/cfoa_core.toml``
-   "Power, mid-supply input, with the feedback network", at most 0.72 mW, 0.54 mW, tt, extracted core, ``signoff run signoff/cfoa_core.toml``
-   "QFG settling, 20 us after power-up", at most 5 mV, 0.042 mV, ff_cold_highrc, extracted core, ``signoff run signoff/cfoa_core.toml``
-   "Supply rejection, VDD to OUT at 100 kHz and 1 MHz, 14 dB, INP and VREF at AC ground", at most -40 dB, -44.1 dB, ss_hot, extracted core, ``signoff run signoff/cfoa_core.toml``
-   "IR drop from the VDD pin to any piece of VDD, quiescent", at most 5 mV, 1.89 mV, ff_cold_highrc, extracted core, ``signoff run signoff/cfoa_core.toml``
-   "IR rise from the VSS pin to any piece of VSS, quiescent", at most 5 mV, 1.67 mV, ff_cold_highrc, extracted core, ``signoff run signoff/cfoa_core.toml``
-   "Gain, 80 mVpp at 100 kHz, 14 dB", 13.5 to 14.5 dB, 13.90 dB, tt, extracted leaves, ``signoff run signoff/cfoa.toml``
-   "Gain error, 6 to 20 dB", within 0.5 dB, -0.14 dB, "ff_cold_highrc, 20 dB", extracted leaves, ``signoff run signoff/cfoa.toml``
-   "Tracking error of INM, 0.35 V to VDD - 0.35 V, nominal devices", at most 20 mV, 0.33 mV, ss_hot_lowrc, extracted leaves, ``signoff run signoff/cfoa.toml``
-   "Input offset sigma, 30 mismatch samples, untrimmed", at most 5 mV, 3.75 mV, ss_hot, extracted leaves, ``signoff run signoff/cfoa.toml``
-   "Inverting-input bias current, nominal devices", within 0.5 uA, 0.020 uA, "ff_cold_highrc, 20 dB", extracted leaves, ``signoff run signoff/cfoa.toml``
-   "Supply rejection, as above", at most -40 dB, -44.0 dB, ss_hot, extracted leaves, ``signoff run signoff/cfoa.toml``
-   "THD, 400 mVpp at 1 MHz, 14 dB", at most -50 dBc, -54.4 dBc, ss_hot, extracted leaves, ``signoff run signoff/cfoa.toml``
-   "THD at the fast, hot, low-supply crossing", at most -50 dBc, -50.63 dBc, "ff, 1.14 V, 70 C, high R and C", extracted leaves, ``signoff run signoff/cfoa.toml``
-   "Input-referred noise at 1 MHz, 14 dB (stretch)", at most 25 nV/rtHz, "31.6 nV/rtHz, unmet", ss_hot, extracted leaves, ``signoff run signoff/cfoa.toml``
-   "Model against transistors, closed-loop bandwidth at 14 dB", at most 10%, 4.2%, ss_hot, model and extracted leaves, ``signoff run signoff/cfoa.toml``
-   "Peaking of the model, 6 to 20 dB", at most 1 dB, 0.89 dB, "ss_hot_lowrc, 6 dB", model, ``signoff run signoff/cfoa.toml``
-   "Supply current with PD high, bias source's output device included", at most 1 uA, 0.0081 uA, ss_hot, extracted leaves, ``signoff run signoff/cfoa.toml``
-   "Wake-up, PD falling to OUT within 10 mV and every QFG gate within 5 mV of its settled value", at most 10 us, 1.44 us, ss_cold, extracted leaves, ``signoff run signoff/cfoa.toml``
-   "Largest of the closed-loop, V(INM) and V(OUT)/V(Z) peaking, 6 to 20 dB, IBIAS 8 and 12 uA (project row)", at most 1 dB, "1.45 dB, unmet", "ss_hot_lowrc, 6 dB, 8 uA", extracted leaves, ``signoff run signoff/cfoa.toml``
-   "The same with 3 pF at OUT (project row)", at most 1 dB, "1.29 dB, unmet", "ss_hot_lowrc, 6 dB", extracted leaves, ``signoff run signoff/cfoa.toml``
-   "Bandwidth at 14 dB, IBIAS 8 and 12 uA (project row)", at least 15 MHz, 15.7 MHz, "ss_hot, 12 uA", extracted leaves, ``signoff run signoff/cfoa.toml``
+   "Closed-loop bandwidth, 14 dB, 2 pF", at least 15 MHz, 21.1 MHz, 15.6 MHz, ss_hot, extracted core
+   "Bandwidth margin, 14 dB (project row)", at least 16.5 MHz, 21.1 MHz, "15.6 MHz, unmet", ss_hot, extracted core
+   "Peaking, 6 to 20 dB", at most 1 dB, 0.17 dB, 0.72 dB, "ss_hot_lowrc, 6 dB", extracted core
+   "Input follower peaking in place, V(INM)/V(INP)", at most 1 dB, 0.07 dB, 0.33 dB, "ss_hot_lowrc, 6 dB", extracted core
+   "Output follower peaking in place, V(OUT)/V(Z)", at most 1 dB, 0.0001 dB, 0.0003 dB, "ss_hot_lowrc, 20 dB", extracted core
+   "Gain, 80 mVpp at 100 kHz, 14 dB", 13.5 to 14.5 dB, 13.92 dB, 13.89 dB, ss_hot, extracted core
+   "Slew rate, 0.37 V to 0.77 V step, 14 dB", at least 20 V/us, 28.4 V/us, 23.3 V/us, ss_hot, extracted core
+   "Power, mid-supply input, with the feedback network and IBIAS", at most 0.72 mW at tt, 0.536 mW, "0.574 mW (characterisation)", ff_cold_highrc, extracted core
+   "QFG settling, 20 us after power-up", at most 5 mV, 0.021 mV, 0.042 mV, ff_cold_highrc, extracted core
+   "Supply rejection, VDD to OUT at 100 kHz and 1 MHz, 14 dB", at most -40 dB, -49.4 dB, -44.1 dB, ss_hot, extracted core
+   "IR drop from the VDD pin to any piece of VDD, quiescent", at most 5 mV, 1.85 mV, 1.89 mV, ff_cold_highrc, extracted core
+   "IR rise from the VSS pin to any piece of VSS, quiescent", at most 5 mV, 1.60 mV, 1.67 mV, ff_cold_highrc, extracted core
+   "Gain error, 6 to 20 dB", within 0.5 dB, -0.13 dB, -0.14 dB, "ff_cold_highrc, 20 dB", extracted leaves
+   "Tracking error of INM, 0.35 V to VDD - 0.35 V, nominal devices", at most 20 mV, 0.30 mV, 0.33 mV, ss_hot_lowrc, extracted leaves
+   "Input offset sigma, 30 mismatch samples, untrimmed", at most 5 mV, 3.69 mV, 3.75 mV, ss_hot, extracted leaves
+   "Inverting-input bias current, nominal devices", within 0.5 uA, 0.019 uA, 0.020 uA, "ff_cold_highrc, 20 dB", extracted leaves
+   "THD, 400 mVpp at 1 MHz, 14 dB", at most -50 dBc, -60.6 dBc, -54.4 dBc, ss_hot, extracted leaves
+   "THD at ff, 1.14 V, 70 C, high R and C", at most -50 dBc, none, -50.63 dBc, that crossing, extracted leaves
+   "Input-referred noise at 1 MHz, 14 dB (stretch)", at most 25 nV/rtHz, 26.8 nV/rtHz, "31.6 nV/rtHz, unmet", ss_hot, extracted leaves
+   "Model against transistors, bandwidth at 14 dB", at most 10%, 3.5%, 4.2%, ss_hot, model and extracted leaves
+   "Peaking of the model, 6 to 20 dB", at most 1 dB, 0.12 dB, 0.89 dB, "ss_hot_lowrc, 6 dB", model
+   "Supply current with PD high, bias source's output device included", at most 1 uA, 0.0043 uA, 0.0081 uA, ss_hot, extracted leaves
+   "Wake-up, PD falling to OUT within 10 mV and every QFG gate within 5 mV", at most 10 us, 0.51 us, 1.44 us, ss_cold, extracted leaves
+   "Largest peaking of the loop and both followers, IBIAS 8 and 12 uA (project row)", at most 1 dB, 0.44 dB, "1.45 dB, unmet", "ss_hot_lowrc, 6 dB, 8 uA", extracted leaves
+   "The same with 3 pF at OUT (project row)", at most 1 dB, 0.27 dB, "1.29 dB, unmet", "ss_hot_lowrc, 6 dB", extracted leaves
+   "Bandwidth at 14 dB, IBIAS 8 and 12 uA (project row)", at least 15 MHz, 21.1 MHz, 15.7 MHz, "ss_hot, 12 uA", extracted leaves
+
+The leaf run gives the same rows of gain, supply rejection and peaking as the core run, within
+0.02 dB of gain, 0.1 dB of supply rejection and 0.06 dB of peaking. The table gives the core's.
+The power row is judged at tt only, and the worst value comes from the characterisation.
 
 The noise row is a stretch goal and is not met. It is printed by every run and gates nothing.
 Three project rows are not met and stand in ``signoff/pending``. With IBIAS at 8 uA (20% low)
 the closed loop peaks by 1.45 dB at ss_hot_lowrc and 6 dB, and with 3 pF at OUT by 1.29 dB
 there. Every other corner and gain holds 1 dB in both cases (0.85 dB at most). The 14 dB
 bandwidth on the extracted core is 15.6 MHz at ss_hot against the project's 16.5 MHz margin.
-If the 6 dB connection must hold 1 dB of peaking with slow, hot transistors and low R and C,
-keep IBIAS at its nominal 10 uA and the load at 2 pF. From 10 dB up, every case with IBIAS at 8
-or 12 uA or with 3 pF holds 1 dB at the locked corners and at the three crossings (0.97 dB at
-most, ``make crossings``). Outside the locked corners the crossing at ff, 1.14 V, 70 C with
-low R and C is run by ``make crossings`` (extracted leaves). ``doc/design_review.rst``,
-"Crossings", gives every figure at the three crossings.
+Outside the locked corners, ``make crossings`` (extracted leaves) runs each block's shortest
+bench at the crossings of supply, temperature and R and C that the corners do not hold.
+``doc/design_review.rst``, "Crossings", gives every figure at the three crossings.
 
 With nominal devices the inverting input draws at most 0.020 uA, because the copies are
 exact twins of the pair at X. Mismatch gives it a sigma of 1.48 to 1.60 uA over the five
-corners (``ib_ua`` in the offset runs of ``signoff run signoff/cfoa.toml``, extracted leaves).
-R_F times that current adds about 12 to 16 mV of output offset sigma at any gain. In this revision
-the two causes of the output offset add with a correlation of 0.31 to 0.35, and
-the measured totals below are what to budget (30 mismatch samples, extracted leaves, ``make
-records``, ``doc/records.rst``).
+corners (``ib_ua`` in the offset runs of the leaf run). R_F times that current adds about 12 to
+16 mV of output offset sigma at any gain. The two causes of the output offset add with a
+correlation of 0.31 to 0.35, so budget the measured totals below (30 mismatch samples,
+extracted leaves, ``make records``, ``doc/records.rst``).
 
 .. csv-table::
    :header: Gain, Corner, Mean (mV), Sigma (mV), Sigma of G vos (mV), Sigma of R_F ib (mV)
@@ -151,6 +159,176 @@ records``, ``doc/records.rst``).
    6 dB, ss_hot, 1.6, 19.6, 7.5, 15.7
    20 dB, tt, 2.4, 43.4, 36.8, 14.1
    20 dB, ss_hot, 2.4, 45.2, 37.4, 15.6
+
+Integration figures
+-------------------
+
+The figures in this section come from ``make characterise`` on the extracted core, with the
+14 dB connection, 2 pF, INP driven through 1 kOhm and R_G returned to VREF, unless a figure
+names other settings. ``doc/characterisation.rst`` holds every corner and the commands.
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+.. image:: plot_supply.png
+
+The curve is the gain from a ripple on VDD to OUT, with INP and VREF held quiet. It rises from
+10 kHz to about 100 kHz, near the QFG corner frequency given below, stays flat up to about
+2 MHz, and rises again above that as the loop gain falls, to between -10 dB and -3 dB at
+100 MHz. Decouple VDD above a few MHz if OUT must stay clean there.
+
+.. csv-table::
+   :header: Frequency, Typical (tt), Worst, Worst at
+   :widths: 20 16 16 20
+
+   100 kHz, -51.9 dB, -45.5 dB, ss_hot
+   1 MHz, -49.5 dB, -44.1 dB, ss_hot
+
+Output swing and input range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The output range is the band of OUT around mid-supply over which the small-signal gain stays
+within 1% of its mid-supply value. It is read from the slope of a DC sweep of INP.
+
+.. csv-table::
+   :header: Corner, Lowest OUT (V), Highest OUT (V)
+   :widths: 20 20 20
+
+   tt, 0.341, 0.787
+   ss_cold, 0.321, 0.758
+   ss_hot, 0.370, 0.708
+   ss_hot_lowrc, 0.360, 0.728
+   ff_cold_highrc, 0.331, 0.847
+
+The band is narrowest at ss_hot, 0.37 V to 0.71 V. Outside it the gain falls off gradually
+as the output follower's devices leave saturation, so a larger swing costs linearity before
+it clips. Keep the signal at OUT within this band for a gain error of 1%. At 14 dB and ss_hot,
+where VREF is 0.57 V, the band allows about 28 mV of input above VREF and 40 mV below it.
+
+INP can range from 0.35 V to VDD - 0.35 V, over which INM follows INP within 0.33 mV with
+nominal devices (tracking row, extracted leaves, every corner). The usable input signal is
+therefore set by the output band divided by the gain, and not by the input follower, at every
+gain from 6 dB up.
+
+Output impedance
+~~~~~~~~~~~~~~~~
+
+.. image:: plot_zout.png
+
+The closed-loop output impedance at 14 dB is flat below about 100 kHz and rises by 20 dB a
+decade above that, as the loop gain falls, so OUT looks inductive. A load capacitance resonates
+with that inductance, which is what bounds the load in the peaking rows (see the bias current
+and load range below).
+
+.. csv-table::
+   :header: Frequency, Typical (tt), Worst, Worst at
+   :widths: 20 16 16 20
+
+   10 kHz, 0.13 Ohm, 0.19 Ohm, ss_hot
+   1 MHz, 1.18 Ohm, 1.85 Ohm, ss_hot
+   10 MHz, 76 Ohm, 118 Ohm, ss_hot
+   30 MHz, 341 Ohm, 456 Ohm, ss_hot_lowrc
+
+Supply current
+~~~~~~~~~~~~~~
+
+The supply current at a mid-supply input includes the 10 uA bias current, whose source is fed
+from VDD, and the current of the 14 dB feedback network.
+
+.. csv-table::
+   :header: Corner, Supply current (uA), Power (mW)
+   :widths: 24 20 20
+
+   tt, 446, 0.536
+   ss_cold, 410, 0.467
+   ss_hot, 445, 0.507
+   ss_hot_lowrc, 445, 0.507
+   ff_cold_highrc, 456, 0.574
+   "ff, 1.26 V, 70 C, high R and C", 487, 0.614
+
+Power-on
+~~~~~~~~
+
+When the supply, the bias current and the input ramp up together in 1 us from zero, OUT is
+within 10 mV of its final value when the ramp ends, at every corner (within 20 ns, the time step
+of the bench). It is within 1 mV 1.02 us to 2.95 us after the ramp starts, the longest at
+ff_cold_highrc, where the quasi-floating gates take longest to settle. The startup bench
+prints both times (``power_on_us``, ``power_on_fine_us``). The QFG settling row then bounds
+each gate's distance from VQP 20 us after power-up.
+
+Quasi-floating gates at low frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each quasi-floating gate follows its driven gate through the coupling capacitor above a corner
+frequency of 1/(2 pi tau), where tau is the gate's settling time constant. Below that frequency
+the resistor holds the gate at VQP. The table gives the time constants fitted to the settling
+after power-up and the corner frequencies that follow.
+
+.. csv-table::
+   :header: Gate, "tau, tt (us)", "Corner, tt (kHz)", "Lowest corner (kHz)", Worst at
+   :widths: 26 14 14 16 20
+
+   GP (input follower and copies), 1.88, 85, 68, ff_cold_highrc
+   GPO (output follower), 1.75, 91, 72, ff_cold_highrc
+
+Above the corner each class-AB pair works in class AB. A signal that drives the NMOS harder
+also turns the PMOS down, and the other way round, so the pair can source and sink more than
+its quiescent current. Below the corner the PMOS of each pair stays at its quiescent
+current, so the pair works in class A. It can sink more than its quiescent current but
+source no more than it. At OUT that limit is the output PMOS's quiescent current, about
+100 uA by design (``cells/cfoa_ofol.sp``), so a slow signal must not ask OUT to source more
+into its load. The 14 dB network alone draws up to about 25 uA at the ends of the output band. The
+pair at X passes only the loop's error current at low frequency, so its limit does not bind. A
+step or burst moves the gates away from VQP through the coupling capacitors, and they return
+with the time constants above (see recovery after clipping).
+
+Recovery after clipping
+~~~~~~~~~~~~~~~~~~~~~~~
+
+INP is stepped by 0.25 V from mid-supply for 2 us, which drives OUT into a rail, and returns
+to mid-supply with a 10 ns edge. OUT is back within 10 mV of its idle value quickly, but the
+quasi-floating gates, which the clipping pulled away from VQP, return through their resistors.
+
+.. csv-table::
+   :header: Figure, Typical (tt), Worst, Worst at
+   :widths: 40 14 14 20
+
+   "OUT within 10 mV, released from the high rail", 104 ns, 215 ns, ss_hot_lowrc
+   "OUT within 10 mV, released from the low rail", 87 ns, 103 ns, ss_cold
+   "GP within 1 mV of VQP, high rail", 6.2 us, 7.1 us, ss_hot
+   "GPO within 1 mV of VQP, high rail", 7.6 us, 8.9 us, ss_cold
+   "GP within 1 mV of VQP, low rail", 5.2 us, 6.2 us, ss_hot
+   "GPO within 1 mV of VQP, low rail", 6.6 us, 7.9 us, ff_cold_highrc
+
+OUT stays within 10 mV of its idle value while the gates return, because the loop holds it.
+Until they are back, the class-AB pairs run slightly away from their quiescent currents.
+
+Bias current and load range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The peaking rows hold the largest of the closed-loop, V(INM)/V(INP) and V(OUT)/V(Z) peaking
+to 1 dB. The characterisation repeats that bench on the extracted leaves at every corner and
+at 6, 10, 14 and 20 dB.
+
+.. csv-table::
+   :header: Setting, Largest peaking, At
+   :widths: 30 16 30
+
+   "IBIAS 9.25 uA, 2 pF", 0.97 dB, "ss_hot_lowrc, 6 dB"
+   "IBIAS 12 uA, 2 pF", 0.85 dB, "ss_cold, 6 dB"
+   "IBIAS 10 uA, 2.5 pF", 0.97 dB, "ss_hot_lowrc, 6 dB"
+
+Every peaking row holds at both ends of an IBIAS range of 9.25 uA to 12 uA at 2 pF, and with
+2.5 pF at 10 uA. Only those settings were run at every corner and gain. The low end and the
+load are set by the 6 dB connection at ss_hot_lowrc, where the peaking falls steadily as IBIAS
+rises (1.05 dB at 9 uA, 0.90 dB at 9.5 uA) and rises with the load (1.10 dB at 2.75 pF). Those
+figures come from runs at that corner and gain alone, on the extracted leaves
+(``signoff sim signoff/cfoa.toml closed_loop --corner ss_hot_lowrc --at gain_db=6 --at
+ibias_ua=9,9.25,9.5`` and the same with ``--at cload_pf=2.25,2.5,2.75``). The high end is set
+at ss_cold. From
+10 dB up, IBIAS at 8 and 12 uA and a 3 pF load hold 1 dB at every corner (leaf run). With
+IBIAS at 8 uA or with 3 pF, the 6 dB connection peaks by up to 1.45 dB and 1.29 dB (the
+project rows above).
 
 Power-down
 ----------
@@ -368,12 +546,62 @@ because they are the same type at the same width, and the head and the sheet res
 model move by nearly the same fraction between the high and low R corners. The gain error row
 holds the result at every corner from 6 to 20 dB.
 
-The IP is specified for gains of 6 to 20 dB. Below 6 dB the loop peaks more, by 2.3 to 3.9 dB at
-1 dB gain and by 1.1 to 2.1 dB at 3 dB gain over the five corners (ss_hot_lowrc worst,
-extracted leaves, ``signoff sim signoff/cfoa.toml closed_loop --corner CORNERS --at
-gain_db=1,3``). At 0 dB, with R_G left out, it peaks by up to 4.8 dB (ss_hot_lowrc), and at
-26 dB the bandwidth falls to 8.5 MHz at ss_hot (``make records``, ``doc/records.rst``,
-extracted leaves).
+The IP is specified for gains of 6 to 20 dB. Below 6 dB the loop peaks more, because the loop
+crosses over where the transimpedance equals R_F + G Z_INM, which falls with G and so moves the
+crossover up towards the followers' poles. The table gives
+the worst closed-loop peaking over the five corners (extracted leaves, ``make records``,
+``doc/records.rst``). At 0 dB R_G is left out and R_F alone closes the loop.
+
+.. csv-table::
+   :header: Gain (dB), "Peaking, tt (dB)", "Peaking, worst (dB)", "Bandwidth, worst (MHz)"
+   :widths: 14 18 18 20
+
+   0, 3.34, "4.82 (ss_hot_lowrc)", "116 (ss_hot)"
+   2, 2.03, "2.78 (ss_hot_lowrc)", "102 (ss_hot)"
+   4, 0.91, "1.61 (ss_hot_lowrc)", "40.9 (ss_hot)"
+   6, 0.20, "0.78 (ss_hot_lowrc)", "31.3 (ss_hot)"
+
+No row holds the peaking below 6 dB, so simulate your own connection with the extracted
+netlist from ``make views`` before you use one. At 26 dB the bandwidth falls to 8.5 MHz at
+ss_hot (same records).
+
+Views
+-----
+
+``make views`` writes the views of the core into ``build/views`` from source:
+
+.. csv-table::
+   :header: File, Contents
+   :widths: 24 60
+
+   ``cfoa.gds``, "The drawn core, cell ``cfoa``, as ``make layout`` draws it"
+   ``cfoa.lef``, "LEF abstract, written from the GDS by ``layout/cfoa_lef.py``"
+   ``cfoa.spice``, "Extracted netlist with wire resistance, from ``signoff extract signoff/cfoa_core.toml cfoa``"
+
+The LEF is a CLASS BLOCK macro of 153.72 um x 101.89 um with ORIGIN 0 2.81, so its coordinates
+are those of the GDS. Each pin is the metal under its port's label, and every other piece of
+metal from li1 to met4 is an OBS shape as drawn. The core of ``signoff run
+signoff/cfoa_core.toml`` checks the LEF against the layout for size, pins on their own net's
+metal and metal covered by a PIN or OBS. The quasi-floating gates are high-impedance nodes, so
+keep signal routing off the core and place a routing blockage over it.
+
+.. csv-table::
+   :header: Pin, Layer, Use
+   :widths: 12 22 20
+
+   PD, met4 at the left edge, "INPUT, SIGNAL"
+   IBIAS, met4 at the left edge, "INPUT, SIGNAL"
+   INP, met4 at the left edge, "INPUT, SIGNAL"
+   INM, met3 at the bottom edge, "INOUT, SIGNAL"
+   OUT, met3 at the bottom edge, "OUTPUT, SIGNAL"
+   VDD, "met1 and met2 rail along the top", "INOUT, POWER"
+   VSS, "met1 and met2 rail along the bottom", "INOUT, GROUND"
+
+Two hand-written views are committed. ``views/cfoa.sym`` is an xschem symbol whose pins netlist
+in the order of ``cells/cfoa.sp`` (INP INM OUT IBIAS PD VDD VSS), and ``views/cfoa.sv`` is a
+SystemVerilog stub with the same ports and no behaviour, for a digital top that places the
+core. ``make test`` reads the stub with ``iverilog -g2012`` and ``verilator --lint-only`` and
+netlists a test schematic that places the symbol to check its port order.
 
 Layout
 ------
@@ -411,7 +639,7 @@ VSS only. Every block taps it to its own VSS, which lets each block match when i
 alone. The matching and isolation measures are these:
 
 - The class-AB pair and its copies are one array of ABBA blocks, in which each block stacks the
-  rail strip, the device, the shared drain strip and the cascode; the NMOS array has an island
+  rail strip, the device, the shared drain strip and the cascode. The NMOS array has an island
   and a tap column for each block, so that pair and copies see the same rail strips.
 - The input pairs are common-centroid arrays.
 - Every diffusion island ends in a dummy in the same diffusion, whose gate and both strips are
@@ -421,18 +649,17 @@ alone. The matching and isolation measures are these:
   row. The paired nets' wiring capacitances agree within 2.7% (``python3 layout/net_caps.py``
   on the core run's extraction, as in ``doc/design_review.rst``, "Review of the drawn core").
 - Every array sits in a tap ring strapped in metal 1 with a contact every micron, with tap bars
-  between rows; the PMOS arrays sit in n-well rings, and the class-AB PMOS arrays inside p+
+  between rows. The PMOS arrays sit in n-well rings, and the class-AB PMOS arrays inside p+
   guard rings as well.
 - Each QFG resistor is a serpentine of equal segments with a dummy segment at each side.
-- Every capacitor is a MIM capacitor; C_Z lies over the class-AB PMOS array.
+- Every capacitor is a MIM capacitor, and C_Z lies over the class-AB PMOS array.
 
 Fingers keep the width bin of their schematic device, because the kit's models are binned by
 finger width and a narrow finger carries a different current density. In ``signoff run
-signoff/cfoa_core.toml`` DRC in KLayout and Magic reports no violation; density and antenna
-rules were not run (no cell is marked for density). LVS matches 72 devices and 7 ports, and the
-extraction with wire resistance holds 2287 fF and 11126 resistors of wiring. The largest IR
-drop from the pins to any device at the quiescent point is 1.88 mV on VDD and 1.42 mV on VSS
-(ff_cold_highrc, 1.84 and 1.36 mV at tt).
+signoff/cfoa_core.toml`` DRC in KLayout and Magic reports no violation. Density and antenna
+rules were not run, because no cell is marked for density. LVS matches 75 devices and 7 ports,
+and the extraction with wire resistance holds 2472 fF and 12959 resistors of
+wiring. The IR drop rows of the table above give the largest drop from the pins to any device.
 
 Changes from the 0.18 um, 1 V original, and why
 -----------------------------------------------

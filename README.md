@@ -94,6 +94,13 @@ bias current and the load". The stretch noise row is missed and printed, and it 
 This includes the 6 dB peaking at ff, 1.14 V, 70 C with low R and C (0.87 dB). It misses the
 same two project rows at the two low-R crossings, and `signoff/pending` lists those as well.
 
+The datasheet (`doc/datasheet.rst`) gives each row's typical value at tt beside its worst, and
+the figures that you need to place the IP, from `make characterise` on the extracted core. At
+14 dB the gain stays within 1% of its mid-supply value for OUT from 0.37 V to 0.71 V at every
+corner, and supply rejection is -45.5 dB at 100 kHz and -44.1 dB at 1 MHz at worst (ss_hot).
+The supply current is 446 uA at tt and 487 uA at ff, 1.26 V, 70 C. Every peaking row holds with
+IBIAS at 9.25 uA and 12 uA, and with 2.5 pF of load.
+
 The amplifier is specified for gains of 6 to 20 dB. Below that it peaks more (see
 the datasheet, "Setting the gain"). The inverting-input bias current from mismatch has a
 sigma of 1.48 to 1.60 uA over the five corners (`ib_ua` in the offset runs of the same leaf
@@ -196,8 +203,8 @@ strapped in metal 1 with a contact every micron, the PMOS arrays in n-well rings
 class-AB PMOS arrays inside p+ guard rings as well. The ports are PD, IBIAS and INP on metal 4
 at the left edge, INM and OUT on metal 3 at the bottom edge, and VDD and VSS on the rails. The
 only substrate net is VSS. In `signoff run signoff/cfoa_core.toml`, DRC (KLayout and Magic)
-reports no violation and LVS matches 72 devices and 7 ports. Density and antenna rules were not
-run (no cell is marked for density). The extraction includes wire resistance (2287 fF and 11126 resistors of wiring).
+reports no violation and LVS matches 75 devices and 7 ports. Density and antenna rules were not
+run (no cell is marked for density). The extraction includes wire resistance (2472 fF and 12959 resistors of wiring).
 
 ![Layout of the core](doc/layout.png)
 
