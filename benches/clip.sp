@@ -19,7 +19,7 @@ vsrc SRC 0 pwl(0 {vdd/2} 1u {vdd/2} {1u + edge} {vdd/2 + overdrive} 3u {vdd/2 + 
 rsrc SRC INP 1k
 xdut INP INM OUT IBIAS 0 VDD 0 cfoa
 
-* Use KLU, which solves the extracted netlists about four times faster.
+* Use KLU, four times faster
 .option klu
 
 .control

@@ -12,7 +12,7 @@ vsrc SRC 0 dc {vdd/2} ac 1
 rsrc SRC INP 1k
 xdut INP INM OUT IBIAS 0 VDD 0 cfoa
 
-* Use KLU, which solves the extracted netlists about four times faster.
+* Use KLU, four times faster
 .option klu
 
 .control

@@ -10,7 +10,7 @@ vsrc SRC 0 dc {vdd/2} sin({vdd/2} 40m 100k)
 rsrc SRC INP 1k
 xdut INP INM OUT IBIAS 0 VDD 0 cfoa
 
-* Use KLU, which solves the extracted netlists about four times faster.
+* Use KLU, four times faster
 .option klu
 
 .control

@@ -15,7 +15,7 @@ rsrc SRC INP 1k
 ibias VDD IBIAS pwl(0 0 1u 10u)
 xdut INP INM OUT IBIAS PD VDD 0 cfoa
 
-* Use KLU, which solves the extracted netlists about four times faster.
+* Use KLU, four times faster
 .option klu
 
 .control

@@ -16,7 +16,7 @@ xdut INP INM OUT IBIAS 0 VDD 0 cfoa
 vrf_replica RF_REPLICA 0 1
 xrf_replica RF_REPLICA 0 0 sky130_fd_pr__res_high_po w=1.41 l={rf_length}
 
-* Use KLU, which solves the extracted netlists about four times faster.
+* Use KLU, four times faster
 .option klu
 
 .control

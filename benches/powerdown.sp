@@ -21,7 +21,7 @@ ireference BIAS_GATE 0 pwl(0 0 1u 10u)
 xmbias_reference BIAS_GATE BIAS_GATE VDD_BIAS VDD_BIAS sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmbias_output IBIAS BIAS_GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Use KLU, which solves the extracted netlists about four times faster.
+* Use KLU, four times faster
 .option klu
 
 .control

@@ -16,7 +16,7 @@ vsrc SRC 0 dc {inp_low} ac 1 pulse({inp_low} {inp_high} 200n 2n 2n 1u 2u)
 rsrc SRC INP 1k
 xdut INP INM OUT IBIAS 0 VDD 0 cfoa
 
-* Use KLU, which solves the extracted netlists about four times faster.
+* Use KLU, four times faster
 .option klu
 
 .control

@@ -21,7 +21,7 @@ rsrc SRC INP 1k
 xdut INP INM OUT IBIAS 0 VDD 0 cfoa
 cload OUT 0 2p
 
-* Use KLU, which solves the extracted netlists about four times faster.
+* Use KLU, four times faster
 .option klu
 
 .control

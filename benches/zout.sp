@@ -13,7 +13,7 @@ xdut INP INM OUT IBIAS 0 VDD 0 cfoa
 * Test current into OUT
 itest 0 OUT dc 0 ac 1
 
-* Use KLU, which solves the extracted netlists about four times faster.
+* Use KLU, four times faster
 .option klu
 
 .control
