@@ -189,6 +189,11 @@ def corner_rows(figures, bench, corners, rows):
     return body
 
 
+def section(title, prose, caption, header, body):
+    """Lines of one titled section: its prose, then its table."""
+    return [title, "-" * len(title), "", *prose, "", list_table(caption, header, body)]
+
+
 def core_section(run, hot, figures):
     corners = run.corners
     header = ["Figure"] + corners + ["Worst"]
@@ -198,11 +203,11 @@ def core_section(run, hot, figures):
     body = corner_rows(figures, "supply", corners, [
         ("VDD to OUT at 100 kHz (dB)", "supply_100k_db", "max", ".1f"),
         ("VDD to OUT at 1 MHz (dB)", "supply_1meg_db", "max", ".1f")])
-    sections += ["Supply rejection", "----------------", "",
-                 "The gain from a ripple on VDD to OUT is read with the 14 dB connection, INP driven",
-                 "through 1 kOhm from a quiet mid-supply source and R_G returned to a quiet VREF.",
-                 "``plot_supply.png`` draws it from 10 kHz to 100 MHz.", "",
-                 list_table("Supply to OUT, 14 dB, extracted core", header, body)]
+    sections += section("Supply rejection", [
+        "The gain from a ripple on VDD to OUT is read with the 14 dB connection, INP driven",
+        "through 1 kOhm from a quiet mid-supply source and R_G returned to a quiet VREF.",
+        "``plot_supply.png`` draws it from 10 kHz to 100 MHz."],
+        "Supply to OUT, 14 dB, extracted core", header, body)
 
     # Output impedance
     body = corner_rows(figures, "zout", corners, [
@@ -210,10 +215,10 @@ def core_section(run, hot, figures):
         ("1 MHz (Ohm)", "zout_1meg_ohm", "max", ".3g"),
         ("10 MHz (Ohm)", "zout_10meg_ohm", "max", ".3g"),
         ("30 MHz (Ohm)", "zout_30meg_ohm", "max", ".3g")])
-    sections += ["Output impedance", "----------------", "",
-                 "A test current is driven into OUT of the 14 dB connection with INP held at mid-supply.",
-                 "``plot_zout.png`` draws the magnitude from 1 kHz to 100 MHz.", "",
-                 list_table("Closed-loop output impedance, 14 dB, extracted core", header, body)]
+    sections += section("Output impedance", [
+        "A test current is driven into OUT of the 14 dB connection with INP held at mid-supply.",
+        "``plot_zout.png`` draws the magnitude from 1 kHz to 100 MHz."],
+        "Closed-loop output impedance, 14 dB, extracted core", header, body)
 
     # Output swing
     body = corner_rows(figures, "swing", corners, [
@@ -223,12 +228,12 @@ def core_section(run, hot, figures):
     ends = [corner for corner in corners if figures.get(("swing", corner, ()), {}).get("sweep_ends")]
     note = ("The band reached an end of the sweep at " + ", ".join(ends) + ", so the range there is wider"
             " than the table gives." if ends else "The band ended inside the sweep at every corner.")
-    sections += ["Output swing", "------------", "",
-                 "INP is swept by 0.1 V either side of mid-supply in 2 mV steps with the 14 dB connection",
-                 "and 2 pF. The slope of OUT against INP is taken as the gain, and the range is the band of",
-                 "OUT around mid-supply over which that slope stays within 1% of its value at mid-supply.",
-                 note, "",
-                 list_table("Output range with the gain within 1%, 14 dB, extracted core", header, body)]
+    sections += section("Output swing", [
+        "INP is swept by 0.1 V either side of mid-supply in 2 mV steps with the 14 dB connection",
+        "and 2 pF. The slope of OUT against INP is taken as the gain, and the range is the band of",
+        "OUT around mid-supply over which that slope stays within 1% of its value at mid-supply.",
+        note],
+        "Output range with the gain within 1%, 14 dB, extracted core", header, body)
 
     # Supply current
     body = corner_rows(figures, "power", corners, [
@@ -236,12 +241,12 @@ def core_section(run, hot, figures):
         ("Power (mW)", "power_mw", "max", ".3f")])
     hot_values = hot[1].get(("power", hot[0].corners[0], tuple(sorted(
         (key, float(value)) for key, value in hot[0].at.items()))), {})
-    sections += ["Supply current", "--------------", "",
-                 "The supply current is averaged from 6 us to 10 us at a mid-supply input, with the 14 dB",
-                 "network. It includes the 10 uA bias current, whose source is fed from VDD. At ff, 1.26 V and",
-                 f"70 C, which no locked corner holds, it is {number(hot_values.get('idd_ua'), '.1f')} uA",
-                 f"({number(hot_values.get('power_mw'), '.3f')} mW).", "",
-                 list_table("Supply current, extracted core", header, body)]
+    sections += section("Supply current", [
+        "The supply current is averaged from 6 us to 10 us at a mid-supply input, with the 14 dB",
+        "network. It includes the 10 uA bias current, whose source is fed from VDD. At ff, 1.26 V and",
+        f"70 C, which no locked corner holds, it is {number(hot_values.get('idd_ua'), '.1f')} uA",
+        f"({number(hot_values.get('power_mw'), '.3f')} mW)."],
+        "Supply current, extracted core", header, body)
 
     # Power-on and the QFG corner
     taus = {}
@@ -264,12 +269,12 @@ def core_section(run, hot, figures):
         worst_corner, worst_value = records.worst(values, "min")
         body.append([label] + [number(values[corner], ".0f") for corner in corners]
                     + [f"{number(worst_value, '.0f')} ({worst_corner})" if worst_corner else "failed"])
-    sections += ["Power-on and the QFG corner", "---------------------------", "",
-                 "The supply, the bias current, VREF and INP ramp together from zero in 1 us. The power-on",
-                 "time runs from the start of that ramp to the last time OUT leaves a band around its",
-                 "value at 22 us. Each QFG gate's time constant is fitted to the log of its distance from",
-                 "VQP between 0.2 mV and 100 mV, from 1.5 us on, and its corner frequency is 1/(2 pi tau).", "",
-                 list_table("Power-on time and QFG time constants, 14 dB, extracted core", header, body)]
+    sections += section("Power-on and the QFG corner", [
+        "The supply, the bias current, VREF and INP ramp together from zero in 1 us. The power-on",
+        "time runs from the start of that ramp to the last time OUT leaves a band around its",
+        "value at 22 us. Each QFG gate's time constant is fitted to the log of its distance from",
+        "VQP between 0.2 mV and 100 mV, from 1.5 us on, and its corner frequency is 1/(2 pi tau)."],
+        "Power-on time and QFG time constants, 14 dB, extracted core", header, body)
 
     # Recovery after clipping
     body = corner_rows(figures, "clip", corners, [
@@ -280,13 +285,13 @@ def core_section(run, hot, figures):
         ("GP within 1 mV, from the low rail (us)", "gp_low_us", "max", ".2f"),
         ("GPO within 1 mV, from the low rail (us)", "gpo_low_us", "max", ".2f"),
         ("Largest gate error at the end of a window (mV)", "gate_end_mv", "max", ".3f")])
-    sections += ["Recovery after clipping", "-----------------------", "",
-                 "INP steps by 0.25 V above mid-supply for 2 us, which drives OUT into the high rail with",
-                 "the 14 dB connection, and returns to mid-supply with a 10 ns edge. After 12 us it does the",
-                 "same below mid-supply. Each time runs from the middle of the returning edge to the last",
-                 "time the signal leaves its band. OUT is compared with its value at the end of the 12 us",
-                 "window and each QFG gate with VQP.", "",
-                 list_table("Recovery after clipping, 14 dB, extracted core", header, body)]
+    sections += section("Recovery after clipping", [
+        "INP steps by 0.25 V above mid-supply for 2 us, which drives OUT into the high rail with",
+        "the 14 dB connection, and returns to mid-supply with a 10 ns edge. After 12 us it does the",
+        "same below mid-supply. Each time runs from the middle of the returning edge to the last",
+        "time the signal leaves its band. OUT is compared with its value at the end of the 12 us",
+        "window and each QFG gate with VQP."],
+        "Recovery after clipping, 14 dB, extracted core", header, body)
 
     return "\n".join(sections + [command_note([run, hot[0]])])
 
