@@ -406,8 +406,8 @@ resistance, under the schematic top).
      - ``make`` on a fresh clone took 54 s after the layout on 8 cores (293 s of processor
        time) on the power-down revision, and 51 s (306 s) on the revision with the margin
        rows. ``.ci/run`` on a clean clone took 7.1 minutes on 8 cores and 39 minutes of
-       processor time, then 8.8 minutes and 54 minutes with the margin rows, and 8.9 minutes
-       and 53 minutes with the views and their check (README, "Using the project").
+       processor time, then 8.8 minutes and 54 minutes with the margin rows, and 8.1 minutes
+       and 47 minutes with the views and their check (README, "Using the project").
 
 Mode changes were run with ``benches/modes.sp`` (``CORNER=CORNER make blocks`` at each of the
 five corners, extracted leaves, this revision), which no row reads. A supply ramp with PD

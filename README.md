@@ -272,13 +272,13 @@ Other targets:
 | `make views-check` | checks the port order of `views/cfoa.sym` and `views/cfoa.sv` against `cells/cfoa.sp` |
 
 On a fresh clone on 8 cores, `make` took 51 s after the layout was drawn (306 s of processor
-time). On a clean clone of this revision in `/tmp/ci-check17`, `time bash .ci/run` with an
-empty HOME took 8.9 minutes on 8 cores and 53 minutes of processor time. Within that run the
-spec rows of `signoff/cfoa.toml` took 4.1 minutes, its planted faults 1.8 minutes and the spec
-rows of `signoff/cfoa_core.toml` 1.3 minutes. The rest went to package installs, `make`, the
+time). On a clean clone of this revision in `/tmp/ci-check`, `time bash .ci/run` with an
+empty HOME took 8.1 minutes on 8 cores and 47 minutes of processor time. Within that run the
+spec rows of `signoff/cfoa.toml` took 3.7 minutes, its planted faults 1.7 minutes and the spec
+rows of `signoff/cfoa_core.toml` 1.2 minutes. The rest went to package installs, `make`, the
 unit tests and the check of the views. Both configurations ended SIGNOFF OPEN (the
 lock check is N/A there, since no `../shared` sits beside that clone) with the pending list of
-the five rows named above. A machine with 2 cores needs at least 27 minutes, which is that
+the five rows named above. A machine with 2 cores needs at least 24 minutes, which is that
 processor time spread over two cores. No such run was made. The row decks solve with KLU,
 which is about four times faster than ngspice's default solver on the extracted netlists. The
 `noise` bench and the model's block deck keep the default solver, because `.noise` prints nothing
