@@ -40,7 +40,7 @@ Ports
    :widths: 10 10 22 48
 
    INP, input, 0.35 V to VDD - 0.35 V, Non-inverting input
-   INM, inout, "VREF plus the input signal, within 0.35 V to VDD - 0.35 V", "Inverting input, low impedance. Connect R_G from here to VREF."
+   INM, inout, "VREF plus the input signal, within 0.35 V to VDD - 0.35 V", "Inverting input, low impedance. Connect R_G from here to VREF. The peaking rows and the bias and load ranges over which they hold are met with no capacitance at INM beyond that of R_G. Capacitance added at INM raises the peaking, most at 6 dB, and a small amount takes the 6 dB peaking at ss_hot_lowrc over 1 dB. Place R_G beside the INM pin and keep the route short."
    OUT, output, 0.37 V to 0.71 V for a gain within 1% (every corner), "Drives 2 pF plus R_F + R_G. Rests at VREF through R_F and R_G in power-down."
    IBIAS, input, 0.68 V to 0.78 V while running, "Sinks 10 uA from a current source on VDD. Rises to the source's compliance in power-down."
    PD, input, VSS or VDD, "Power-down, high turns the amplifier off. You must drive it, because it has no pull resistor and a floating PD leaves the amplifier in an undefined state."
@@ -130,6 +130,9 @@ specification's.
    "Largest peaking of the loop and both followers, IBIAS 8 and 12 uA (project row)", at most 1 dB, 0.44 dB, "1.45 dB, unmet", "ss_hot_lowrc, 6 dB, 8 uA", extracted leaves
    "The same with 3 pF at OUT (project row)", at most 1 dB, 0.27 dB, "1.29 dB, unmet", "ss_hot_lowrc, 6 dB", extracted leaves
    "Bandwidth at 14 dB, IBIAS 8 and 12 uA (project row)", at least 15 MHz, 21.1 MHz, 15.7 MHz, "ss_hot, 12 uA", extracted leaves
+
+The slew rate is specified at 14 dB. At higher gain the 400 mV step is limited by the
+closed-loop bandwidth, and at 20 dB its peak dV/dt falls below 20 V/us at most corners.
 
 The leaf run gives the same rows of gain, supply rejection and peaking as the core run, within
 0.02 dB of gain, 0.1 dB of supply rejection and 0.06 dB of peaking. The table gives the core's.

@@ -56,7 +56,7 @@ those two runs on this revision of the circuit and layout.
 | Input follower peaking in place | at most 1 dB | 0.33 dB | ss_hot_lowrc, 6 dB | extracted core |
 | Output follower peaking in place | at most 1 dB | 0.0003 dB | ss_hot_lowrc, 20 dB | extracted core |
 | Gain, 80 mVpp at 100 kHz, 14 dB | 13.5 to 14.5 dB | 13.89 dB | ss_hot | extracted core |
-| Slew rate, 0.37 V to 0.77 V | at least 20 V/us | 23.3 V/us | ss_hot | extracted core |
+| Slew rate, 0.37 V to 0.77 V, 14 dB | at least 20 V/us | 23.3 V/us | ss_hot | extracted core |
 | Power, mid-supply input | at most 0.72 mW | 0.54 mW | tt | extracted core |
 | QFG settling 20 us after power-up | at most 5 mV | 0.042 mV | ff_cold_highrc | extracted core |
 | Supply rejection, VDD to OUT at 100 kHz and 1 MHz, 14 dB | at most -40 dB | -44.1 dB | ss_hot | extracted core |
@@ -183,6 +183,11 @@ You should make R_G the same kit resistor as R_F (`sky130_fd_pr__res_high_po`, w
 and solve its length from the kit model. At this width the model gives
 R = 221 + 325 (l + 0.247)/1.409 Ohm (l in um), in which the 221 Ohm is the head of the resistor.
 `benches/feedback.inc` does this for a gain in dB.
+
+The peaking rows and the bias and load ranges over which they hold are met with no capacitance
+at INM beyond that of R_G. Capacitance added at INM raises the peaking, most at 6 dB, and a
+small amount takes the 6 dB peaking at ss_hot_lowrc over 1 dB. Place R_G beside the INM pin and
+keep the route short.
 
 ## Layout
 
