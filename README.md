@@ -277,14 +277,16 @@ Other targets:
 | `make views-check` | checks the port order of `views/cfoa.sym` and `views/cfoa.sv` against `cells/cfoa.sp` |
 
 On a fresh clone on 8 cores, `make` took 51 s after the layout was drawn (306 s of processor
-time). On a clean clone of this revision in `/tmp/ci-check`, `time bash .ci/run` with an
-empty HOME took 8.1 minutes on 8 cores and 47 minutes of processor time. Within that run the
-spec rows of `signoff/cfoa.toml` took 3.7 minutes, its planted faults 1.7 minutes and the spec
-rows of `signoff/cfoa_core.toml` 1.2 minutes. The rest went to package installs, `make`, the
-unit tests and the check of the views. Both configurations ended SIGNOFF OPEN (the
-lock check is N/A there, since no `../shared` sits beside that clone) with the pending list of
-the five rows named above. A machine with 2 cores needs at least 24 minutes, which is that
-processor time spread over two cores. No such run was made. The row decks solve with KLU,
+time). On a clean clone of this revision in `/tmp/ci-clean`, `time bash .ci/run` with an
+empty HOME took 18.6 minutes on 8 cores and 108 minutes of processor time (105 user, 2.8
+system). Within that run the spec rows of `signoff/cfoa.toml` took 8.7 minutes, its planted
+faults 4.6 minutes and the spec rows of `signoff/cfoa_core.toml` 2.5 minutes. The rest went to
+package installs, `make`, the unit tests and the check of the views. Both configurations ended
+SIGNOFF OPEN (the lock check is N/A there, since no `../shared` sits beside that clone) with
+the pending list of the five rows named above. The same benches took 8.1 minutes and 47 minutes
+of processor time in the run of the revision before, which changed no circuit, bench or check,
+so the run time depends on the machine. A machine with 2 cores needs at least 54 minutes, which
+is the processor time of this run spread over two cores. No such run was made. The row decks solve with KLU,
 which is about four times faster than ngspice's default solver on the extracted netlists. The
 `noise` bench and the model's block deck keep the default solver, because `.noise` prints nothing
 with KLU.
